@@ -1,0 +1,49 @@
+# Spirec build, tests and sign-off
+PYTHON ?= python3
+YOSYS ?= yosys
+HD_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CELLS_SPICE := $(HD_DIR)/spice/sky130_fd_sc_hd.spice
+HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
+
+.PHONY: all build ctrl test signoff ci eff-tt r4 clean
+
+all: build
+
+build: ctrl
+
+ctrl: build/spice/spirec_ctrl.spice
+
+build/ctrl/kit_stubs.v: rtl/kit_stubs.py
+	mkdir -p build/ctrl
+	$(PYTHON) rtl/kit_stubs.py $(CELLS_SPICE) $(HD_BLACKBOX) $@
+
+build/ctrl/spirec_ctrl.raw.spice build/ctrl/spirec_ctrl.v &: rtl/spirec_ctrl.sv rtl/synth.tcl build/ctrl/kit_stubs.v
+	TMPDIR=/tmp $(YOSYS) -q -l build/ctrl/synth.log -c rtl/synth.tcl
+
+build/spice/spirec_ctrl.spice: build/ctrl/spirec_ctrl.raw.spice rtl/wrap_spice.py
+	mkdir -p build/spice
+	$(PYTHON) rtl/wrap_spice.py $< $(CELLS_SPICE) $@
+
+test: build/ctrl/spirec_ctrl.v
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run signoff/spirec.toml
+
+# README's test command: everything CI runs
+ci: build test
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	signoff run signoff/spirec.toml
+
+# main job: the efficiency bench at the typical corner
+eff-tt: build
+	signoff sim signoff/spirec.toml eff --corner tt
+
+# outside CI: the R4 run, the decision bench with the driver enabled and three small
+# decisions from a set latch; it prints r4_q_dips and r4_gate_rise_v
+r4:
+	signoff sim signoff/spirec.toml decide --corner tt --at r4=1
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+* trim testbench: the test path of both comparators (test mux on the pads, comparator with its
+* trim bank, SR latch of the active diode), pads at the trim common mode, rail at {vrail}
+Vrail vdd 0 {vrail}
+
+* comparator clocks: rising edges at 50 ns + n * 500 ns
+Vclk clk_src 0 pulse(0 {vrail} 50n 2n 2n 248n 500n)
+Rclk_a clk_src clk_a 1k
+Rclk_b clk_src clk_b 1k
+
+* test mode: both muxes on the pads, latches cleared for the first cycle, switches held off
+Vtsel tsel_src 0 dc {vrail}
+Rtsel_a tsel_src tsel_a 1k
+Rtsel_b tsel_src tsel_b 1k
+Vrst rst_src 0 pwl(0 {vrail} 400n {vrail} 402n 0)
+Rrst_a rst_src rst_a 1k
+Rrst_b rst_src rst_b 1k
+
+* idle harvester terminals
+Rinp inp 0 10
+Rinn inn 0 10
+
+* tester pads through their output resistance
+Vpad_p pad_p_src 0 dc 1.6
+Rpad_p pad_p_src pad_p 1k
+Vpad_n pad_n_src 0 dc 1.6
+Rpad_n pad_n_src pad_n 1k
+
+* trim pins, driven by the tester
+Vta0 ta0 0 dc 0
+Vta1 ta1 0 dc 0
+Vta2 ta2 0 dc 0
+Vta3 ta3 0 dc 0
+Vta4 ta4 0 dc {vrail}
+Vtb0 tb0 0 dc 0
+Vtb1 tb1 0 dc 0
+Vtb2 tb2 0 dc 0
+Vtb3 tb3 0 dc 0
+Vtb4 tb4 0 dc {vrail}
+
+* comparator A path
+Xmuxa inp vdd pad_p pad_n tsel_a cp_a cn_a vdd 0 spirec_tmux
+Xcmpa cp_a cn_a clk_a ta0 ta1 ta2 ta3 ta4 outp_a outn_a vdd 0 spirec_cmp
+Xada inp vdd 0 outp_a outn_a rst_a 0 q_a spirec_adiode
+
+* comparator B path
+Xmuxb inn vdd pad_p pad_n tsel_b cp_b cn_b vdd 0 spirec_tmux
+Xcmpb cp_b cn_b clk_b tb0 tb1 tb2 tb3 tb4 outp_b outn_b vdd 0 spirec_cmp
+Xadb inn vdd 0 outp_b outn_b rst_b 0 q_b spirec_adiode
+
+* wire loads as in the macro
+Cw_outp_a outp_a 0 4f
+Cw_outn_a outn_a 0 4f
+Cw_outp_b outp_b 0 4f
+Cw_outn_b outn_b 0 4f
+Cw_q_a q_a 0 10f
+Cw_q_b q_b 0 10f
+
+.save v(q_a) v(q_b)
+* A decision about a trip point needs tight tolerances: with the defaults and a 0.5 ns step
+* the trip point moved by 20 mV, with reltol = 1e-4 it matches a 0.1 ns step.
+.options reltol=1e-4
+.tran 20n 400u

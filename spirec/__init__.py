@@ -1,0 +1,1 @@
+"""Spirec active rectifier: trim procedure, bench measurements and ngspice session."""

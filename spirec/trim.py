@@ -1,0 +1,118 @@
+"""Production offset trim of the two comparators through the test mux.
+
+The tester holds both pads at the trim common mode with a half-LSB differential and runs a
+5-step binary search over the code, MSB first, reading cmp_out over a few clock cycles at
+each step. The trip point rises with the code, so a high read (trip below the pad
+differential) keeps the bit. With the half-LSB differential the search stops at the last
+code whose trip point lies below +LSB/2, which is the nearest code rather than the one below.
+"""
+
+CODE_BITS = 5
+MID_CODE = 1 << (CODE_BITS - 1)
+MAX_CODE = (1 << CODE_BITS) - 1
+
+# Nominal LSB at the trim common mode, schematic, typical corner
+LSB_V = 3.3e-3
+
+# Trim common mode of the pads
+TRIM_CM_V = 1.6
+
+# Reads per search step, decided by majority
+READS_PER_STEP = 3
+
+# A unit that is switched off keeps its bottom plate at ground until the next decision has
+# pulled it below ground and the following precharge has lifted it, so the first decision
+# after a code change is not used.
+CODE_SETTLE_CYCLES = 1
+
+# Logic thresholds of cmp_out as a share of the rail
+LOW_SHARE = 0.3
+HIGH_SHARE = 0.7
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def read_bit(tester, cycles):
+    """Majority of cmp_out over the next cycles; an undefined level is an error."""
+    levels = tester.read(cycles)
+    if len(levels) != cycles:
+        raise TrimError(f"tester returned {len(levels)} reads for {cycles} cycles")
+    bits = []
+    for level in levels:
+        if level is None or level != level:
+            raise TrimError("tester returned no level")
+        if level >= HIGH_SHARE * tester.rail:
+            bits.append(1)
+        elif level <= LOW_SHARE * tester.rail:
+            bits.append(0)
+        else:
+            raise TrimError(f"cmp_out at {level:.3f} V is neither low nor high")
+    return 1 if 2 * sum(bits) > len(bits) else 0
+
+
+def apply_code(tester, comparator, code):
+    tester.set_code(comparator, code)
+    tester.read(CODE_SETTLE_CYCLES)
+
+
+def apply_pads(tester, differential, common_mode=TRIM_CM_V):
+    tester.set_pads(common_mode + differential / 2, common_mode - differential / 2)
+
+
+def search(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, reads=READS_PER_STEP):
+    """Binary search for the code nearest to zero offset; leaves that code applied."""
+    apply_pads(tester, lsb / 2, common_mode)
+    code = 0
+    for bit in reversed(range(CODE_BITS)):
+        trial = code | (1 << bit)
+        apply_code(tester, comparator, trial)
+        if read_bit(tester, reads):
+            code = trial
+    tester.set_code(comparator, code)
+    return code
+
+
+def trip_point(tester, comparator, code, low=-0.12, high=0.12, steps=12,
+               common_mode=TRIM_CM_V):
+    """Pad differential at which the decision flips, by bisection (volts)."""
+    apply_code(tester, comparator, code)
+    apply_pads(tester, low, common_mode)
+    if read_bit(tester, 1):
+        raise TrimError(f"comparator {comparator} code {code}: trip point below {low} V")
+    apply_pads(tester, high, common_mode)
+    if not read_bit(tester, 1):
+        raise TrimError(f"comparator {comparator} code {code}: trip point above {high} V")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        apply_pads(tester, middle, common_mode)
+        if read_bit(tester, 1):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def characterise(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V):
+    """Search, then trip points at the found code, its neighbours, mid-code and both ends."""
+    found = search(tester, comparator, lsb, common_mode)
+    codes = sorted({0, MAX_CODE, MID_CODE, found} |
+                   {c for c in (found - 1, found + 1) if 0 <= c <= MAX_CODE})
+    trips = {code: trip_point(tester, comparator, code, common_mode=common_mode)
+             for code in codes}
+    tester.set_code(comparator, found)
+    return found, trips
+
+
+def figures(results):
+    """Row figures in mV from {comparator: (code, trips)}; worst of the comparators."""
+    offset = max(abs(trips[code]) for code, trips in results.values())
+    reach = min(min(trips[MID_CODE] - trips[0], trips[MAX_CODE] - trips[MID_CODE])
+                for _, trips in results.values())
+    first = sorted(results)[0]
+    return {
+        "offset_mv": 1e3 * offset,
+        "reach_mv": 1e3 * reach,
+        "untrimmed_mv": 1e3 * results[first][1][MID_CODE],
+    }

@@ -1,0 +1,122 @@
+import pytest
+
+from spirec import trim
+
+
+class ModelTester:
+    """A deterministic comparator: trip(code) = offset + (code - 16) * step."""
+
+    def __init__(self, offset, step=trim.LSB_V, rail=1.8):
+        self.offset = offset
+        self.step = step
+        self.rail = rail
+        self.code = {}
+        self.pads = (trim.TRIM_CM_V, trim.TRIM_CM_V)
+        self.comparator = None
+        self.reads = 0
+
+    def trip(self, code):
+        return self.offset + (code - trim.MID_CODE) * self.step
+
+    def set_code(self, comparator, code):
+        self.comparator = comparator
+        self.code[comparator] = code
+
+    def set_pads(self, positive, negative):
+        self.pads = (positive, negative)
+
+    def read(self, cycles):
+        self.reads += cycles
+        differential = self.pads[0] - self.pads[1]
+        high = differential > self.trip(self.code[self.comparator])
+        return [self.rail if high else 0.0] * cycles
+
+
+def offset_for(fractional_code, step=trim.LSB_V):
+    """Offset whose ideal (real-valued) code is fractional_code."""
+    return (trim.MID_CODE - fractional_code) * step
+
+
+@pytest.mark.parametrize("edge", [5, 12, 16, 23])
+def test_rounds_to_nearer_code(edge):
+    assert trim.search(ModelTester(offset_for(edge + 0.9)), "a") == edge + 1
+    assert trim.search(ModelTester(offset_for(edge + 0.1)), "a") == edge
+
+
+def test_sign_only_search_would_truncate():
+    tester = ModelTester(offset_for(9.9))
+    assert trim.search(tester, "a", lsb=0.0) == 9
+    assert trim.search(tester, "a") == 10
+
+
+def test_known_codes_and_sign():
+    assert trim.search(ModelTester(+20e-3), "a") == 10
+    assert trim.search(ModelTester(-20e-3), "a") == 22
+    assert trim.search(ModelTester(0.0), "a") == 16
+
+
+def test_saturates_at_ends():
+    assert trim.search(ModelTester(+80e-3), "a") == 0
+    assert trim.search(ModelTester(-80e-3), "a") == 31
+
+
+def test_trip_point_known_answer():
+    tester = ModelTester(12.3e-3)
+    assert trim.trip_point(tester, "a", 16) == pytest.approx(12.3e-3, abs=0.06e-3)
+    assert trim.trip_point(tester, "a", 20) == pytest.approx(12.3e-3 + 4 * trim.LSB_V,
+                                                            abs=0.06e-3)
+
+
+def test_trip_point_outside_bracket_fails():
+    with pytest.raises(trim.TrimError):
+        trim.trip_point(ModelTester(0.2), "a", 16)
+
+
+def test_residual_after_trim_is_half_lsb():
+    for tenth in range(-150, 150, 7):
+        offset = tenth * 0.3e-3
+        tester = ModelTester(offset)
+        code, trips = trim.characterise(tester, "a")
+        assert abs(trips[code]) <= trim.LSB_V / 2 + 0.1e-3
+
+
+def figures_of(offset_a, offset_b, step_a=trim.LSB_V, step_b=trim.LSB_V):
+    results = {}
+    for name, offset, step in (("a", offset_a, step_a), ("b", offset_b, step_b)):
+        results[name] = trim.characterise(ModelTester(offset, step), name)
+    return trim.figures(results)
+
+
+def test_figures_known_answers():
+    result = figures_of(10e-3, -4e-3)
+    assert result["untrimmed_mv"] == pytest.approx(10.0, abs=0.1)
+    assert result["reach_mv"] == pytest.approx(15 * trim.LSB_V * 1e3, abs=0.2)
+
+
+def test_figures_take_the_worse_comparator_in_either_order():
+    first = figures_of(10e-3 + 1.4e-3, 0.2e-3, step_a=3.3e-3, step_b=2.9e-3)
+    second = figures_of(0.2e-3, 10e-3 + 1.4e-3, step_a=2.9e-3, step_b=3.3e-3)
+    assert first["offset_mv"] == pytest.approx(second["offset_mv"], abs=0.1)
+    assert first["offset_mv"] > 1.0
+    assert first["reach_mv"] == pytest.approx(15 * 2.9, abs=0.2)
+    assert second["reach_mv"] == pytest.approx(15 * 2.9, abs=0.2)
+
+
+def test_reversed_bank_gives_negative_reach():
+    assert figures_of(0.0, 0.0, step_a=-3.3e-3)["reach_mv"] < 0
+
+
+class GarbledTester(ModelTester):
+    def __init__(self, levels):
+        super().__init__(0.0)
+        self.levels = levels
+
+    def read(self, cycles):
+        return self.levels[:cycles]
+
+
+@pytest.mark.parametrize("levels", [[0.9, 0.9, 0.9], [], [None, None, None],
+                                    [float("nan")] * 3])
+def test_garbled_or_missing_read_fails(levels):
+    with pytest.raises(trim.TrimError):
+        trim.search(GarbledTester(levels), "a")
