@@ -5,7 +5,7 @@ HD_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CELLS_SPICE := $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
 
-.PHONY: all build ctrl test signoff ci eff-tt r4 clean
+.PHONY: all build ctrl test signoff ci eff-tt r4 blocks clean
 
 all: build
 
@@ -44,6 +44,11 @@ eff-tt: build
 # decisions from a set latch; it prints r4_q_dips and r4_gate_rise_v
 r4:
 	signoff sim signoff/spirec.toml decide --corner tt --at r4=1
+
+# outside CI: every block bench at the typical corner
+BLOCK_BENCHES := cmp_lsb cmp_delay switch_ron adiode_turnoff adiode_r4 tmux por por_iq ctrl_spice passive
+blocks: build
+	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner tt || exit 1; done
 
 clean:
 	rm -rf build

@@ -35,6 +35,9 @@ Vtb4 tb4 vout 0
 Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel
 + pad_p pad_n cmp_out rail_ok active spirec
 
+* Decisions of a few millivolts need tight time-step control: with the default tolerances
+* the comparators decided wrongly during conduction and the switches chattered.
+.options trtol=1 klu
 .save i(vrail) v(active)
 .tran 20n 20u
 

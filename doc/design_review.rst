@@ -56,8 +56,10 @@ specification and the locked limits.
      - The latch is written only through valid gates, set = dp and not dn, reset = dn and not
        dp, whose inputs trip at 0.35 and 0.75 of the rail.
      - ``make r4`` (the ``decide`` bench with the driver on, +1, +1 and +0.2 mV decisions from
-       a set latch); stand-in run ``adiode_r4`` at three corners gave no dip
-     - see the result line below the table
+       a set latch); at tt q stayed at 1.772 V or above on a 1.8 V rail (no dip) and the gate
+       rose by 0.06 nV. The block bench ``adiode_r4`` with stand-in comparator outputs gave no
+       dip at tt, ss_cold and ff_hot
+     - done at tt; other corners not run
    * - R5
      - minor
      - 2 MHz over 20 kHz is exactly 100, so four clock phases sample the worst lateness only on

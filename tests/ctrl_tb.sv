@@ -117,6 +117,17 @@ module ctrl_tb;
             check(cmp_out === q_a, "cmp_out does not follow q_a");
         end
 
+        // Test request, then the clock stopped at once
+        @(posedge clk) #50 test_en = 1;
+        clock_running = 0;
+        #1 check(drv_en === 1'b0, "drv_en not dropped when test_en rose before the clock stopped");
+        #2000 check(drv_en === 1'b0, "drv_en back high with the clock stopped in test mode");
+        clock_running = 1;
+        #HALF_PERIOD;
+        cycles(4);
+        test_en = 0;
+        expect_drv_en_within(8, "after test exit with a stopped clock");
+
         // Test request with the clock stopped high, then low
         for (int stop_high = 1; stop_high >= 0; stop_high--) begin
             @(posedge clk);

@@ -1,0 +1,13 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_trim_bank_matches_its_generator(tmp_path):
+    shutil.copy(ROOT / "cells/gen_trim.py", tmp_path / "gen_trim.py")
+    subprocess.run([sys.executable, str(tmp_path / "gen_trim.py")], check=True)
+    assert (tmp_path / "spirec_trim.spice").read_text() == \
+        (ROOT / "cells/spirec_trim.spice").read_text()

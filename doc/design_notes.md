@@ -17,11 +17,11 @@ puts breakpoints 1.0 to 1.75 ns after each clock edge. With it the control bench
 0.2 ns answer at tt, ss_cold and ff_hot, and the efficiency bench at tt gave 4 pulses.
 `trtol=1` also fixed it but tripled the run time.
 
-**Decisions near the trip point need a 0.1 ns step.** With a 0.5 ns maximum step the decision
-bench put the trip point of the nominal comparator at +48 or -22 mV, depending on the start.
-Breakpoints in the first 10 ns after the clock edge alone left 4 mV. Fix: the trim and decision
-benches run at a 0.1 ns maximum step. The efficiency bench keeps the coarse step with hints, so
-its decisions are good to a few millivolts only (see the open items in the README).
+**Decisions near the trip point need tight tolerances.** With the default tolerances and a
+0.5 ns maximum step the decision bench put the trip point of the nominal comparator at +48 or
+-22 mV, depending on the start. Breakpoints in the first 10 ns after the clock edge alone left
+4 mV. A 0.1 ns step gave -0.02 mV, and so did `reltol=1e-4` with a 20 ns step, at a fifteenth of
+the CPU time. Fix: the trim and decision benches set `reltol=1e-4`.
 
 **The first decision after a code change is wrong.** A trim unit that is switched off keeps its
 bottom plate at ground. In the next evaluation the falling preamp node pulls that plate below

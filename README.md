@@ -1,0 +1,109 @@
+# Spirec
+
+Spirec is a full-wave active rectifier hard macro on SKY130 (sky130A, 1.8 V devices) for a
+microcontroller's energy-harvester input. A floating AC source of 1.7 to 1.9 V peak charges a
+storage rail of 1.5 to 1.8 V, which also supplies the macro. A cross-coupled NMOS
+negative-voltage converter clamps the lower terminal to ground, and the higher terminal reaches
+the rail through a PMOS active diode. Each PMOS is switched by an SR latch that a clocked,
+trimmed comparator sets and resets at 2 MHz, so the threshold drop of a diode-connected
+rectifier is gone and no bias current flows between clock edges. A start-up detector keeps the
+switches open (the PMOS then works as a diode) until the rail is up.
+
+This is the first transistor-level cut. Every block is a hand-written SPICE subcircuit on the
+kit, except the control logic, which is SystemVerilog synthesised onto the kit's standard cells
+and simulated as their transistors. Nothing is drawn yet, so every figure below comes from the
+schematic with estimated wire loads.
+
+## Block diagram
+
+```
+ inp --+--------------+--[tmux A]--> cmp A --> adiode A (SR latch, driver) --gate--> MPa: inp -> vout
+       |   nvc        |                ^ clk_a, trim_a                       ^ active (drv_en)
+       | MN1: inp->vss|  pad_p, pad_n -+  (test mode)                        |
+       | MN2: inn->vss|                v clk_b, trim_b                       |
+ inn --+--------------+--[tmux B]--> cmp B --> adiode B ------------gate--> MPb: inn -> vout
+ vout --> por (MOS threshold with hysteresis) -- rail_ok --> ctrl (synchronisers, clock gates, drv_en)
+ clk, rst_n, test_en, test_sel ------------------------> ctrl --> clk_a, clk_b, cmp_out, active
+```
+
+## Results
+
+Figures from the runs named in each row, on the schematic, typical corner unless the condition
+says otherwise. The limits are the specification's. `signoff/pending` lists every row that is
+not met or not built yet, and CI prints it.
+
+RESULTS_TABLE
+
+## Getting started
+
+The tools are those of the chip machine image: ngspice 45 with libngspice, Yosys with the kit's
+sky130_fd_sc_hd cells, Icarus Verilog, Python 3.11 with NumPy and pytest, and `signoff`, the
+project's sign-off command. `signoff` is needed to run anything here. Its last line is the
+verdict, and only `SIGNOFF PASS` means signed off (`SIGNOFF OPEN` means that everything that
+failed is on the pending list).
+
+Run the main job, the efficiency bench at the typical corner:
+
+    make eff-tt
+
+Pass the tests (build, pytest, then the whole sign-off run; this is what CI calls):
+
+    make ci
+
+`.ci/run` installs what the project uses and then runs `make ci`.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| inp, inn | analog | harvester terminals, floating, each swings about -0.05 to 1.9 V |
+| vout | supply out | storage rail and the macro's own supply |
+| vss | ground | substrate and ground |
+| clk | in | 2 MHz, 1.8 V swing, any phase to the input |
+| rst_n | in | active-low reset from the microcontroller, joins `rail_ok` |
+| ta0..ta4, tb0..tb4 | in | trim codes of comparators A and B, offset binary, 16 is balanced, static |
+| test_en | in | test mode: switches open, pads routed to one comparator |
+| test_sel | in | comparator under test, 0 = A, 1 = B |
+| pad_p, pad_n | analog | test pads, isolated outside test mode |
+| cmp_out | out | latch state of the selected comparator, registered on the falling clock edge |
+| rail_ok | out | start-up detector output, 1 = active mode allowed |
+| active | out | the switch drivers' enable (drv_en), 1 = active rectification |
+
+## Interface conditions
+
+- The system keeps the rail's load under 20 uA whenever `active` is low, which includes reset,
+  test mode and the start-up before `rail_ok`. Under the full load the passive rail at ss_cold
+  settles below the start-up detector's rising threshold, so a loaded rail in reset could never
+  reach active mode.
+- `clk` runs whenever `rail_ok` is high, `rst_n` is high and `test_en` is low. A clock that stops
+  while a switch is closed leaves its latch set, and reverse current then drains the store.
+  A missing-clock monitor is planned and not built. In test mode the clock may stop, because
+  raw `test_en` opens both switches without waiting for a clock edge.
+- `rst_n` is held low for the first clock cycles after the microcontroller starts, so that
+  `active` rises only over fresh comparator decisions.
+
+## Trim
+
+`spirec/trim.py` is the production trim procedure. With `test_en` high, the tester holds
+`pad_p` and `pad_n` at 1.6 V common mode with a differential of half an LSB and runs a 5-step
+binary search over the code, MSB first, reading the comparator three times at each step and
+taking the majority. The half-LSB differential makes the search stop at the code nearest to
+zero offset rather than the one below. The first read after every code change is discarded
+(see `doc/design_notes.md`). In operation each comparator runs at its operating code, the
+trimmed code plus one step toward early turn-off.
+
+## CPU time
+
+CPU_TABLE
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one hand-written subcircuit a block; `spirec_trim.spice` is written by `gen_trim.py` |
+| rtl/ | control logic, synthesis script and the netlist wrapper |
+| benches/ | ngspice decks; `eff`, `decide`, `startup`, `idle` and `trim` are the sign-off benches |
+| spirec/ | trim procedure, bench measurements and the libngspice session |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest, the control logic's Icarus testbench, test cases and the planted fault |
+| doc/ | design notes and the design review |
