@@ -161,8 +161,92 @@ with the shortest run that shows it, on one block at one corner where that serve
      - minor
      - An LSB of 3.4 to 3.9 mV spreads the ideal rounding residual over more than 1.5 mV, so
        the 99% stretch yield is out of reach whatever the noise.
-     - The LSB budget is now 3.2 to 3.4 mV on the schematic at 1.6 V common mode with the
+     - The LSB budget is now 3.3 to 3.4 mV on the schematic at 1.6 V common mode with the
        units' estimated residue, about 2.75 to 2.9 mV after extraction, for at least 41 mV of
-       reach.
+       reach (floor raised from 3.2 mV by C3).
      - ``cmp_lsb`` block bench; row trim_reach
      - done on the schematic
+
+Review of the changes made while building
+-----------------------------------------
+
+The changes to the plan made in the first transistor-level cut (the ``active`` port and its
+load condition, the clock condition in test mode, the asynchronous drop of drv_en, trim at
+1.6 V common mode, the new LSB budget, the operating code, the logic's clock buffers, the new
+start-up detector and the benches' time-step settings) were read once more by one reader who
+had no part in them. The reader worked by hand calculation and by short runs of single blocks
+(comparator LSB at 1.6 and 1.8 V common mode, start-up detector on 0.2 and 0.03 V/ms ramps,
+passive rail at ss_cold with a 20 uA load, control logic at three time steps). No whole-macro
+bench was run for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - C1
+     - fatal
+     - CI costs far more than the plan's 180 CPU-minutes. Measured on one thread a run:
+       ``eff`` about 17.4 CPU-minutes a run (12 runs), ``trim`` about 2.3 a sample (40),
+       ``startup`` about 20 a corner (3). With ``decide`` and ``idle`` that is about 370
+       CPU-minutes, over 120 minutes of wall time on a two-core machine.
+     - Not fixed yet. The cost is in the whole macro's 1,150 transistors (two thirds of them
+       the logic's kit cells) at about 90 time points a clock edge. The candidates are the
+       looser time-step setting checked against the tight one, a narrower bisection bracket in
+       the trim, and fewer registers in the logic.
+     - README's CPU table; ``ci_cpu_budget`` on the pending list
+     - open
+   * - C2
+     - serious
+     - The detector's thresholds were taken on a 36 mV/us ramp, where the sense node lags.
+       On a 0.2 V/ms ramp the hysteresis is only 25 mV at ss_cold (V_on 1.078 V, V_off
+       1.053 V), 32 mV at tt and 37 mV at ff_hot, against the 0.1 V budget. After a
+       brown-out at ss_cold with the load switched on when ``active`` rises, a rail droop of
+       about 20 mV before the next conduction sends the macro back into reset.
+     - Not fixed. The budget cannot be met as written at ss_cold: V_on at most 1.07 V (the
+       unloaded passive rail after two cycles, 1.17 V, less 0.1 V) and V_off at least 1.05 V
+       (the logic's 1.0 V plus 0.05 V) leave 20 mV for hysteresis. The logic's lowest working
+       rail has to come down first. The block bench now takes the thresholds on the slow ramp
+       as well as the fast one.
+     - ``por`` block bench; ``por_hysteresis`` and ``por_voff_ss_cold`` on the pending list;
+       brown-out make target (not built)
+     - open
+   * - C3
+     - minor
+     - If extraction cuts the unit step by 14% and adds 5% to the node, an LSB at the old
+       floor of 3.2 mV gives 39.4 mV of reach, under the 40 mV row.
+     - Schematic floor raised to 3.3 mV (S4). The built LSB is 3.373 mV, 41.5 mV of reach
+       by the same factors.
+     - ``cmp_lsb`` block bench; row trim_reach on the extracted core (layout not drawn)
+     - done on the schematic
+   * - C4
+     - minor
+     - The search uses a fixed half-LSB of 1.65 mV. With an extracted LSB of 2.8 mV the
+       residual spans -1.1 to +1.65 mV, so about 5% of comparators lie above 1.5 mV and the
+       99% trim-yield stretch is out of reach.
+     - Not fixed yet. The half-LSB will be taken from the extracted LSB once the comparator
+       is drawn (in ``spirec/trim.py`` and the decision bench alike).
+     - model's trim yield (not built); layout stage
+     - open
+   * - C5
+     - minor
+     - A part trimmed at code 31 has no operating code above it. Adding one in five bits
+       wraps to 0 and puts the threshold about 30 LSB late.
+     - ``spirec.trim.operating_code`` keeps such a part at 31 and flags it for rejection.
+     - ``tests/test_trim.py``
+     - done
+   * - C6
+     - minor
+     - The kit's standard-cell netlists carry no junction areas, and the time-step hint and
+       tolerance treat the symptom (a flop race at edges) rather than the missing
+       capacitance. A control-bench run at ss_cold without hints gave drv_en at 4.00 us for
+       0.2, 1 and 5 ns steps, so the race was not seen there.
+     - Not fixed yet. A build-time copy of the used kit cells with areas added, outside the
+       repository, would be simulated with and without the hints.
+     - ``ctrl_spice`` block bench
+     - open

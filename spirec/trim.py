@@ -30,8 +30,27 @@ LOW_SHARE = 0.3
 HIGH_SHARE = 0.7
 
 
+# Operating code: one step above the trimmed code, toward early turn-off
+OPERATING_STEP = 1
+
+
 class TrimError(RuntimeError):
     pass
+
+
+def operating_code(trimmed):
+    """Code to program in operation, and whether the part must be flagged.
+
+    A part trimmed at the top code has no step left toward early turn-off. It keeps the top
+    code rather than wrapping round to 0, which would put its threshold some 30 LSB late, and
+    it is flagged so that the tester can reject it.
+    """
+    if not 0 <= trimmed <= MAX_CODE:
+        raise TrimError(f"trimmed code {trimmed} outside 0..{MAX_CODE}")
+    code = trimmed + OPERATING_STEP
+    if code > MAX_CODE:
+        return MAX_CODE, True
+    return code, False
 
 
 def read_bit(tester, cycles):

@@ -120,3 +120,18 @@ class GarbledTester(ModelTester):
 def test_garbled_or_missing_read_fails(levels):
     with pytest.raises(trim.TrimError):
         trim.search(GarbledTester(levels), "a")
+
+
+def test_operating_code_steps_toward_early_turn_off():
+    assert trim.operating_code(16) == (17, False)
+    assert trim.operating_code(0) == (1, False)
+
+
+def test_operating_code_at_top_code_is_flagged_not_wrapped():
+    assert trim.operating_code(trim.MAX_CODE) == (trim.MAX_CODE, True)
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_operating_code_rejects_codes_off_the_bus(code):
+    with pytest.raises(trim.TrimError):
+        trim.operating_code(code)

@@ -32,7 +32,36 @@ Figures from the runs named in each row, on the schematic, typical corner unless
 says otherwise. The limits are the specification's. `signoff/pending` lists every row that is
 not met or not built yet, and CI prints it.
 
-RESULTS_TABLE
+| figure | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| power conversion efficiency, worst of four clock phases | at least 75 % | 97.57 % | 97.50 % | 95.84 % | `signoff sim signoff/spirec.toml eff --corner C`, schematic |
+| voltage conversion efficiency, worst phase | at least 0.88 | 0.927 | 0.936 | 0.920 | same runs |
+| reverse charge per input cycle, worst cycle and phase | at most 4 % | 0.42 % | 0.64 % | 0.39 % | same runs |
+| switch pulses over two input cycles, every phase | exactly 4 | 4 | 4 | 4 | same runs |
+| offset after trim, worse comparator, 2 mismatch samples | at most 3 mV | 0.91 mV | not run | not run | `signoff sim signoff/spirec.toml trim --corner tt --samples 2`, schematic |
+| trim reach from mid-code, least direction | at least 40 mV | 48.4 mV | not run | not run | same run |
+| untrimmed offset, comparator A, sigma | reported | 5.1 mV (2 samples) | not run | not run | same run |
+| wrong decisions in the step sequence | 0 | 0 | 0 | 0 | `signoff sim signoff/spirec.toml decide --corner C`, schematic |
+| input cycles from an empty 10 nF store to `active` | at most 3 | 0.21 | 0.28 | 0.17 | `signoff sim signoff/spirec.toml startup --corner C`, schematic |
+| idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 9.40 uW | not set | not set | `signoff sim signoff/spirec.toml idle --corner tt`, schematic |
+
+The sign-off run in CI takes 40 mismatch samples of the trim at tt and every row above at its
+corners. The efficiency figures are high because the load current (about 1 mA) is small against
+what the 3.4 ohm switches can carry, and the comparators turn the switches off within one clock
+period of the current's zero crossing.
+
+Block benches (`make blocks`, outside CI, schematic, tt / ss_cold / ff_hot):
+
+| block figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| PMOS switch on-resistance | 3.37 ohm | 4.94 ohm | 3.11 ohm | 3 to 5 ohm at tt, at most 6 at ss_cold |
+| NMOS switch on-resistance | 1.05 ohm | 1.21 ohm | 1.22 ohm | at most 1.5 ohm at ss_cold |
+| comparator LSB / reach at 1.6 V common mode | 3.373 mV / 50.7 mV | | | 3.3 to 3.4 mV / at least 41 mV after extraction |
+| decision delay at 1 mV | 2.16 ns | 3.43 ns | 1.92 ns | at most 10 ns at ss_cold |
+| switch turn-off | 0.78 ns | 1.39 ns | 0.80 ns | at most 30 ns at ss_cold |
+| start-up detector V_on / V_off, 0.2 V/ms ramp | 0.934 / 0.906 V | 1.078 / 1.053 V | 0.760 / 0.727 V | hysteresis at least 0.1 V (not met) |
+| start-up detector V_on / V_off, 36 mV/us ramp | 0.951 / 0.765 V | 1.111 / 0.905 V | 0.737 / 0.635 V | |
+| start-up detector current at 1.8 V | 0.29 uA | | | at most 0.5 uA |
 
 ## Getting started
 
@@ -90,11 +119,29 @@ binary search over the code, MSB first, reading the comparator three times at ea
 taking the majority. The half-LSB differential makes the search stop at the code nearest to
 zero offset rather than the one below. The first read after every code change is discarded
 (see `doc/design_notes.md`). In operation each comparator runs at its operating code, the
-trimmed code plus one step toward early turn-off.
+trimmed code plus one step toward early turn-off (`spirec.trim.operating_code`). A part trimmed
+at 31 has no such step, so it keeps 31 and is flagged for rejection, because adding one in five
+bits would wrap to 0 and turn the switch off some 30 LSB late.
 
 ## CPU time
 
-CPU_TABLE
+Each ngspice run uses one thread. The figures are user CPU time from `time`, with the runs of a
+command sharing an 8-core machine.
+
+| run | CPU time | per run | architecture's budget |
+|---|---|---|---|
+| `eff`, tt, four clock phases | 69.6 min | 17.4 min | 3 min |
+| `eff`, ss_cold, four clock phases | 66.6 min | 16.6 min | 3 min |
+| `eff`, ff_hot, four clock phases | 65.2 min | 16.3 min | 3 min |
+| `trim`, tt, two mismatch samples | 4.6 min | 2.3 min a sample | 1.5 min |
+| `startup`, tt and ss_cold | 40.6 min | 20.3 min | |
+| `startup`, ff_hot | 17.7 min | 17.7 min | |
+| `idle`, tt | 2.0 min | 2.0 min | |
+
+The whole sign-off run therefore needs about 370 CPU-minutes, about twice the budget of 180.
+This is on the pending list (`ci_cpu_budget`). The efficiency bench needs `trtol=1`, because
+with the default the comparators decide wrongly near the current's zero crossing and the
+switches chatter.
 
 ## Layout of the repository
 

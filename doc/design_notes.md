@@ -29,6 +29,19 @@ ground, the switch junction clamps it, and the unit loads the node for that one 
 the next precharge the plate sits near the rail less a junction drop and the unit is out.
 Fix: the trim procedure discards one read after every code change.
 
+**The efficiency bench is about six times over its CPU budget.** One run takes about 17
+CPU-minutes against the 3 planned, because the whole macro has some 1,150 transistors (two thirds
+of them in the logic's kit cells) and each clock edge costs about 90 time points at `trtol=1`.
+We tried the default `trtol` with the time-step hints kept. A run then took about 10 CPU-minutes,
+but the switches chattered (24 to 31 pulses at tt and ss_cold) and the reverse charge rose to
+4.2 to 8.5%, so the comparators were deciding wrongly near the zero crossing. `trtol=1` stays,
+and the budget is on the pending list.
+
+**Start-up detector thresholds depended on the ramp.** The block bench first ramped the rail
+at 36 mV/us, where the sense node lags, and reported 0.10 to 0.21 V of hysteresis. On a
+0.2 V/ms ramp the hysteresis is only 25 to 33 mV. The bench now takes both ramps. The detector
+itself is not fixed yet (see the pending list).
+
 **Efficiency post-processing refused a good run.** The measured window ends at 3/f, which in
 floating point lies a few attoseconds past the last time point. Fix: the window check allows
 1 ps of slack. The table is written with 12 digits, because 8 digits gave repeated time stamps.
