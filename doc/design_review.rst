@@ -192,20 +192,22 @@ bench was run for this review.
    * - C1
      - fatal
      - CI costs far more than the plan's 180 CPU-minutes. Measured on one thread a run:
-       ``eff`` about 17.4 CPU-minutes a run (12 runs), ``trim`` about 2.3 a sample (40),
-       ``startup`` about 20 a corner (3). With ``decide`` and ``idle`` that is about 370
+       ``eff`` about 17 CPU-minutes a run (12 runs), ``trim`` 1.15 a sample (40),
+       ``startup`` about 19 a corner (3). With ``decide`` and ``idle`` that is about 310
        CPU-minutes, over 120 minutes of wall time on a two-core machine.
-     - Not fixed yet. The cost is in the whole macro's 1,150 transistors (two thirds of them
-       the logic's kit cells) at about 90 time points a clock edge. The candidates are the
-       looser time-step setting checked against the tight one, a narrower bisection bracket in
-       the trim, and fewer registers in the logic.
+     - Partly fixed. The trim's library session now runs one model thread, as the deck
+       runs do (it had taken two, 2.3 CPU-minutes a sample). The rest is not fixed. The cost
+       is in the whole macro's 1,150 transistors (two thirds of them the logic's kit cells)
+       at about 90 time points a clock edge, and ``eff`` without ``trtol=1`` chatters (24 to
+       31 switch pulses). Fewer registers in the logic and a shorter start-up run are the
+       next candidates.
      - README's CPU table; ``ci_cpu_budget`` on the pending list
      - open
    * - C2
      - serious
      - The detector's thresholds were taken on a 36 mV/us ramp, where the sense node lags.
        On a 0.2 V/ms ramp the hysteresis is only 25 mV at ss_cold (V_on 1.078 V, V_off
-       1.053 V), 32 mV at tt and 37 mV at ff_hot, against the 0.1 V budget. After a
+       1.053 V), 28 mV at tt and 33 mV at ff_hot, against the 0.1 V budget. After a
        brown-out at ss_cold with the load switched on when ``active`` rises, a rail droop of
        about 20 mV before the next conduction sends the macro back into reset.
      - Not fixed. The budget cannot be met as written at ss_cold: V_on at most 1.07 V (the

@@ -44,6 +44,10 @@ class Session:
         self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2],
                                None, None, None, None)
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+
+        # The library reads no .spiceinit from the run folder, and its default of two model
+        # threads would double up on the cores that parallel runs already share.
+        self.command("set num_threads=1")
         self.command(f"source {deck_path}")
         self.started = False
 

@@ -133,12 +133,12 @@ command sharing an 8-core machine.
 | `eff`, tt, four clock phases | 69.6 min | 17.4 min | 3 min |
 | `eff`, ss_cold, four clock phases | 66.6 min | 16.6 min | 3 min |
 | `eff`, ff_hot, four clock phases | 65.2 min | 16.3 min | 3 min |
-| `trim`, tt, two mismatch samples | 4.6 min | 2.3 min a sample | 1.5 min |
+| `trim`, tt, two mismatch samples, one after the other | 2.3 min | 1.15 min a sample | 1.5 min |
 | `startup`, tt and ss_cold | 40.6 min | 20.3 min | |
 | `startup`, ff_hot | 17.7 min | 17.7 min | |
 | `idle`, tt | 2.0 min | 2.0 min | |
 
-The whole sign-off run therefore needs about 370 CPU-minutes, about twice the budget of 180.
+The whole sign-off run therefore needs about 310 CPU-minutes, well over the budget of 180.
 This is on the pending list (`ci_cpu_budget`). The efficiency bench needs `trtol=1`, because
 with the default the comparators decide wrongly near the current's zero crossing and the
 switches chatter.

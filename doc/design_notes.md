@@ -37,6 +37,11 @@ but the switches chattered (24 to 31 pulses at tt and ss_cold) and the reverse c
 4.2 to 8.5%, so the comparators were deciding wrongly near the zero crossing. `trtol=1` stays,
 and the budget is on the pending list.
 
+**The trim bench used two threads a run.** libngspice reads no `.spiceinit` from the run
+folder, so the trim session ran the models on its default of two threads, and four samples in
+parallel took eight cores' worth. Fix: the session sets `num_threads=1` before it loads the
+deck. A sample now costs 1.15 CPU-minutes instead of 2.3, with the same figures.
+
 **Start-up detector thresholds depended on the ramp.** The block bench first ramped the rail
 at 36 mV/us, where the sense node lags, and reported 0.10 to 0.21 V of hysteresis. On a
 0.2 V/ms ramp the hysteresis is only 25 to 33 mV. The bench now takes both ramps. The detector
