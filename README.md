@@ -38,17 +38,17 @@ not met or not built yet, and CI prints it.
 | voltage conversion efficiency, worst phase | at least 0.88 | 0.927 | 0.936 | 0.920 | same runs |
 | reverse charge per input cycle, worst cycle and phase | at most 4 % | 0.42 % | 0.64 % | 0.39 % | same runs |
 | switch pulses over two input cycles, every phase | exactly 4 | 4 | 4 | 4 | same runs |
-| offset after trim, worse comparator, 2 mismatch samples | at most 3 mV | 0.91 mV | not run | not run | `signoff sim signoff/spirec.toml trim --corner tt --samples 2`, schematic |
-| trim reach from mid-code, least direction | at least 40 mV | 48.4 mV | not run | not run | same run |
-| untrimmed offset, comparator A, sigma | reported | 5.1 mV (2 samples) | not run | not run | same run |
+| offset after trim, worse comparator, worst of 40 mismatch samples | at most 3 mV | 1.79 mV | not run | not run | `signoff run signoff/spirec.toml` in `.ci/run` on a clean clone, schematic |
+| trim reach from mid-code, least direction and sample | at least 40 mV | 48.2 mV | not run | not run | same run |
+| untrimmed offset, comparator A, sigma of 40 samples | reported | 6.27 mV | not run | not run | same run |
 | wrong decisions in the step sequence | 0 | 0 | 0 | 0 | `signoff sim signoff/spirec.toml decide --corner C`, schematic |
 | input cycles from an empty 10 nF store to `active` | at most 3 | 0.21 | 0.28 | 0.17 | `signoff sim signoff/spirec.toml startup --corner C`, schematic |
 | idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 9.40 uW | not set | not set | `signoff sim signoff/spirec.toml idle --corner tt`, schematic |
 
-The sign-off run in CI takes 40 mismatch samples of the trim at tt and every row above at its
-corners. The efficiency figures are high because the load current (about 1 mA) is small against
-what the 3.4 ohm switches can carry, and the comparators turn the switches off within one clock
-period of the current's zero crossing.
+The sign-off run in CI repeats every row above at its corners, with the same figures, and
+takes the 40 mismatch samples of the trim at tt. Its table is left in
+`build/signoff/spirec/spec/table.md`. It ends `SIGNOFF OPEN`, because the rows of the model,
+the logic bench and the flow are not built yet and stand on the pending list.
 
 Block benches (`make blocks`, outside CI, schematic, tt / ss_cold / ff_hot):
 
@@ -138,7 +138,8 @@ command sharing an 8-core machine.
 | `startup`, ff_hot | 17.7 min | 17.7 min | |
 | `idle`, tt | 2.0 min | 2.0 min | |
 
-The whole sign-off run therefore needs about 310 CPU-minutes, well over the budget of 180.
+The whole sign-off run took 314 CPU-minutes and 50 minutes on 8 cores (`.ci/run` on a clean
+clone), well over the budget of 180 CPU-minutes.
 This is on the pending list (`ci_cpu_budget`). The efficiency bench needs `trtol=1`, because
 with the default the comparators decide wrongly near the current's zero crossing and the
 switches chatter.
