@@ -20,7 +20,7 @@ build/ctrl/kit_stubs.v: rtl/kit_stubs.py
 build/ctrl/spirec_ctrl.raw.spice build/ctrl/spirec_ctrl.v &: rtl/spirec_ctrl.sv rtl/synth.tcl build/ctrl/kit_stubs.v
 	TMPDIR=/tmp $(YOSYS) -q -l build/ctrl/synth.log -c rtl/synth.tcl
 
-build/spice/spirec_ctrl.spice: build/ctrl/spirec_ctrl.raw.spice rtl/wrap_spice.py
+build/spice/spirec_ctrl.spice: build/ctrl/spirec_ctrl.raw.spice rtl/wrap_spice.py rtl/kit_stubs.py
 	mkdir -p build/spice
 	$(PYTHON) rtl/wrap_spice.py $< $(CELLS_SPICE) $@
 

@@ -5,19 +5,11 @@ import re
 import sys
 from pathlib import Path
 
+from kit_stubs import spice_ports
+
 PORTS = ("clk rst_n rail_ok test_en test_sel q_a q_b clk_a clk_b rst_a rst_b "
          "drv_en tsel_a tsel_b cmp_out vdd vss").split()
 POWER = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
-
-
-def kit_ports(spice_file):
-    text = re.sub(r"\n\+", " ", Path(spice_file).read_text())
-    ports = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            ports[fields[1]] = fields[2:]
-    return ports
 
 
 def find(alias, net):
@@ -28,7 +20,7 @@ def find(alias, net):
 
 def main():
     raw_file, kit_file, out_file = sys.argv[1:4]
-    ports = kit_ports(kit_file)
+    ports = spice_ports(Path(kit_file).read_text())
 
     instances, jumpers = [], []
     for line in Path(raw_file).read_text().splitlines():

@@ -118,7 +118,8 @@ module ctrl_tb;
         end
 
         // Test request, then the clock stopped at once
-        @(posedge clk) #50 test_en = 1;
+        @(posedge clk) #50 check(drv_en === 1'b1, "drv_en low before the test request");
+        test_en = 1;
         clock_running = 0;
         #1 check(drv_en === 1'b0, "drv_en not dropped when test_en rose before the clock stopped");
         #2000 check(drv_en === 1'b0, "drv_en back high with the clock stopped in test mode");

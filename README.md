@@ -50,18 +50,25 @@ takes the 40 mismatch samples of the trim at tt. Its table is left in
 `build/signoff/spirec/spec/table.md`. It ends `SIGNOFF OPEN`, because the rows of the model,
 the logic bench and the flow are not built yet and stand on the pending list.
 
-Block benches (`make blocks`, outside CI, schematic, tt / ss_cold / ff_hot):
+Block benches, outside CI, on the schematic. Each figure comes from
+`signoff sim benches/blocks.toml BENCH --corner C`, run once at each corner on this checkout
+(`make blocks` runs them all at tt).
 
-| block figure | tt | ss_cold | ff_hot | budget |
-|---|---|---|---|---|
-| PMOS switch on-resistance | 3.37 ohm | 4.94 ohm | 3.11 ohm | 3 to 5 ohm at tt, at most 6 at ss_cold |
-| NMOS switch on-resistance | 1.05 ohm | 1.21 ohm | 1.22 ohm | at most 1.5 ohm at ss_cold |
-| comparator LSB / reach at 1.6 V common mode | 3.373 mV / 50.7 mV | | | 3.3 to 3.4 mV / at least 41 mV after extraction |
-| decision delay at 1 mV | 2.16 ns | 3.43 ns | 1.92 ns | at most 10 ns at ss_cold |
-| switch turn-off | 0.78 ns | 1.39 ns | 0.80 ns | at most 30 ns at ss_cold |
-| start-up detector V_on / V_off, 0.2 V/ms ramp | 0.934 / 0.906 V | 1.078 / 1.053 V | 0.760 / 0.727 V | hysteresis at least 0.1 V (not met) |
-| start-up detector V_on / V_off, 36 mV/us ramp | 0.951 / 0.765 V | 1.111 / 0.905 V | 0.737 / 0.635 V | |
-| start-up detector current at 1.8 V | 0.29 uA | | | at most 0.5 uA |
+| block figure | bench | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|---|
+| PMOS switch on-resistance | switch_ron | 3.37 ohm | 4.94 ohm | 3.11 ohm | 3 to 5 ohm at tt, at most 6 at ss_cold |
+| NMOS switch on-resistance | switch_ron | 1.05 ohm | 1.21 ohm | 1.22 ohm | at most 1.5 ohm at ss_cold |
+| comparator LSB at 1.6 V common mode | cmp_lsb | 3.373 mV | 3.626 mV | 2.904 mV | 3.3 to 3.4 mV at tt |
+| comparator reach from code 16 | cmp_lsb | 50.7 mV | 54.7 mV | 43.5 mV | at least 41 mV after extraction |
+| decision delay at 1 mV / 800 mV | cmp_delay | 2.16 / 1.46 ns | 3.43 / 2.25 ns | 1.92 / 1.32 ns | at most 10 / 3 ns at ss_cold |
+| comparator energy, idle / balanced decision | cmp_delay | 1.69 / 3.42 pJ | 1.29 / 2.58 pJ | 1.56 / 3.23 pJ | at most 2.0 / 3.5 pJ at 1.8 V |
+| switch turn-off after the decision | adiode_turnoff | 0.78 ns | 1.39 ns | 0.80 ns | at most 30 ns at ss_cold |
+| latch dips on +1, +1, +0.2 mV decisions | adiode_r4 | 0 | 0 | 0 | none |
+| test mux on-resistance, worst over the input range | tmux | 274 ohm | 1393 ohm | 247 ohm | at most 2 kOhm |
+| test mux off leakage, inputs at 0 V and the rail | tmux | 0.37 nA | 0.002 nA | 91 nA | at most 1 nA (not met at ff_hot) |
+| start-up detector V_on / V_off, 0.2 V/ms ramp | por | 0.934 / 0.906 V | 1.078 / 1.053 V | 0.760 / 0.727 V | hysteresis at least 0.1 V (not met) |
+| start-up detector V_on / V_off, 36 mV/us ramp | por | 0.951 / 0.765 V | 1.111 / 0.905 V | 0.737 / 0.635 V | |
+| start-up detector current at 1.8 V | por_iq | 0.29 uA | 0.30 uA | 0.28 uA | at most 0.5 uA |
 
 ## Getting started
 
@@ -102,8 +109,8 @@ Pass the tests (build, pytest, then the whole sign-off run; this is what CI call
 
 - The system keeps the rail's load under 20 uA whenever `active` is low, which includes reset,
   test mode and the start-up before `rail_ok`. Under the full load the passive rail at ss_cold
-  settles below the start-up detector's rising threshold, so a loaded rail in reset could never
-  reach active mode.
+  settles near 0.98 V by hand estimate (not simulated here), below the start-up detector's
+  rising threshold of 1.08 V, so a loaded rail in reset could never reach active mode.
 - `clk` runs whenever `rail_ok` is high, `rst_n` is high and `test_en` is low. A clock that stops
   while a switch is closed leaves its latch set, and reverse current then drains the store.
   A missing-clock monitor is planned and not built. In test mode the clock may stop, because

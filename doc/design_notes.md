@@ -1,11 +1,13 @@
 # Design notes
 
 Each failure we met while building the first transistor-level cut, with its cause and the fix.
-All of it was seen on the schematic with estimated wire loads.
+All of it was seen on the schematic with estimated wire loads, in the bench that each entry
+names. Figures of earlier designs are from runs on earlier versions of the cells, which are
+not kept.
 
 ## Whole macro
 
-**Switch pulses of 5 and 25 instead of 4 in the efficiency bench at tt.** The switches opened
+**Switch pulses of 5 and 25 instead of 4 (eff, tt).** The switches opened
 in the middle of a conduction window with 45 mV across the comparator, and `rst_a` went high on
 falling clock edges although `rail_ok` and `rst_n` never moved. The kit flops were taking data
 on the falling edge. The kit's cell netlists carry no junction areas, so the internal nodes are
@@ -14,16 +16,17 @@ pass gates of a flop overlap at the edge. The result moved with the step in no o
 (drv_en at 3.26, 3.52, 4.02, 8.52 us or never, against 4.0 us at a 0.2 ns step). Fix: every
 bench that runs the control logic carries a time-step hint, a source connected to nothing that
 puts breakpoints 1.0 to 1.75 ns after each clock edge. With it the control bench gave the
-0.2 ns answer at tt, ss_cold and ff_hot, and the efficiency bench at tt gave 4 pulses.
-`trtol=1` also fixed it but tripled the run time.
+0.2 ns answer at tt, ss_cold and ff_hot (ctrl_spice). The hints alone do not make the
+efficiency bench right, which also needs `trtol=1` for the comparators' decisions (see the
+CPU budget entry below).
 
-**Decisions near the trip point need tight tolerances.** With the default tolerances and a
+**Decisions near the trip point need tight tolerances (decide, tt).** With the default tolerances and a
 0.5 ns maximum step the decision bench put the trip point of the nominal comparator at +48 or
 -22 mV, depending on the start. Breakpoints in the first 10 ns after the clock edge alone left
 4 mV. A 0.1 ns step gave -0.02 mV, and so did `reltol=1e-4` with a 20 ns step, at a fifteenth of
 the CPU time. Fix: the trim and decision benches set `reltol=1e-4`.
 
-**The first decision after a code change is wrong.** A trim unit that is switched off keeps its
+**The first decision after a code change is wrong (trim, tt).** A trim unit that is switched off keeps its
 bottom plate at ground. In the next evaluation the falling preamp node pulls that plate below
 ground, the switch junction clamps it, and the unit loads the node for that one decision. After
 the next precharge the plate sits near the rail less a junction drop and the unit is out.
@@ -53,25 +56,25 @@ floating point lies a few attoseconds past the last time point. Fix: the window 
 
 ## Comparator and trim bank
 
-**LSB of 5.3 mV.** The clocked NMOS (4/0.5) added to the trim step per code. Fix: 10/0.15
+**LSB of 5.3 mV (cmp_lsb, tt).** The clocked NMOS (4/0.5) added to the trim step per code. Fix: 10/0.15
 feet and a fixed MIM load of 13 x 14 um on each node.
 
-**LSB against energy.** At this common mode the step per code is set by the input branch,
+**LSB against energy (cmp_lsb and cmp_delay, tt).** At this common mode the step per code is set by the input branch,
 which fixes the node capacitance, so an LSB of 3.4 mV or less and a balanced energy of 3.5 pJ or
 less leave little room. Fix: the fixed MIM and the feet width were tuned together. The margins
 are about 0.03 mV and 0.08 pJ.
 
-**1 mV decision delay of 22 ns at ss_cold.** At a 1.5 V rail and -20 C the two standard
+**1 mV decision delay of 22 ns at ss_cold (cmp_delay).** At a 1.5 V rail and -20 C the two standard
 thresholds add up to about the rail. Fix: low-Vt latch pairs, 3.4 ns now. Their mismatch
 coefficients are larger, but the offset spread over samples did not change (6.5 mV).
 
 ## Switches and test mux
 
-**Dead band in the test mux.** Standard-Vt transmission gates at 1.5 V and ss_cold gave
+**Dead band in the test mux (tmux, ss_cold).** Standard-Vt transmission gates at 1.5 V and ss_cold gave
 59 kOhm near 0.9 V. Fix: low-Vt devices, made long (NMOS 24/0.3, PMOS 80/1) to hold the leakage
 at 0.37 nA.
 
-**Negative break-before-make gap.** The feedback came from the NMOS gate while the slow PMOS
+**Negative break-before-make gap (tmux).** The feedback came from the NMOS gate while the slow PMOS
 gate was still moving. Fix: feedback from the PMOS gate through a high-trip inverter.
 
 ## Control logic and start-up detector
@@ -83,11 +86,11 @@ ports. Fix: a buffer on `rst_b`.
 synchroniser let drv_en return at once. Fix: raw `test_en` also clears the count and the
 drv_en register.
 
-**Comparator clocks fail below a 1.0 V rail at ss_cold.** The and2_0 cells that Yosys picked
+**Comparator clocks fail below a 1.0 V rail at ss_cold (ctrl_spice).** The and2_0 cells that Yosys picked
 could not drive 50 fF. Fix: clkbuf_4 on `clk_a` and `clk_b`. The logic still needs 1.0 V
 there because a nor2_1 on drv_en is slow at 0.95 V.
 
-**Start-up detector.** The first attempt had no falling threshold (its picoampere divider
+**Start-up detector (por).** The first attempt had no falling threshold (its picoampere divider
 could not follow a falling rail) and no operating point at ss_cold (an nfet of L = 20 um next
 to a floating node). The second uses stacks of 10 and 15 um devices, a 75 fF MIM capacitor on
 the sense node against coupling from the stacks' gates (a false trip at 0.6 V without it), and
