@@ -4,6 +4,8 @@ YOSYS ?= yosys
 HD_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CELLS_SPICE := $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
+HD_MODELS := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
+IVERILOG ?= iverilog
 
 .PHONY: all build ctrl test signoff ci eff-tt r4 blocks clean
 
@@ -11,7 +13,7 @@ all: build
 
 build: ctrl
 
-ctrl: build/spice/spirec_ctrl.spice
+ctrl: build/spice/spirec_ctrl.spice build/ctrl/spirec_ctrl_cosim.vvp
 
 build/ctrl/kit_stubs.v: rtl/kit_stubs.py
 	mkdir -p build/ctrl
@@ -20,9 +22,13 @@ build/ctrl/kit_stubs.v: rtl/kit_stubs.py
 build/ctrl/spirec_ctrl.raw.spice build/ctrl/spirec_ctrl.v &: rtl/spirec_ctrl.sv rtl/synth.tcl build/ctrl/kit_stubs.v
 	TMPDIR=/tmp $(YOSYS) -q -l build/ctrl/synth.log -c rtl/synth.tcl
 
-build/spice/spirec_ctrl.spice: build/ctrl/spirec_ctrl.raw.spice rtl/wrap_spice.py rtl/kit_stubs.py
+build/spice/spirec_ctrl.spice: build/ctrl/spirec_ctrl.raw.spice rtl/wrap_spice.py rtl/kit_stubs.py rtl/cell_areas.py
 	mkdir -p build/spice
 	$(PYTHON) rtl/wrap_spice.py $< $(CELLS_SPICE) $@
+
+# gate-level view of the logic for the efficiency bench (d_cosim)
+build/ctrl/spirec_ctrl_cosim.vvp: benches/spirec_ctrl_cosim.v build/ctrl/spirec_ctrl.v
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s spirec_ctrl_cosim -o $@ $^ $(HD_MODELS)
 
 test: build/ctrl/spirec_ctrl.v
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,5 @@
 idle: whole macro, input idle, rail held at 1.8 V, clock running
+.include $ROOT/cells/spirec_core.spice
 .include $ROOT/cells/spirec.spice
 
 Vsrc sp 0 0
@@ -8,8 +9,11 @@ Vrail vout 0 1.8
 
 * MCU pins: clock running, reset held for the first clock cycles
 .param clk_delay=0
-Vrst_n rst_n_src 0 pwl(0 0 2u 0 2.002u 1.8)
+Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
 .include $ROOT/benches/macro_pins.inc
+.include $ROOT/benches/step_hints.inc
+Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel
++ pad_p pad_n cmp_out rail_ok active spirec
 .save i(vrail) v(active)
 .tran 20n 20u
 

@@ -1,20 +1,22 @@
-* Whole macro with its MCU pins, shared by the eff, startup and idle decks
-* The deck sets clk_delay and drives rst_n_src.
+* Microcontroller pins and trim ties of the whole-macro benches
+* The deck sets clk_delay and drives rst_n_level (0 or 1). The macro instance is the deck's.
 
-* MCU pins through their output resistance
-Vclk clk_src 0 pulse(0 1.8 {clk_delay} 2n 2n 248n 500n)
-Rclk clk_src clk 1k
-Rrst_n rst_n_src rst_n 1k
-Rtest_en test_en 0 1k
-Rtest_sel test_sel 0 1k
+* Logic levels of the microcontroller. Its clock and reset source runs from the same rail and is
+* valid from 1.0 V, so every pin is held low until vout passes 1.0 V.
+Vclk clk_level 0 pulse(0 1 {clk_delay} 2n 2n 248n 500n)
+Btest_low test_level 0 v = 0
+Bclk_mcu clk_mcu 0 v = v(clk_level) * v(vout) * u(v(vout) - 1.0)
+Brst_n_mcu rst_n_mcu 0 v = v(rst_n_level) * v(vout) * u(v(vout) - 1.0)
+
+* pin drivers, kit buffers supplied from the rail
+Xclk_pin clk_mcu 0 0 vout vout clk sky130_fd_sc_hd__buf_2
+Xrst_n_pin rst_n_mcu 0 0 vout vout rst_n sky130_fd_sc_hd__buf_2
+Xtest_en_pin test_level 0 0 vout vout test_en sky130_fd_sc_hd__buf_2
+Xtest_sel_pin test_level 0 0 vout vout test_sel sky130_fd_sc_hd__buf_2
+
+* tester pads, not connected in operation
 Rpad_p pad_p 0 1Meg
 Rpad_n pad_n 0 1Meg
-
-* Time-step hints: breakpoints 1.0 to 1.75 ns after every clock edge. The kit's cell netlists
-* carry no junction areas, and with the default step the flops' pass gates overlap at an edge
-* and data races through. The hints are not connected to the macro.
-Vhint hint 0 pulse(0 1 {clk_delay + 1n} 0.25n 0.25n 0.25n 250n)
-Rhint hint 0 1k
 
 * operating code 17 on both comparators: tied high to the rail, low to ground
 Vta0 ta0 vout 0
@@ -27,10 +29,3 @@ Vtb1 tb1 0 0
 Vtb2 tb2 0 0
 Vtb3 tb3 0 0
 Vtb4 tb4 vout 0
-
-Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel
-+ pad_p pad_n cmp_out rail_ok active spirec
-
-* Decisions of a few millivolts need tight time-step control. With the default trtol the
-* comparators decided wrongly near the current's zero crossing in eff and the switches chattered.
-.options trtol=1 klu
