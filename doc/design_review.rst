@@ -252,3 +252,95 @@ bench was run for this review.
        repository, would be simulated with and without the hints.
      - ``ctrl_spice`` block bench
      - open
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first cut: the efficiency bench's logic at gate level, a new CI
+allocation, the clock and reset condition from a 1.0 V rail, and the extracted LSB. One reader
+with no part in the revision read it against the specification and the landed project by hand
+calculation and found the five cases below (P1 to P5). The rows after them (P6 to P10) are cases
+found by reading the first cut's netlists, benches and runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - P1
+     - high
+     - The CI allocation left out the bridges, the extraction and the model's own efficiency
+       runs, and came to about 210 CPU-minutes against 200.
+     - The allocation was rebuilt: at most 160 CPU-minutes with the drawn core, 200 in all.
+       The gate-level ``eff`` costs about 4 CPU-minutes a run with its bridges and kit cells.
+     - the whole ``.ci/run`` on a clean clone under ``/usr/bin/time`` (README's CPU table)
+     - see the CPU table
+   * - P2
+     - high
+     - A clock and reset source that starts only at 1.5 V never starts the macro, because the
+       detector enables the comparators near 1.1 V at ss_cold and the passive rail stays
+       below 1.5 V. Benches with the pins at 1.8 V from time zero hid it.
+     - Interface condition: ``clk`` and ``rst_n`` valid from a 1.0 V rail. The whole-macro
+       benches drive every pin through a kit buffer supplied from ``vout`` and hold it low
+       until ``vout`` passes 1.0 V.
+     - row startup at every corner in CI
+     - done
+   * - P3
+     - medium
+     - In a gate-level ``eff`` with ideal bridges, ``rail_ok``, ``q_a`` and ``q_b`` would
+       enter the logic with no load and no real threshold, and a slow ``rail_ok`` edge could
+       not glitch the driver enable.
+     - A kit cell on transistors, supplied from ``vout``, on each side of every bridge
+       (``benches/ctrl_gates.inc``); ``make eff-transistor`` runs the same bench with the
+       logic on transistors.
+     - ``make eff-transistor`` at tt, ss_cold and ff_hot, phase 0: 4 pulses each, PCE within
+       0.044, VCE within 0.00001 and reverse charge within 0.005 percentage points of the
+       gate-level runs
+     - done
+   * - P4
+     - medium
+     - A tight-step window tied to the bench clock ends before the slowest decisions at
+       ss_cold, so a window accepted at tt could give false figures there.
+     - Such a window is referenced to the comparators' clocks and lasts at least 10 ns plus
+       the clock path. The one tried (0.25 ns over 16 ns) cost more than ``trtol=1`` alone
+       and was not kept, so ``eff`` has no window.
+     - design notes, the window trial at tt
+     - closed, no window in use
+   * - P5
+     - medium
+     - With a rounding residual up to LSB/2 and a three-read majority, about 10% of trims
+       exceed the 1.5 mV stretch row.
+     - The search's last two steps read up to 128 times and stop early once the vote is
+       decided; the model gives the stretch yield.
+     - model's trim yield and ``spirec/trim.py`` (the model's stage, not built)
+     - open
+   * - P6
+     - high
+     - ``eff`` with the default ``trtol`` gave 28 pulses and 12.8% reverse charge at tt, so
+       its figures rest on the step control.
+     - ``trtol=1`` kept. A reference run at ss_cold with ``reltol=1e-4`` on top gave the same
+       figures (PCE 97.528% against 97.530%, reverse charge 0.651% in both).
+     - design notes; README
+     - done
+   * - P7
+     - medium
+     - The kit's cell netlists carry no junction areas, and the flops race at the default
+       step.
+     - The build adds areas to every transistor of the logic's cells by a rule taken from
+       the kit's extracted flop. The race remains at a 20 ns step limit at tt and ff_hot, so
+       ``startup`` and ``idle`` keep the time-step hints.
+     - ``ctrl_spice`` with and without the 0.2 ns step, at tt, ss_cold and ff_hot;
+       ``tests/test_cell_areas.py``
+     - done, hints kept
+   * - P8
+     - medium
+     - The microcontroller's pins came from ideal 1.8 V sources, so the logic was clocked
+       while the rail was empty.
+     - As P2.
+     - row startup
+     - done

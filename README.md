@@ -117,6 +117,12 @@ Pass the tests (build, pytest, then the whole sign-off run; this is what CI call
   raw `test_en` opens both switches without waiting for a clock edge.
 - `rst_n` is held low for the first clock cycles after the microcontroller starts, so that
   `active` rises only over fresh comparator decisions.
+- The clock and reset source runs from the same rail and must give valid `clk` and `rst_n`
+  levels from a rail of 1.0 V. The detector enables the comparators near 1.1 V at ss_cold,
+  while a microcontroller may need 1.5 V to start, and the passive rail alone never gets
+  there. That source's own current counts in the 20 uA allowed while `active` is low. The
+  whole-macro benches drive every pin through a kit buffer supplied from `vout` and hold the
+  pins low until `vout` passes 1.0 V.
 
 ## Trim
 

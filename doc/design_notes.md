@@ -32,13 +32,53 @@ ground, the switch junction clamps it, and the unit loads the node for that one 
 the next precharge the plate sits near the rail less a junction drop and the unit is out.
 Fix: the trim procedure discards one read after every code change.
 
-**The efficiency bench is about six times over its CPU budget.** One run takes about 17
-CPU-minutes against the 3 planned, because the whole macro has some 1,150 transistors (two thirds
-of them in the logic's kit cells) and each clock edge costs about 90 time points at `trtol=1`.
-We tried the default `trtol` with the time-step hints kept. A run then took about 10 CPU-minutes,
-but the switches chattered (24 to 31 pulses at tt and ss_cold) and the reverse charge rose to
-4.2 to 8.5%, so the comparators were deciding wrongly near the zero crossing. `trtol=1` stays,
-and the budget is on the pending list.
+**The efficiency bench was about six times over its CPU budget.** One run took about 17
+CPU-minutes against the 3 planned, because the whole macro has some 1,150 transistors (two
+thirds of them in the logic's kit cells) and each clock edge cost about 90 time points at
+`trtol=1`. The default `trtol` is no way out. With the time-step hints kept a run took about
+10 CPU-minutes, but the switches chattered (24 to 31 pulses at tt and ss_cold) and the reverse
+charge rose to 4.2 to 8.5%, so the comparators were deciding wrongly near the zero crossing.
+Fix: in `eff` the logic runs at gate level in Icarus inside the ngspice run (`d_cosim`, the
+synthesised netlist with the kit's cell models), with a kit cell on transistors on each side of
+every bridge (`benches/ctrl_gates.inc`). The hints go from `eff` and `trtol=1` stays. One run
+now takes about 4 CPU-minutes (222 s at tt, 229 s at ss_cold and 246 s at ff_hot, phase 0, with
+other runs sharing the machine). The same bench with the logic on transistors
+(`make eff-transistor`) gives the same pulse count and figures within 0.05 percentage points at
+all three corners (see the README).
+
+**A tight-step window around the decisions cost more than it saved (eff, tt).** We tried the
+default `trtol` with breakpoints every 0.25 ns over the first 16 ns after each clock edge, a
+window that covers the clock path (about 3 ns to `clk_a`) and a sub-millivolt decision at
+ss_cold (3.4 ns) with room to spare. The figures matched the `trtol=1` run (4 pulses, PCE
+97.605%, reverse charge 0.430%), but the run took 405 CPU-seconds against 222, because every
+breakpoint restarts the step from its minimum. Not kept.
+
+**Is `trtol=1` tight enough? (eff, ss_cold)** We ran the gate-level bench once at ss_cold,
+phase 0, with `reltol=1e-4` on top of `trtol=1`. It gave 4 pulses, PCE 97.528%, VCE 0.93581 and
+0.651% reverse charge, against 97.530%, 0.93581 and 0.651% from the CI setting, in 8.2 against
+3.8 CPU-minutes.
+
+**The logic's cells had no junction areas.** The kit's cell netlists carry no `ad`, `as`, `pd`
+or `ps`. Fix: the build writes a copy of each used cell with areas on every transistor
+(`rtl/cell_areas.py`, into `build/spice/spirec_ctrl.spice`). Each terminal gets 0.217 um of
+diffusion beside its gate and 0.588 um of perimeter besides its width, the averages of the kit's
+`sky130_fd_sc_hd__dfrtp_1` as extracted from its layout by `signoff extract signoff/spirec.toml
+sky130_fd_sc_hd__dfrtp_1` (5.81 um2 and 59.8 um on 26.8 um of terminal width, so the rule
+gives that flop's totals exactly). The hints are still needed. `ctrl_spice` with areas and a
+20 ns step limit in place of 0.2 ns gave drv_en at 4.02 us at ss_cold (0.2 ns answer 4.00 us),
+but drv_en never rose at tt and ff_hot. So the flops still race at a coarse step, and
+`startup` and `idle` keep the hints (`benches/step_hints.inc`).
+
+**The start-up bench ran 3.5 input cycles for an answer near 0.2 (startup).** It took about
+19 CPU-minutes a corner. Fix: the transient stops half an input cycle after `active` has risen
+and stayed high. If `active` never does, the run ends at 3.5 cycles and prints that length as
+the figure, which fails the row. A corner now takes about 2.7 CPU-minutes at tt.
+
+**The microcontroller's pins reached 1.8 V while the rail was empty (startup, eff, idle).**
+They came from ideal 1.8 V sources, so the logic was clocked before any real clock source could
+run. Fix: each pin is driven through a kit buffer supplied from `vout`, and the pins are held
+low until `vout` passes 1.0 V (`benches/macro_pins.inc`). At tt the enable time stayed at 0.21
+input cycles. The idle figure now includes the pin buffers' own current (9.68 uW against 9.40).
 
 **The trim bench used two threads a run.** libngspice reads no `.spiceinit` from the run
 folder, so the trim session ran the models on its default of two threads, and four samples in
