@@ -7,9 +7,7 @@ UNIT_W = 1.0
 UNIT_L = 1.0
 SWITCH_W = 0.42
 SWITCH_L = 0.15
-BOTTOM_WIRE_FF = 0.2
-FIXED_W = 13.0
-FIXED_L = 14.0
+FIXED_SIDE = 9.5
 BITS = 5
 UNITS = 2**BITS - 1
 MID = 2 ** (BITS - 1)
@@ -30,8 +28,6 @@ def unit(side, index, gate):
     return [
         f"XC{side}{index} f{side} {bottom} sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={UNIT_L}",
         switch(f"MS{side}{index}", bottom, gate),
-        "* estimated wire load",
-        f"CW{side}{index} {bottom} vss {BOTTOM_WIRE_FF}f",
     ]
 
 
@@ -64,8 +60,11 @@ def main():
         "",
         "* fixed node load",
         "* sets the LSB, and being MIM it makes the step track the capacitor corner",
-        f"XCfa fa vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_W} l={FIXED_L}",
-        f"XCfb fb vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_W} l={FIXED_L}",
+        "* two square pieces a node, so that the layout can place them ABBA about the array",
+        f"XCfa1 fa vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_SIDE} l={FIXED_SIDE}",
+        f"XCfa2 fa vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_SIDE} l={FIXED_SIDE}",
+        f"XCfb1 fb vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_SIDE} l={FIXED_SIDE}",
+        f"XCfb2 fb vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_SIDE} l={FIXED_SIDE}",
         ".ends spirec_trim",
         "",
     ]

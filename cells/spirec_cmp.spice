@@ -38,12 +38,4 @@ XMNln outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.43
 * trim bank and fixed load
 Xtrim fa fb c0 c1 c2 c3 c4 vdd vss spirec_trim
 
-* estimated wire load
-Cwfa fa vss 10f
-* estimated wire load
-Cwfb fb vss 10f
-* estimated wire load
-Cwop outp vss 2f
-* estimated wire load
-Cwon outn vss 2f
 .ends spirec_cmp
