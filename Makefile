@@ -5,7 +5,7 @@ HD_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CELLS_SPICE := $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
 
-.PHONY: all build ctrl test signoff ci eff-tt r4 blocks clean
+.PHONY: all build ctrl layout layout-png test signoff ci eff-tt r4 blocks clean
 
 all: build
 
@@ -23,6 +23,18 @@ build/ctrl/spirec_ctrl.raw.spice build/ctrl/spirec_ctrl.v &: rtl/spirec_ctrl.sv 
 build/spice/spirec_ctrl.spice: build/ctrl/spirec_ctrl.raw.spice rtl/wrap_spice.py rtl/kit_stubs.py
 	mkdir -p build/spice
 	$(PYTHON) rtl/wrap_spice.py $< $(CELLS_SPICE) $@
+
+# drawn comparator core; klayout.db needs KLayout's Python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/spirec_cmp.gds
+
+build/gds/spirec_cmp.gds: layout/spirec_cmp.py
+	$(LAYOUT_PYTHON) layout/spirec_cmp.py
+
+# picture for the documents, rewritten only on request
+layout-png:
+	$(LAYOUT_PYTHON) layout/spirec_cmp.py --png
 
 test: build/ctrl/spirec_ctrl.v
 	$(PYTHON) -m pytest -q tests

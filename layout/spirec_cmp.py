@@ -88,7 +88,7 @@ PITCH_Y = 4.0
 COLUMNS = 10
 ROWS = 10
 LIVE = 8
-FIXED_SIDE = 9.5
+FIXED_SIDE = 9.75
 FIXED_GAP = 2.0
 BUS_PITCH = 0.40
 
@@ -304,8 +304,17 @@ def device_width(device):
     return 2 * end_region(device.l) + (count - 1) * inner_region(device.l) + count * device.l
 
 
-# channel tracks, bottom to top: nets of the NMOS row low, of the PMOS row high
-TRACKS = ["inp", "inn", "sa", "sb", "clk", "fb", "fa", "outp", "outn", "tp", "tn"]
+# Channel tracks, bottom to top: nets of the NMOS row low, of the PMOS row high. Grounded
+# shields (None) sit between the tracks of the preamp and latch nodes, so that fa and fb,
+# outp and outn, tp and tn each see the same neighbours; without them the extracted
+# comparator tripped 20 mV off balance at code 16.
+TRACKS = [None, "inp", None, "inn", None, "sa", None, "sb", None, "clk", None, "fb", None, "fa",
+          None, "outp", None, "outn", None]
+PAIRS = [("fa", "fb"), ("sa", "sb"), ("inp", "inn"), ("outp", "outn")]
+
+# Latch PMOS sources are joined in place, next to each other. They stay off the channel
+# because the trip point moved 6 mV per fF of difference between them.
+LOCAL = ("tp", "tn")
 TRACK_PITCH = 0.46
 TRACK_HEIGHT = 0.30
 
@@ -374,12 +383,15 @@ def place_row(devices, gaps, edge_y, nmos):
 latch_n = Device(["vss", "outp"], ["outn"], 1.5, 0.5, lvt=True)
 reset_a = Device(["outp", "vss"], ["fa"], 1.5, 0.5)
 input_a = Device(["fa", "sa"], ["inp"], 2.0, 1.0)
-input_b = Device(["sb", "fb"], ["inn"], 2.0, 1.0)
-feet = Device(["sa", "vss", "sb", "vss", "sa"], ["clk"] * 4, 5.0, 0.15)
-nmos_row = [latch_n, reset_a, input_a, input_b, feet,
+input_b = Device(["fb", "sb"], ["inn"], 2.0, 1.0)
+# feet as four islands, so that sa and sb have the same diffusion
+foot_a = Device(["vss", "sa"], ["clk"], 5.0, 0.15)
+foot_b = Device(["sb", "vss"], ["clk"], 5.0, 0.15)
+nmos_row = [latch_n, reset_a, input_a, input_b, foot_a, foot_b,
+            foot_b.mirrored(False), foot_a.mirrored(False),
             input_b.mirrored(False), input_a.mirrored(False),
             reset_a.mirrored(True), latch_n.mirrored(True)]
-nmos_gaps = [0.9, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.9]
+nmos_gaps = [0.9, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.9]
 
 latch_p = Device(["outp", "tp"], ["outn"], 4.6, 0.5, lvt=True)
 supply_a = Device(["tp", "vdd"], ["fa"], 4.6, 0.5)
@@ -444,7 +456,11 @@ def track_centre(net):
 
 
 spans = {}
+local = {}
 for nmos, net, x, is_gate, low, high in stubs:
+    if net in LOCAL:
+        local.setdefault(net, []).append((x, low, high))
+        continue
     if net == "vss":
         box("met1", x - 0.13, RAIL_VSS + 0.3, x + 0.13, high)
         continue
@@ -477,9 +493,28 @@ for net, x in (("fa", fa_drop), ("fb", fb_drop)):
     square("via2", x, (bottom + top_edge) / 2, 0.2)
     spans[net].append(x)
 
+for net, ends in local.items():
+    box("met1", min(end[0] for end in ends) - 0.13, max(end[1] for end in ends),
+        max(end[0] for end in ends) + 0.13, min(end[2] for end in ends))
+
+# paired tracks run over the same span
+for first, second in PAIRS:
+    joined = spans[first] + spans[second]
+    spans[first] = spans[second] = [min(joined), max(joined)]
 for net, xs in spans.items():
     bottom, top_edge = track_y(net)
     box("met2", min(xs) - 0.13 - 0.085, bottom, max(xs) + 0.13 + 0.085, top_edge)
+
+# shields, tied to ground at the channel's left end
+shield_x = core_left + 0.3
+shield_right = max(max(xs) for xs in spans.values()) + 0.215
+for number, net in enumerate(TRACKS):
+    if net is None:
+        bottom = CHANNEL_BOTTOM + number * TRACK_PITCH
+        box("met2", shield_x - 0.16, bottom, shield_right, bottom + TRACK_HEIGHT)
+        square("via", shield_x, bottom + TRACK_HEIGHT / 2, 0.15)
+top_shield = CHANNEL_BOTTOM + (len(TRACKS) - 1) * TRACK_PITCH + TRACK_HEIGHT / 2
+box("met1", shield_x - 0.13, RAIL_VSS + 0.3, shield_x + 0.13, top_shield + 0.16)
 
 # ---------------------------------------------------------------- ports
 
@@ -505,7 +540,7 @@ def check_stubs():
     """Stubs of the two rows that reach the channel from opposite sides must not touch."""
     clashes = []
     down = [stub for stub in stubs if stub[0] and stub[1] not in ("vss", "vdd")]
-    up = [stub for stub in stubs if not stub[0] and stub[1] not in ("vss", "vdd")]
+    up = [stub for stub in stubs if not stub[0] and stub[1] not in ("vss", "vdd") + LOCAL]
     for low_stub in down:
         for high_stub in up:
             if abs(low_stub[2] - high_stub[2]) >= 0.40 or low_stub[1] == high_stub[1]:

@@ -50,8 +50,8 @@ def test_sign_only_search_would_truncate():
 
 
 def test_known_codes_and_sign():
-    assert trim.search(ModelTester(+20e-3), "a") == 10
-    assert trim.search(ModelTester(-20e-3), "a") == 22
+    assert trim.search(ModelTester(+20e-3), "a") == 9
+    assert trim.search(ModelTester(-20e-3), "a") == 23
     assert trim.search(ModelTester(0.0), "a") == 16
 
 
@@ -73,8 +73,9 @@ def test_trip_point_outside_bracket_fails():
 
 
 def test_residual_after_trim_is_half_lsb():
-    for tenth in range(-150, 150, 7):
-        offset = tenth * 0.3e-3
+    # offsets over the bank's reach, 15 LSB either side of mid-code
+    for step in range(-40, 41, 3):
+        offset = step / 40 * 15 * trim.LSB_V
         tester = ModelTester(offset)
         code, trips = trim.characterise(tester, "a")
         assert abs(trips[code]) <= trim.LSB_V / 2 + 0.1e-3
