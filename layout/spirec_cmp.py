@@ -554,9 +554,13 @@ def write_png(path):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(GDS, True)
+    colours = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                           "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if os.path.exists(colours):
+        view.load_layer_props(colours)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(path, 900, 700)
+    view.save_image(path, 800, 700)
 
 
 if __name__ == "__main__":
