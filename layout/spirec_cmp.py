@@ -75,12 +75,6 @@ def via2(x, y):
     square("met3", x, y, 0.37)
 
 
-def via3(x, y):
-    square("via3", x, y, 0.2)
-    square("met3", x, y, 0.38)
-    square("met4", x, y, 0.38)
-
-
 # ---------------------------------------------------------------- trim bank
 
 PITCH_X = 3.0
@@ -133,7 +127,7 @@ def assign_sites():
 
 
 def unit_cell(x, y, group):
-    """One trim site at cell origin (x, y): MIM unit, its switch, and the row's share of lines."""
+    """One trim site at cell origin (x, y): MIM unit with its bottom-plate switch below it."""
     capm = (x + 0.9, y + 3.9, x + 1.9, y + 4.9)
     drain_x = x + 1.6
     gate_x = drain_x - 0.215
@@ -305,9 +299,9 @@ def device_width(device):
 
 
 # Channel tracks, bottom to top: nets of the NMOS row low, of the PMOS row high. Grounded
-# shields (None) sit between the tracks of the preamp and latch nodes, so that fa and fb,
-# outp and outn, tp and tn each see the same neighbours; without them the extracted
-# comparator tripped 20 mV off balance at code 16.
+# shields (None) between all tracks give both nets of a pair the same neighbours. The first
+# extracted cut, unshielded and with shared diffusion in the feet, tripped 20 mV off balance
+# at code 16.
 TRACKS = [None, "inp", None, "inn", None, "sa", None, "sb", None, "clk", None, "fb", None, "fa",
           None, "outp", None, "outn", None]
 PAIRS = [("fa", "fb"), ("sa", "sb"), ("inp", "inn"), ("outp", "outn")]
@@ -322,7 +316,7 @@ stubs = []
 
 
 def draw_device(device, x0, edge_y, nmos):
-    """Device with its channel-side edge at edge_y; returns the stubs as (net, x, is_gate)."""
+    """Device with its channel-side edge at edge_y; returns (net, x, is_gate, low, high) stubs."""
     w, l = device.w, device.l
     y0, y1 = (edge_y - w, edge_y) if nmos else (edge_y, edge_y + w)
     x1 = x0 + device_width(device)
@@ -371,9 +365,7 @@ def place_row(devices, gaps, edge_y, nmos):
     widths = [device_width(device) for device in devices]
     total = sum(widths) + sum(gaps)
     x = AXIS_X - total / 2
-    placed = []
     for number, device in enumerate(devices):
-        placed.append((device, x))
         for stub in draw_device(device, x, edge_y, nmos):
             stubs.append((nmos,) + stub)
         x += widths[number] + (gaps[number] if number < len(gaps) else 0)
@@ -416,6 +408,11 @@ def track_y(net):
     return bottom, bottom + TRACK_HEIGHT
 
 
+def track_centre(net):
+    bottom, top_edge = track_y(net)
+    return (bottom + top_edge) / 2
+
+
 nmos_span = place_row(nmos_row, nmos_gaps, NMOS_TOP, True)
 pmos_span = place_row(pmos_row, pmos_gaps, PMOS_BOTTOM, False)
 core_left = min(nmos_span[0], pmos_span[0]) - 1.0
@@ -450,11 +447,6 @@ for line in range(len(ROW_NETS)):
     box("met2", x, bottom, x + 0.26, ARRAY_Y + (ROWS - 1) * PITCH_Y + 3.0)
 
 # stubs: S/D and gates to their track, supplies to their rail
-def track_centre(net):
-    bottom, top_edge = track_y(net)
-    return (bottom + top_edge) / 2
-
-
 spans = {}
 local = {}
 for nmos, net, x, is_gate, low, high in stubs:
@@ -564,9 +556,6 @@ def write_png(path):
 
 
 if __name__ == "__main__":
-    if "--stubs" in sys.argv:
-        for stub in sorted(stubs, key=lambda item: item[2]):
-            print(("n" if stub[0] else "p"), stub[1], round(stub[2], 3))
     clashes = check_stubs()
     if clashes:
         sys.exit(f"channel stubs clash: {clashes}")
