@@ -7,11 +7,11 @@ HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
 HD_MODELS := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
 IVERILOG ?= iverilog
 
-.PHONY: all build ctrl test signoff ci eff-tt r4 blocks clean
+.PHONY: all build ctrl layout layout-png test signoff ci eff-tt r4 blocks clean
 
 all: build
 
-build: ctrl
+build: ctrl layout
 
 ctrl: build/spice/spirec_ctrl.spice build/ctrl/spirec_ctrl_cosim.vvp
 
@@ -30,6 +30,18 @@ build/spice/spirec_ctrl.spice: build/ctrl/spirec_ctrl.raw.spice rtl/wrap_spice.p
 build/ctrl/spirec_ctrl_cosim.vvp: benches/spirec_ctrl_cosim.v build/ctrl/spirec_ctrl.v
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s spirec_ctrl_cosim -o $@ $^ $(HD_MODELS)
 
+# drawn comparator core; klayout.db needs KLayout's Python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/spirec_cmp.gds
+
+build/gds/spirec_cmp.gds: layout/spirec_cmp.py
+	$(LAYOUT_PYTHON) layout/spirec_cmp.py
+
+# picture for the documents, rewritten only on request
+layout-png:
+	$(LAYOUT_PYTHON) layout/spirec_cmp.py --png
+
 test: build/ctrl/spirec_ctrl.v
 	$(PYTHON) -m pytest -q tests
 
@@ -41,6 +53,7 @@ ci: build test
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	signoff run signoff/spirec.toml
+	signoff run signoff/spirec_cmp.toml
 
 # main job: the efficiency bench at the typical corner
 eff-tt: build
