@@ -5,7 +5,7 @@ HD_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CELLS_SPICE := $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
 
-.PHONY: all build ctrl test signoff ci eff-tt r4 blocks clean
+.PHONY: all build ctrl test signoff ci eff-tt r4 blocks crossings clean
 
 all: build
 
@@ -49,6 +49,16 @@ r4:
 BLOCK_BENCHES := cmp_lsb cmp_delay switch_ron adiode_turnoff adiode_r4 tmux por por_iq ctrl_spice passive
 blocks: build
 	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner tt || exit 1; done
+
+# outside CI: every block bench at each crossing corner of benches/blocks.toml, one run at a
+# time; a failed run is logged and the rest still run, and the target fails at the end
+CROSSINGS := ss_hot ff_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high
+crossings: build
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
+	  signoff sim benches/blocks.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: failed"; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

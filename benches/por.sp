@@ -18,16 +18,19 @@ meas tran voff_v find v(vdd) when v(rail_ok)=0.5*v(vdd) fall=1 td=9m
 meas tran von_fast_v find v(vdd) when v(rail_ok)=0.5*v(vdd) rise=1 td=18.6m
 meas tran voff_fast_v find v(vdd) when v(rail_ok)=0.5*v(vdd) fall=1 td=18.66m
 let hyst_v = von_v - voff_v
+let hyst_fast_v = von_fast_v - voff_fast_v
 echo "von_v = $&von_v"
 echo "voff_v = $&voff_v"
 echo "hyst_v = $&hyst_v"
 echo "von_fast_v = $&von_fast_v"
 echo "voff_fast_v = $&voff_fast_v"
+echo "hyst_fast_v = $&hyst_fast_v"
 
 * Edges of rail_ok over the whole run (4 expected)
-* The 1 mV offset keeps the all-zero start from counting as high.
+* A level counts as high only 10 mV above half the rail and with the rail above 0.1 V,
+* because at 85 C leakage leaves rail_ok a few mV up while the rail sits at 0 V.
 let points = length(time)
-let high = v(rail_ok) gt (0.5*v(vdd) + 1m)
+let high = (v(rail_ok) gt (0.5*v(vdd) + 10m)) and (v(vdd) gt 0.1)
 let toggles = mean(abs(high[1,points-1] - high[0,points-2])) * (points - 1)
 echo "toggles = $&toggles"
 
@@ -35,6 +38,11 @@ echo "toggles = $&toggles"
 let below = (v(vdd) lt (voff_v - 0.05)) * (time lt 18.5m)
 let low_max_v = vecmax(v(rail_ok) * below)
 echo "low_max_v = $&low_max_v"
+
+* The same on the fast rise, where the stacks couple the rail into the sense node
+let below_fast = (v(vdd) lt (voff_v - 0.05)) * (time gt 18.6m) * (time lt 18.65m)
+let low_max_fast_v = vecmax(v(rail_ok) * below_fast)
+echo "low_max_fast_v = $&low_max_fast_v"
 .endc
 
 .end

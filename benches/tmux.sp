@@ -152,6 +152,25 @@ foreach mode 0 1
   end
 end
 
+* Off input above the rail in test mode
+* inx stands for inp or inn, which the source can drive above the rail while the pads are
+* routed. The sweep finds how far above the rail inx may go before its off switch passes
+* 100 nA, the leakage budget, and 1 uA.
+alter Vtsel_dc dc = $vhi
+alter Vpadp dc = 0
+alter Vpadn dc = 0
+alter Vvref dc = $vhi
+let top_v = $vhi + 0.5
+set vtop = "$&top_v"
+dc Vinx $vhi $vtop 2m
+let leak = abs(i(Vinx))
+meas dc over_100na_v find v(inx) when leak=100n
+meas dc over_1ua_v find v(inx) when leak=1u
+let over_100na_mv = 1000*(over_100na_v - $vhi)
+let over_1ua_mv = 1000*(over_1ua_v - $vhi)
+set over_100na = "$&over_100na_mv"
+set over_1ua = "$&over_1ua_mv"
+
 * Break-before-make in both directions
 alter Vtsel_dc dc = 0
 alter Vinx dc = 1.8
@@ -178,6 +197,8 @@ echo "route_err_mv = $route_err"
 echo "ron_max_ohm = $ron_max"
 echo "leak_max_na = $leak_max"
 echo "leak_2v_na = $leak_2v"
+echo "above_rail_100na_mv = $over_100na"
+echo "above_rail_1ua_mv = $over_1ua"
 echo "bbm_gap_ns = $&gap"
 .endc
 .end

@@ -97,7 +97,7 @@ XMP_testf3 test_fb test_f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244
 
 * Transmission gates
 * Low-Vt devices, because at vdd = 1.5 V and ss_cold a standard-Vt pair leaves a dead band
-* near 0.9 V. Both are long to hold the off leakage at vdd = 1.8 V under 1 nA.
+* near 0.9 V. Both are long against off leakage, which the PMOS sets at ff_hot.
 * low end of the range, L = 0.3 cuts its leakage tenfold
 XMN_inx cp norm_n inx vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=2 ad=3.36 as=6.96 pd=24.56 ps=49.16
 * alone near 0.9 V at ss_cold, about 1.4 kOhm there
