@@ -18,16 +18,14 @@ Xtest_sel_pin test_level 0 0 vout vout test_sel sky130_fd_sc_hd__buf_2
 Rpad_p pad_p 0 1Meg
 Rpad_n pad_n 0 1Meg
 
-* Operating code 17 on both comparators, tied high to the rail and low to ground through 1 kOhm.
-* With 0 V ties the extracted coupling between the code lines stalled Newton (ten times the
-* iterations in idle).
-Rta0 ta0 vout 1k
-Rta1 ta1 0 1k
-Rta2 ta2 0 1k
-Rta3 ta3 0 1k
-Rta4 ta4 vout 1k
-Rtb0 tb0 vout 1k
-Rtb1 tb1 0 1k
-Rtb2 tb2 0 1k
-Rtb3 tb3 0 1k
-Rtb4 tb4 vout 1k
+* operating code 17 on both comparators: tied high to the rail, low to ground
+Vta0 ta0 vout 0
+Vta1 ta1 0 0
+Vta2 ta2 0 0
+Vta3 ta3 0 0
+Vta4 ta4 vout 0
+Vtb0 tb0 vout 0
+Vtb1 tb1 0 0
+Vtb2 tb2 0 0
+Vtb3 tb3 0 0
+Vtb4 tb4 vout 0

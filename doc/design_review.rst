@@ -344,3 +344,81 @@ found by reading the first cut's netlists, benches and runs.
      - As P2.
      - row startup
      - done
+   * - P9
+     - serious
+     - The first extracted comparator had a 20 mV systematic offset at code 16 (unequal foot
+       junctions, track spans and latch-source capacitance).
+     - Feet as four islands, shielded tracks of equal span, latch sources joined in place.
+     - ``cmp_lsb`` at tt (trip -0.84 mV at code 16, extracted); ``decide`` code difference 0
+       at tt, ss_cold and ff_hot in ``signoff run signoff/spirec_cmp.toml``
+     - done
+   * - P10
+     - serious
+     - A trim unit drawn on the wrong code bit would go unseen by the offset rows, since the
+       search corrects around it.
+     - Planted layout fault ``trim_unit_wrong_bit``.
+     - ``signoff run signoff/spirec_cmp.toml``, caught by LVS
+     - done
+   * - P11
+     - serious
+     - The extracted trim reach at ff_hot is 36.6 mV against the 41 mV budget, because the
+       LSB falls 15% from tt to ff_hot.
+     - None. The locked reach row holds at tt (43.2 mV extracted in ``cmp_lsb``).
+     - ``cmp_lsb`` at ff_hot; pending ``cmp_reach_ff_hot``
+     - open
+   * - P12
+     - minor
+     - The extracted comparator energy at tt is 2.07 pJ idle and 3.81 pJ balanced against
+       2.0 and 3.5 pJ.
+     - None yet. The node capacitance follows the 2.88 mV LSB. The idle row is met.
+     - ``cmp_delay`` at tt; pending ``cmp_energy``
+     - open
+   * - P13
+     - serious
+     - At ss_cold the comparator needs a 0.95 V rail and the passive rail reaches 1.172 V, so
+       V_off of at least 1.00 V and V_on of at most 1.072 V leave 72 mV for 0.1 V of
+       hysteresis.
+     - None in the detector (V_on 1.062 V, hysteresis 0.104 V, V_off 0.958 V). A comparator
+       copy with low-Vt second-stage PMOS decided at 0.92 V and is not adopted.
+     - ``por`` and ``cmp_delay --at vrail=V`` at ss_cold; pending ``por_voff_ss_cold``
+     - open
+   * - P14
+     - serious
+     - The detector's hysteresis was 25 to 33 mV.
+     - Five-to-one hysteresis branch and a 30/1 high-Vt sense device.
+     - ``por`` at three corners and five crossings, 8 mismatch samples at ss_cold
+       (0.103 V or more)
+     - done
+   * - P15
+     - serious
+     - With a standard-Vt first inverter, ``rail_ok`` stayed high on a 36 mV/us collapse at
+       ss_cold.
+     - Low-Vt first inverter and a 10 fF guard.
+     - ``por`` fast ramp
+     - done
+   * - P16
+     - serious
+     - V_off lies under the comparator's lowest working rail plus 0.05 V at tt, ff_hot, ss_hot
+       and ff_cold, and at ss_hot the logic and the latch fail near V_off (0.65 V).
+     - None yet. A comparator that works lower, or a detector that follows the comparator,
+       would change the architecture.
+     - ``cmp_delay --at vrail=V``, ``adiode_r4 --at vrail=0.6``; pending ``por_voff_corners``
+       and ``low_rail_ss_hot``
+     - open
+   * - P17
+     - minor
+     - Test mux leakage at ff_hot against the 100 nA budget, and an input above the rail in
+       test mode turns an off switch on.
+     - Leakage 91.4 nA. Interface condition: ``inp`` and ``inn`` stay within the rail in test
+       mode.
+     - ``tmux`` at three corners
+     - done
+   * - P18
+     - serious
+     - Crossing misses on the schematic before the comparator was drawn: NMOS on-resistance
+       1.61 ohm at ss_hot, trim reach 37.4 mV at ss_cold with res and cap low, balanced
+       energy 4.00 pJ at ff_hot with res and cap high.
+     - None yet.
+     - ``make crossings``; pending ``crossing_nmos_ron``, ``crossing_trim_reach``,
+       ``crossing_cmp_energy``
+     - open

@@ -11,3 +11,10 @@ def test_trim_bank_matches_its_generator(tmp_path):
     subprocess.run([sys.executable, str(tmp_path / "gen_trim.py")], check=True)
     assert (tmp_path / "spirec_trim.spice").read_text() == \
         (ROOT / "cells/spirec_trim.spice").read_text()
+
+
+def test_start_up_detector_matches_its_generator(tmp_path):
+    shutil.copy(ROOT / "cells/gen_por.py", tmp_path / "gen_por.py")
+    subprocess.run([sys.executable, str(tmp_path / "gen_por.py")], check=True)
+    assert (tmp_path / "spirec_por.spice").read_text() == \
+        (ROOT / "cells/spirec_por.spice").read_text()

@@ -108,6 +108,36 @@ are about 0.03 mV and 0.08 pJ.
 thresholds add up to about the rail. Fix: low-Vt latch pairs, 3.4 ns now. Their mismatch
 coefficients are larger, but the offset spread over samples did not change (6.5 mV).
 
+**Offset of 20 mV at code 16 on the first extracted core (cmp_lsb, tt).** The clocked feet shared
+diffusion, so `sa` had more junction than `sb`. Paired tracks had different spans, and adjacent
+tracks gave `fa` and `outp` couplings that `fb` and `outn` lacked. The latch sources `tp` and
+`tn` differed by 0.33 fF, and that gap alone moved the trip by 2 mV in a netlist test. Fix: the
+feet are four islands, paired tracks run over the same span with grounded shields between all
+tracks, and `tp` and `tn` are joined in place. The trip at code 16 is now -0.84 mV (extracted).
+
+**Extracted LSB (cmp_lsb).** Without wire loads the schematic gives 3.61 mV at tt, and the first
+extracted core with the old 13 x 14 um fixed load gave 3.05 mV. We tried fixed loads of two
+9.75 um squares a node and then two 9.65 um squares. The second gives 2.88 mV at tt on the
+extracted core, inside the 2.75 to 2.9 mV target, and the trim search's half LSB follows it
+(`LSB_V`, 2.88 mV).
+
+**Reach at ff_hot (cmp_lsb, extracted).** The reach is 43.2 mV at tt and 46.5 mV at ss_cold but
+36.6 mV at ff_hot, because the LSB falls 15% from tt to ff_hot, as it did on the schematic. An
+LSB inside the window at tt cannot give 41 mV at ff_hot. The locked reach row is held at tt and
+is met there. Open (pending list).
+
+**Comparator energy (cmp_delay, extracted, tt).** The energy is 2.07 pJ idle and 3.81 pJ for a
+balanced decision, against 2.0 and 3.5 pJ, because the node capacitance follows the finer LSB.
+Idle power stays at about 11.3 uW against the 20 uW row. Open (pending list).
+
+**Code pins tied through 1 kOhm slowed the efficiency bench (eff, tt, extracted).** While the
+layout was being balanced, the idle bench on one version of the extracted core took 1287
+CPU-seconds with the code pins tied by 0 V sources and 73 with 1 kOhm ties, so the ties were
+changed. With 1 kOhm ties, and with 1 kOhm plus 1 pF, `eff` then slowed to over 15 minutes a
+run on the final layout, while 0 V ties ran a 12 us stretch in 19 s. On the final layout the
+idle bench takes 74 s with 0 V ties and 70 s with 1 kOhm ties. The 0 V ties were restored. We
+did not find out why the resistive ties slow `eff`.
+
 ## Switches and test mux
 
 **Dead band in the test mux (tmux, ss_cold).** Standard-Vt transmission gates at 1.5 V and ss_cold gave
@@ -135,3 +165,34 @@ could not follow a falling rail) and no operating point at ss_cold (an nfet of L
 to a floating node). The second uses stacks of 10 and 15 um devices, a 75 fF MIM capacitor on
 the sense node against coupling from the stacks' gates (a false trip at 0.6 V without it), and
 plain skewed inverters in place of a Schmitt trigger, which was coupled below ground and stuck.
+
+**Start-up detector hysteresis of 25 to 33 mV (por).** The hysteresis branch added only a third
+of the weak pull-down's current, while the sense current changes by a factor of about e for
+every 50 mV of rail at ss_cold. We switched in a branch of about five times the weak current
+(a 0.42/0.5 switch over 3 x 0.42/13) and resized the high-Vt sense device to 30/1. The
+hysteresis is now 0.104 V at ss_cold, 0.109 V at tt and 0.129 V at ff_hot on the 0.2 V/ms ramp,
+and at least 0.1030 V on 8 mismatch samples at ss_cold. The stacks are written by
+`cells/gen_por.py`.
+
+**rail_ok stuck high on a fast collapse (por, ss_cold).** With the stronger branch and the 75 fF
+guard, the sense node fell about 100 mV behind a 36 mV/us collapse (the stacks act as about
+18 MOhm against the guard). The standard-Vt first inverter could then no longer lift `trip_n`
+below 0.85 V, and the bench counted 3 edges. Fix: a 10 fF guard and a low-Vt first inverter.
+The fast V_off is now 0.925 V at ss_cold, with no false trip on the fast rise.
+
+**Model bin in the sense device (por, ss_cold).** A 3.5 um finger of the high-Vt PMOS moved both
+thresholds by 60 to 90 mV against a 3.75 um one. The sense device uses two 15 um fingers, far
+from that width.
+
+**Edges counted at 0 V (por, ss_hot).** At 85 C leakage holds `rail_ok` a few mV above half of
+a rail near 0 V, and the counter gave 6 edges. A level now counts as high only 10 mV above half
+the rail, with the rail above 0.1 V.
+
+**The comparator sets the lowest working rail (cmp_delay, adiode_turnoff, a copy of
+ctrl_spice).** At ss_cold the comparator gives no decision at 0.93 V and decides in 175 ns at
+0.95 V, while the logic still works at 0.92 V (drv_en 215 ns after its edge). The budget then
+asks for V_off of at least 1.00 V and V_on of at most 1.072 V, 72 mV apart against the 0.1 V of
+hysteresis. We kept V_on at 1.062 V and the hysteresis at 0.104 V, so V_off is 0.958 V. A copy
+of the comparator with low-Vt second-stage PMOS decided at 0.92 V in 12.6 ns. It is not adopted
+(the comparator is drawn), and the case is on the pending list.
+
