@@ -368,10 +368,10 @@ found by reading the first cut's netlists, benches and runs.
      - open
    * - P12
      - minor
-     - The extracted comparator energy at tt is 2.07 pJ idle and 3.81 pJ balanced against
-       2.0 and 3.5 pJ.
+     - The extracted comparator energy at tt is 2.07 pJ idle and 3.81 pJ balanced (3.57 pJ
+       balanced at ff_hot) against 2.0 and 3.5 pJ.
      - None yet. The node capacitance follows the 2.88 mV LSB. The idle row is met.
-     - ``cmp_delay`` at tt; pending ``cmp_energy``
+     - ``cmp_delay`` at tt, ss_cold and ff_hot; pending ``cmp_energy``
      - open
    * - P13
      - serious

@@ -127,7 +127,8 @@ LSB inside the window at tt cannot give 41 mV at ff_hot. The locked reach row is
 is met there. Open (pending list).
 
 **Comparator energy (cmp_delay, extracted, tt).** The energy is 2.07 pJ idle and 3.81 pJ for a
-balanced decision, against 2.0 and 3.5 pJ, because the node capacitance follows the finer LSB.
+balanced decision at tt (3.57 pJ balanced at ff_hot), against 2.0 and 3.5 pJ, because the node
+capacitance follows the finer LSB.
 Idle power stays at about 11.3 uW against the 20 uW row. Open (pending list).
 
 **Code pins tied through 1 kOhm slowed the efficiency bench (eff, tt, extracted).** While the
