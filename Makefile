@@ -5,7 +5,8 @@ HD_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CELLS_SPICE := $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
 
-.PHONY: all build ctrl test signoff ci eff-tt r4 blocks clean
+.PHONY: all build ctrl test signoff ci eff-tt r4 blocks clean trim-corners trim-macro \
+	test-exit clock-stop brownout brownout-ungated
 
 all: build
 
@@ -41,14 +42,53 @@ eff-tt: build
 	signoff sim signoff/spirec.toml eff --corner tt
 
 # outside CI: the R4 run, the decision bench with the driver enabled and three small
-# decisions from a set latch; it prints r4_q_dips and r4_gate_rise_v
+# decisions from a set latch, at every corner; it prints r4_q_dips and r4_gate_rise_v
 r4:
-	signoff sim signoff/spirec.toml decide --corner tt --at r4=1
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/spirec.toml decide --corner $$corner --at r4=1 \
+	    --out build/signoff/r4_$$corner || exit 1; done
 
 # outside CI: every block bench at the typical corner
 BLOCK_BENCHES := cmp_lsb cmp_delay switch_ron adiode_turnoff adiode_r4 tmux por por_iq ctrl_spice passive
 blocks: build
 	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner tt || exit 1; done
+
+# Outside CI, the targets below. Each prints its figures; a failure is a result too.
+# Runs that fan out are held to two cores.
+TWO_CORES ?= 0,1
+
+# trim bench at the extreme corners, 10 mismatch samples each
+trim-corners: build
+	for corner in ss_cold ff_hot; do \
+	  taskset -c $(TWO_CORES) signoff sim signoff/spirec.toml trim --corner $$corner \
+	    --samples 10 -j 2 --out build/signoff/trim_$$corner || exit 1; done
+
+# production trim through the whole macro's pins, nominal at tt, beside the trim bench
+trim-macro: build
+	signoff sim benches/targets.toml trim_macro --corner tt --out build/signoff/trim_macro
+	signoff sim benches/targets.toml trim_nominal --corner tt --out build/signoff/trim_nominal
+
+# test-mode exit with the source running, at points of the first input cycle, comparator A
+# under test and then B
+test-exit: build
+	taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner tt -j 2 \
+	  --at exit_phase=0.25,0.5,0.75,1.0 --out build/signoff/test_exit_a
+	taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner tt -j 2 \
+	  --at select_b=1 --at exit_phase=0.25,0.75 --out build/signoff/test_exit_b
+
+# clk stopped low and high inside the on-window of switch A
+clock-stop: build
+	for corner in ss_cold ff_hot; do \
+	  taskset -c $(TWO_CORES) signoff sim benches/targets.toml clock_stop --corner $$corner -j 2 \
+	    --at clk_stop_high=0,1 --out build/signoff/clock_stop_$$corner || exit 1; done
+
+# source removed for 1 ms at a loaded rail, ss_cold; about two CPU-hours a run
+brownout: build
+	signoff sim benches/targets.toml brownout --corner ss_cold --out build/signoff/brownout
+
+brownout-ungated: build
+	signoff sim benches/targets.toml brownout --corner ss_cold --at load_gated=0 \
+	  --out build/signoff/brownout_ungated
 
 clean:
 	rm -rf build

@@ -1,0 +1,65 @@
+clock_stop: whole macro as in eff, clk stopped inside the on-window of switch A
+.param fin=20k cstore=1u rload=1.6k
+.include $ROOT/cells/spirec.spice
+
+* floating harvester source, kept off a singular DC path by two 1 GOhm leaks
+Vsrc sp inn sin(0 {vdd} {fin})
+Rsrc sp inp 10
+Rleak_p inp 0 1G
+Rleak_n inn 0 1G
+
+* store and load, pre-charged
+Cstore vout 0 {cstore}
+Rload vout 0 {rload}
+.ic v(vout)=1.58
+
+* MCU pins; reset held for the first clock cycles
+.param clk_delay=0
+Vrst_n rst_n_src 0 pwl(0 0 2u 0 2.002u 1.8)
+.include $ROOT/benches/macro_pins.inc
+
+* The clock makes 25 pulses and stays low (clk_stop_high = 0, last edge falling at 12.25 us)
+* or high (1, last edge rising at 12.5 us), near the input's positive peak. The harness's clock
+* source is altered before the run.
+.param clk_stop_high=0
+.csparam stop_high = {clk_stop_high}
+Vstop stop_mark 0 dc {12.25u + 0.25u * clk_stop_high}
+Rstop stop_mark 0 1k
+
+.save v(vout) v(clk) v(xdut.xada.gate) v(xdut.xadb.gate) v(stop_mark)
+.tran 20n 27.5u
+
+.control
+if stop_high > 0.5
+  alter @vclk[pulse] = [ 1.8 0 250n 2n 2n 248n 500n 25 ]
+else
+  alter @vclk[pulse] = [ 0 1.8 0 2n 2n 248n 500n 25 ]
+end
+run
+
+* the last edge must fall inside the on-window, with the gate low
+let stop = v(stop_mark)[0]
+let check = stop + 2u
+let settled = stop + 10n
+let tend = time[length(time) - 1]
+meas tran clk_after min v(clk) from=$&settled to=$&tend
+meas tran clk_after_max max v(clk) from=$&settled to=$&tend
+meas tran rail_at_stop find v(vout) at=$&stop
+meas tran gate_a_at_stop find v(xdut.xada.gate) at=$&stop
+meas tran rail_at_check find v(vout) at=$&check
+meas tran gate_a_at_check find v(xdut.xada.gate) at=$&check
+meas tran gate_b_at_check find v(xdut.xadb.gate) at=$&check
+meas tran rail_min min v(vout) from=$&stop to=$&tend
+let clk_swing = clk_after_max - clk_after
+if gate_a_at_stop lt (0.5 * rail_at_stop) and clk_swing lt 0.1
+  let gate_a_below_rail_v = rail_at_check - gate_a_at_check
+  let gate_b_below_rail_v = rail_at_check - gate_b_at_check
+  let rail_loss_mv = 1e3 * (rail_at_stop - rail_min)
+  echo "gate_a_below_rail_v = $&gate_a_below_rail_v"
+  echo "gate_b_below_rail_v = $&gate_b_below_rail_v"
+  echo "rail_loss_mv = $&rail_loss_mv"
+else
+  echo "clock_stop: switch A is open at the stop or clk still moves, so the case is void"
+end
+.endc
+.end
