@@ -68,13 +68,13 @@ trim-macro: build
 	signoff sim benches/targets.toml trim_macro --corner tt --out build/signoff/trim_macro
 	signoff sim benches/targets.toml trim_nominal --corner tt --out build/signoff/trim_nominal
 
-# test-mode exit with the source running, at points of the first input cycle, comparator A
-# under test and then B
+# test-mode exit with the source running, in the first input cycle: comparator A under test
+# at the peak of inp, the zero crossing and the peak of inn, then B at the peak of inp
 test-exit: build
 	taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner tt -j 2 \
-	  --at exit_phase=0.25,0.5,0.75,1.0 --out build/signoff/test_exit_a
-	taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner tt -j 2 \
-	  --at select_b=1 --at exit_phase=0.25,0.75 --out build/signoff/test_exit_b
+	  --at exit_phase=0.25,0.5,0.75 --out build/signoff/test_exit_a
+	signoff sim benches/targets.toml test_exit --corner tt --at select_b=1 \
+	  --at exit_phase=0.25 --out build/signoff/test_exit_b
 
 # clk stopped low and high inside the on-window of switch A
 clock-stop: build

@@ -51,7 +51,7 @@ meas tran gate_a_at_check find v(xdut.xada.gate) at=$&check
 meas tran gate_b_at_check find v(xdut.xadb.gate) at=$&check
 meas tran rail_min min v(vout) from=$&stop to=$&tend
 let clk_swing = clk_after_max - clk_after
-if gate_a_at_stop lt (0.5 * rail_at_stop) and clk_swing lt 0.1
+if (gate_a_at_stop lt (0.5 * rail_at_stop)) and (clk_swing lt 0.1)
   let gate_a_below_rail_v = rail_at_check - gate_a_at_check
   let gate_b_below_rail_v = rail_at_check - gate_b_at_check
   let rail_loss_mv = 1e3 * (rail_at_stop - rail_min)
