@@ -1,5 +1,6 @@
 brownout: whole macro at a loaded rail, source removed for 1 ms and restored
 .param fin=20k cstore=1u rload=1.6k
+.include $ROOT/cells/spirec_core.spice
 .include $ROOT/cells/spirec.spice
 
 * floating harvester source, kept off a singular DC path by two 1 GOhm leaks. It is
@@ -24,10 +25,16 @@ Bload vout 0 i = v(vout) / {rload} * (1 - {load_gated} + {load_gated} * 0.5
 + * (1 + tanh((v(active) - 0.5 * v(vout)) / 0.05))) + {load_gated} * 20u * 0.5
 + * (1 - tanh((v(active) - 0.5 * v(vout)) / 0.05))
 
-* MCU pins; reset held for the first clock cycles
+* MCU pins, held low while the rail is under 1.0 V; reset held for the first clock cycles
 .param clk_delay=0
-Vrst_n rst_n_src 0 pwl(0 0 2u 0 2.002u 1.8)
+Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
 .include $ROOT/benches/macro_pins.inc
+.include $ROOT/benches/step_hints.inc
+Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel
++ pad_p pad_n cmp_out rail_ok active spirec
+
+* as in eff, so that decisions near the zero crossing do not make the switches chatter
+.options trtol=1 klu
 
 .csparam input_frequency = {fin}
 .csparam restore = {on_time}

@@ -1,5 +1,6 @@
 clock_stop: whole macro as in eff, clk stopped inside the on-window of switch A
 .param fin=20k cstore=1u rload=1.6k
+.include $ROOT/cells/spirec_core.spice
 .include $ROOT/cells/spirec.spice
 
 * floating harvester source, kept off a singular DC path by two 1 GOhm leaks
@@ -15,42 +16,50 @@ Rload vout 0 {rload}
 
 * MCU pins; reset held for the first clock cycles
 .param clk_delay=0
-Vrst_n rst_n_src 0 pwl(0 0 2u 0 2.002u 1.8)
+Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
 .include $ROOT/benches/macro_pins.inc
+.include $ROOT/benches/step_hints.inc
+Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel
++ pad_p pad_n cmp_out rail_ok active spirec
+
+* as in eff, so that decisions near the zero crossing do not make the switches chatter
+.options trtol=1 klu
 
 * The clock makes 25 pulses and stays low (clk_stop_high = 0, last edge falling at 12.25 us)
 * or high (1, last edge rising at 12.5 us), near the input's positive peak. The harness's clock
-* source is altered before the run.
+* level source (0 to 1) is altered before the run.
 .param clk_stop_high=0
 .csparam stop_high = {clk_stop_high}
 Vstop stop_mark 0 dc {12.25u + 0.25u * clk_stop_high}
 Rstop stop_mark 0 1k
 
-.save v(vout) v(clk) v(xdut.xada.gate) v(xdut.xadb.gate) v(stop_mark)
+.save v(vout) v(clk) v(xdut.xcore.xada.gate) v(xdut.xcore.xadb.gate) v(stop_mark)
 .tran 20n 27.5u
 
 .control
 if stop_high > 0.5
-  alter @vclk[pulse] = [ 1.8 0 250n 2n 2n 248n 500n 25 ]
+  alter @vclk[pulse] = [ 1 0 250n 2n 2n 248n 500n 25 ]
 else
-  alter @vclk[pulse] = [ 0 1.8 0 2n 2n 248n 500n 25 ]
+  alter @vclk[pulse] = [ 0 1 0 2n 2n 248n 500n 25 ]
 end
 run
 
-* the last edge must fall inside the on-window, with the gate low
+* the last edge must fall inside the on-window, with the gate low, and clk must then hold
+* its level (ground, or the rail that its pin driver runs from)
 let stop = v(stop_mark)[0]
 let check = stop + 2u
 let settled = stop + 10n
 let tend = time[length(time) - 1]
-meas tran clk_after min v(clk) from=$&settled to=$&tend
-meas tran clk_after_max max v(clk) from=$&settled to=$&tend
+let clk_from_level = v(clk) - stop_high * v(vout)
+meas tran clk_after min clk_from_level from=$&settled to=$&tend
+meas tran clk_after_max max clk_from_level from=$&settled to=$&tend
 meas tran rail_at_stop find v(vout) at=$&stop
-meas tran gate_a_at_stop find v(xdut.xada.gate) at=$&stop
+meas tran gate_a_at_stop find v(xdut.xcore.xada.gate) at=$&stop
 meas tran rail_at_check find v(vout) at=$&check
-meas tran gate_a_at_check find v(xdut.xada.gate) at=$&check
-meas tran gate_b_at_check find v(xdut.xadb.gate) at=$&check
+meas tran gate_a_at_check find v(xdut.xcore.xada.gate) at=$&check
+meas tran gate_b_at_check find v(xdut.xcore.xadb.gate) at=$&check
 meas tran rail_min min v(vout) from=$&stop to=$&tend
-let clk_swing = clk_after_max - clk_after
+let clk_swing = max(abs(clk_after), abs(clk_after_max))
 if (gate_a_at_stop lt (0.5 * rail_at_stop)) and (clk_swing lt 0.1)
   let gate_a_below_rail_v = rail_at_check - gate_a_at_check
   let gate_b_below_rail_v = rail_at_check - gate_b_at_check

@@ -1,5 +1,6 @@
 test_exit: whole macro as in eff, held in test mode with the source running, then released
 .param fin=20k cstore=1u rload=1.6k
+.include $ROOT/cells/spirec_core.spice
 .include $ROOT/cells/spirec.spice
 
 * floating harvester source, kept off a singular DC path by two 1 GOhm leaks
@@ -15,42 +16,50 @@ Rload vout 0 {rload}
 
 * MCU pins; reset held for the first clock cycles
 .param clk_delay=0
-Vrst_n rst_n_src 0 pwl(0 0 2u 0 2.002u 1.8)
+Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
 .include $ROOT/benches/macro_pins.inc
+.include $ROOT/benches/step_hints.inc
 
-* Tester on the test pins, driving through 10 Ohm against the harness's 1 kOhm ties.
-* The pads hold +120 mV, the last trip-point trial, so the comparator under test leaves its
-* latch set (switch on) when test mode ends. test_en falls at exit_phase of the first input
-* cycle, where phase 0.25 is the peak of inp and 0.75 the peak of inn.
+* The harness ties its test_en and test_sel drivers low, so the macro's test pins are on the
+* tester's nets here, driven at the rail's level through 1 kOhm. The pads hold +120 mV, as in
+* the last trip-point trial, so the comparator under test leaves its latch set (switch on)
+* when test mode ends. They stay under the rail, which sags towards 1.55 V in test mode. test_en falls at exit_phase of the first input cycle, where phase 0.25 is
+* the peak of inp and 0.75 the peak of inn.
+Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 tester_en tester_sel
++ pad_p pad_n cmp_out rail_ok active spirec
 .param exit_phase=0.75 select_b=0
 .param exit_time={exit_phase / fin}
-Vtest_en test_en_src 0 pwl(0 1.8 {exit_time} 1.8 {exit_time + 2n} 0)
-Rtest_en_drv test_en_src test_en 10
-Vtest_sel test_sel_src 0 dc {1.8 * select_b}
-Rtest_sel_drv test_sel_src test_sel 10
-Vpad_p pad_p_src 0 dc 1.66
+Vtest_en test_en_level 0 pwl(0 1 {exit_time} 1 {exit_time + 2n} 0)
+Btest_en test_en_src 0 v = v(test_en_level) * v(vout)
+Rtest_en test_en_src tester_en 1k
+Btest_sel test_sel_src 0 v = {select_b} * v(vout)
+Rtest_sel test_sel_src tester_sel 1k
+Vpad_p pad_p_src 0 dc 1.50
 Rpad_p_drv pad_p_src pad_p 1k
-Vpad_n pad_n_src 0 dc 1.54
+Vpad_n pad_n_src 0 dc 1.38
 Rpad_n_drv pad_n_src pad_n 1k
+
+* as in eff, so that decisions near the zero crossing do not make the switches chatter
+.options trtol=1 klu
 
 Vexit exit_mark 0 dc {exit_time}
 Rexit exit_mark 0 1k
 
-.save v(vout) v(active) v(inp) v(inn) v(xdut.q_a) v(xdut.q_b) v(xdut.xada.gate)
-+ v(xdut.xadb.gate) v(exit_mark) @m.xdut.xada.xmp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xadb.xmp.msky130_fd_pr__pfet_01v8[id]
+.save v(vout) v(active) v(inp) v(inn) v(xdut.q_a) v(xdut.q_b) v(xdut.xcore.xada.gate)
++ v(xdut.xcore.xadb.gate) v(exit_mark) @m.xdut.xcore.xada.xmp.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcore.xadb.xmp.msky130_fd_pr__pfet_01v8[id]
 .tran 20n {exit_time + 15u}
 
 .control
 run
 let exit = v(exit_mark)[0]
 let tend = time[length(time) - 1]
-let switch_a = @m.xdut.xada.xmp.msky130_fd_pr__pfet_01v8[id]
-let switch_b = @m.xdut.xadb.xmp.msky130_fd_pr__pfet_01v8[id]
+let switch_a = @m.xdut.xcore.xada.xmp.msky130_fd_pr__pfet_01v8[id]
+let switch_b = @m.xdut.xcore.xadb.xmp.msky130_fd_pr__pfet_01v8[id]
 
 * test mode: both switches open up to the exit
-meas tran gate_a_low min v(xdut.xada.gate) from=5u to=$&exit
-meas tran gate_b_low min v(xdut.xadb.gate) from=5u to=$&exit
+meas tran gate_a_low min v(xdut.xcore.xada.gate) from=5u to=$&exit
+meas tran gate_b_low min v(xdut.xcore.xadb.gate) from=5u to=$&exit
 meas tran rail_at_exit find v(vout) at=$&exit
 meas tran q_a_at_exit find v(xdut.q_a) at=$&exit
 meas tran q_b_at_exit find v(xdut.q_b) at=$&exit
@@ -63,7 +72,7 @@ meas tran switch_b_min min switch_b from=$&exit to=$&tend
 let peak_a = max(abs(switch_a_max), abs(switch_a_min))
 let peak_b = max(abs(switch_b_max), abs(switch_b_min))
 let peak_switch_ma = 1e3 * max(peak_a, peak_b)
-let reverse_switch_ma = -1e3 * min(switch_a_min, switch_b_min)
+let reverse_switch_ma = max(0, -1e3 * min(switch_a_min, switch_b_min))
 
 * drivers enabled again, and the terminal of each switch against the rail at that moment
 meas tran active_rise when v(active)=0.75 rise=1 from=$&exit

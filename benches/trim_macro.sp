@@ -1,4 +1,5 @@
 * trim through the macro's pins: rail held at {vrail}, input idle, tester on the test pins
+.include $ROOT/cells/spirec_core.spice
 .include $ROOT/cells/spirec.spice
 
 Vrail vout 0 {vrail}
@@ -7,16 +8,19 @@ Rinn inn 0 10
 
 * MCU pins: clock rising at 50 ns + n * 500 ns, reset held for the first clock cycles
 .param clk_delay=50n
-Vrst_n rst_n_src 0 pwl(0 0 2u 0 2.002u {vrail})
+Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
 .include $ROOT/benches/macro_pins.inc
+.include $ROOT/benches/step_hints.inc
 
-* Tester. test_en and test_sel are driven through 10 Ohm against the harness's 1 kOhm ties,
-* so they sit within 1% of the rail. The pads' 1 MOhm ties scale the pad differential by
-* 0.999, which is left in. The code pins are the harness's sources, altered by the tester.
+* Tester. The harness ties its test_en and test_sel drivers low, so the macro's test pins are
+* on the tester's nets here. The pads' 1 MOhm ties scale the pad differential by 0.999, which
+* is left in. The code pins are the harness's sources, altered by the tester.
+Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 tester_en tester_sel
++ pad_p pad_n cmp_out rail_ok active spirec
 Vtest_en test_en_src 0 dc {vrail}
-Rtest_en_drv test_en_src test_en 10
+Rtest_en test_en_src tester_en 1k
 Vtest_sel test_sel_src 0 dc 0
-Rtest_sel_drv test_sel_src test_sel 10
+Rtest_sel test_sel_src tester_sel 1k
 Vpad_p pad_p_src 0 dc 1.6
 Rpad_p_drv pad_p_src pad_p 1k
 Vpad_n pad_n_src 0 dc 1.6
@@ -25,6 +29,7 @@ Rpad_n_drv pad_n_src pad_n 1k
 Ccmp_out cmp_out 0 5p
 
 .save v(cmp_out) v(active)
-* A decision about a trip point needs tight tolerances, as in the trim bench
-.options reltol=1e-4
+* Decisions about a trip point need tight tolerances, as in the trim bench, and the logic
+* needs trtol=1 as in eff.
+.options reltol=1e-4 trtol=1 klu
 .tran 20n 400u
