@@ -75,12 +75,12 @@ trim-macro: build
 	signoff sim benches/targets.toml trim_nominal --corner tt --out build/signoff/trim_nominal
 
 # test-mode exit with the source running, in the first input cycle: comparator A under test
-# at the peak of inp, the zero crossing and the peak of inn, then B at the peak of inp
+# at the peak of inp, the zero crossing and the peak of inn, then B at both peaks
 test-exit: build
 	taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner tt -j 2 \
 	  --at exit_phase=0.25,0.5,0.75 --out build/signoff/test_exit_a
-	signoff sim benches/targets.toml test_exit --corner tt --at select_b=1 \
-	  --at exit_phase=0.25 --out build/signoff/test_exit_b
+	taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner tt -j 2 \
+	  --at select_b=1 --at exit_phase=0.25,0.75 --out build/signoff/test_exit_b
 
 # clk stopped low and high inside the on-window of switch A
 clock-stop: build
@@ -88,7 +88,8 @@ clock-stop: build
 	  taskset -c $(TWO_CORES) signoff sim benches/targets.toml clock_stop --corner $$corner -j 2 \
 	    --at clk_stop_high=0,1 --out build/signoff/clock_stop_$$corner || exit 1; done
 
-# source removed for 1 ms at a loaded rail, ss_cold; about two CPU-hours a run
+# source removed for 1 ms at a loaded rail, ss_cold, load gated by active or not; about an
+# hour of CPU a run
 brownout: build
 	signoff sim benches/targets.toml brownout --corner ss_cold --out build/signoff/brownout
 

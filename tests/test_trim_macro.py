@@ -144,3 +144,32 @@ def test_search_through_the_pipeline(offset, code):
     tester.load_code("a", trim.MID_CODE)
     tester.advance(2)
     assert trim.search(tester, "a") == code
+
+
+LIBRARY = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+X0 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def test_pin_drivers_taken_from_the_kit():
+    harness = trim_macro.HARNESS.read_text()
+    drivers = trim_macro.missing_kit_cells(harness, ".subckt spirec_ctrl clk\n.ends\n", LIBRARY)
+    assert drivers.startswith(".subckt sky130_fd_sc_hd__buf_2 ")
+    assert drivers.rstrip().endswith(".ends")
+    assert "inv_1" not in drivers
+
+
+def test_pin_drivers_already_in_the_netlist_are_not_repeated():
+    harness = "Xpin a 0 0 vout vout b sky130_fd_sc_hd__buf_2\n"
+    netlist = ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n"
+    assert trim_macro.missing_kit_cells(harness, netlist, LIBRARY) == ""
+
+
+def test_pin_driver_missing_from_the_kit_fails():
+    harness = "Xpin a 0 0 vout vout b sky130_fd_sc_hd__buf_16\n"
+    with pytest.raises(trim.TrimError):
+        trim_macro.missing_kit_cells(harness, "", LIBRARY)
