@@ -69,10 +69,14 @@ trim-corners: build
 	  taskset -c $(TWO_CORES) signoff sim signoff/spirec.toml trim --corner $$corner \
 	    --samples 10 -j 2 --out build/signoff/trim_$$corner || exit 1; done
 
-# production trim through the whole macro's pins, nominal at tt, beside the trim bench
+# production trim through the whole macro's pins, nominal, beside the trim bench; tt, and
+# ff_hot where the trim reach is least
 trim-macro: build
-	signoff sim benches/targets.toml trim_macro --corner tt --out build/signoff/trim_macro
-	signoff sim benches/targets.toml trim_nominal --corner tt --out build/signoff/trim_nominal
+	for corner in tt ff_hot; do \
+	  signoff sim benches/targets.toml trim_macro --corner $$corner \
+	    --out build/signoff/trim_macro_$$corner || exit 1; \
+	  signoff sim benches/targets.toml trim_nominal --corner $$corner \
+	    --out build/signoff/trim_nominal_$$corner || exit 1; done
 
 # test-mode exit with the source running, in the first input cycle: comparator A under test
 # at the peak of inp, the zero crossing and the peak of inn, then B at both peaks
