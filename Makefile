@@ -7,12 +7,12 @@ HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
 HD_MODELS := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
 IVERILOG ?= iverilog
 
-.PHONY: all build ctrl test signoff ci eff-tt r4 blocks clean trim-corners trim-macro \
-	test-exit clock-stop brownout brownout-ungated
+.PHONY: all build ctrl layout layout-png test signoff ci eff-tt r4 blocks crossings clean \
+	trim-corners trim-macro test-exit clock-stop brownout brownout-ungated
 
 all: build
 
-build: ctrl
+build: ctrl layout
 
 ctrl: build/spice/spirec_ctrl.spice build/ctrl/spirec_ctrl_cosim.vvp
 
@@ -31,6 +31,18 @@ build/spice/spirec_ctrl.spice: build/ctrl/spirec_ctrl.raw.spice rtl/wrap_spice.p
 build/ctrl/spirec_ctrl_cosim.vvp: benches/spirec_ctrl_cosim.v build/ctrl/spirec_ctrl.v
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s spirec_ctrl_cosim -o $@ $^ $(HD_MODELS)
 
+# drawn comparator core; klayout.db needs KLayout's Python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/spirec_cmp.gds
+
+build/gds/spirec_cmp.gds: layout/spirec_cmp.py
+	$(LAYOUT_PYTHON) layout/spirec_cmp.py
+
+# picture for the documents, rewritten only on request
+layout-png:
+	$(LAYOUT_PYTHON) layout/spirec_cmp.py --png
+
 test: build/ctrl/spirec_ctrl.v
 	$(PYTHON) -m pytest -q tests
 
@@ -42,6 +54,7 @@ ci: build test
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	signoff run signoff/spirec.toml
+	signoff run signoff/spirec_cmp.toml
 
 # main job: the efficiency bench at the typical corner
 eff-tt: build
@@ -100,6 +113,16 @@ brownout: build
 brownout-ungated: build
 	signoff sim benches/targets.toml brownout --corner ss_cold --at load_gated=0 \
 	  --out build/signoff/brownout_ungated
+
+# outside CI: every block bench at each crossing corner of benches/blocks.toml, one run at a
+# time; a failed run is logged and the rest still run, and the target fails at the end
+CROSSINGS := ss_hot ff_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high
+crossings: build
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
+	  signoff sim benches/blocks.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: failed"; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

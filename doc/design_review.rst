@@ -252,3 +252,173 @@ bench was run for this review.
        repository, would be simulated with and without the hints.
      - ``ctrl_spice`` block bench
      - open
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first cut: the efficiency bench's logic at gate level, a new CI
+allocation, the clock and reset condition from a 1.0 V rail, and the extracted LSB. One reader
+with no part in the revision read it against the specification and the landed project by hand
+calculation and found the five cases below (P1 to P5). The rows after them (P6 to P10) are cases
+found by reading the first cut's netlists, benches and runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - P1
+     - high
+     - The CI allocation left out the bridges, the extraction and the model's own efficiency
+       runs, and came to about 210 CPU-minutes against 200.
+     - The allocation was rebuilt: at most 160 CPU-minutes with the drawn core, 200 in all.
+       The gate-level ``eff`` costs about 4 CPU-minutes a run with its bridges and kit cells.
+     - the whole ``.ci/run`` on a clean clone under ``/usr/bin/time`` (README's CPU table)
+     - see the CPU table
+   * - P2
+     - high
+     - A clock and reset source that starts only at 1.5 V never starts the macro, because the
+       detector enables the comparators near 1.1 V at ss_cold and the passive rail stays
+       below 1.5 V. Benches with the pins at 1.8 V from time zero hid it.
+     - Interface condition: ``clk`` and ``rst_n`` valid from a 1.0 V rail. The whole-macro
+       benches drive every pin through a kit buffer supplied from ``vout`` and hold it low
+       until ``vout`` passes 1.0 V.
+     - row startup at every corner in CI
+     - done
+   * - P3
+     - medium
+     - In a gate-level ``eff`` with ideal bridges, ``rail_ok``, ``q_a`` and ``q_b`` would
+       enter the logic with no load and no real threshold, and a slow ``rail_ok`` edge could
+       not glitch the driver enable.
+     - A kit cell on transistors, supplied from ``vout``, on each side of every bridge
+       (``benches/ctrl_gates.inc``); ``make eff-transistor`` runs the same bench with the
+       logic on transistors.
+     - ``make eff-transistor`` at tt, ss_cold and ff_hot, phase 0: 4 pulses each, PCE within
+       0.044, VCE within 0.00001 and reverse charge within 0.005 percentage points of the
+       gate-level runs
+     - done
+   * - P4
+     - medium
+     - A tight-step window tied to the bench clock ends before the slowest decisions at
+       ss_cold, so a window accepted at tt could give false figures there.
+     - Such a window is referenced to the comparators' clocks and lasts at least 10 ns plus
+       the clock path. The one tried (0.25 ns over 16 ns) cost more than ``trtol=1`` alone
+       and was not kept, so ``eff`` has no window.
+     - design notes, the window trial at tt
+     - closed, no window in use
+   * - P5
+     - medium
+     - With a rounding residual up to LSB/2 and a three-read majority, about 10% of trims
+       exceed the 1.5 mV stretch row.
+     - The search's last two steps read up to 128 times and stop early once the vote is
+       decided; the model gives the stretch yield.
+     - model's trim yield and ``spirec/trim.py`` (the model's stage, not built)
+     - open
+   * - P6
+     - high
+     - ``eff`` with the default ``trtol`` gave 28 pulses and 12.8% reverse charge at tt, so
+       its figures rest on the step control.
+     - ``trtol=1`` kept. A reference run at ss_cold with ``reltol=1e-4`` on top gave the same
+       figures (PCE 97.528% against 97.530%, reverse charge 0.651% in both).
+     - design notes; README
+     - done
+   * - P7
+     - medium
+     - The kit's cell netlists carry no junction areas, and the flops race at the default
+       step.
+     - The build adds areas to every transistor of the logic's cells by a rule taken from
+       the kit's extracted flop. The race remains at a 20 ns step limit at tt and ff_hot, so
+       ``startup`` and ``idle`` keep the time-step hints.
+     - ``ctrl_spice`` with and without the 0.2 ns step, at tt, ss_cold and ff_hot;
+       ``tests/test_cell_areas.py``
+     - done, hints kept
+   * - P8
+     - medium
+     - The microcontroller's pins came from ideal 1.8 V sources, so the logic was clocked
+       while the rail was empty.
+     - As P2.
+     - row startup
+     - done
+   * - P9
+     - serious
+     - The first extracted comparator had a 20 mV systematic offset at code 16 (unequal foot
+       junctions, track spans and latch-source capacitance).
+     - Feet as four islands, shielded tracks of equal span, latch sources joined in place.
+     - ``cmp_lsb`` at tt (trip -0.84 mV at code 16, extracted); ``decide`` code difference 0
+       at tt, ss_cold and ff_hot in ``signoff run signoff/spirec_cmp.toml``
+     - done
+   * - P10
+     - serious
+     - A trim unit drawn on the wrong code bit would go unseen by the offset rows, since the
+       search corrects around it.
+     - Planted layout fault ``trim_unit_wrong_bit``.
+     - ``signoff run signoff/spirec_cmp.toml``, caught by LVS
+     - done
+   * - P11
+     - serious
+     - The extracted trim reach at ff_hot is 36.6 mV against the 41 mV budget, because the
+       LSB falls 15% from tt to ff_hot.
+     - None. The locked reach row holds at tt (43.2 mV extracted in ``cmp_lsb``).
+     - ``cmp_lsb`` at ff_hot; pending ``cmp_reach_ff_hot``
+     - open
+   * - P12
+     - minor
+     - The extracted comparator energy at tt is 2.07 pJ idle and 3.81 pJ balanced against
+       2.0 and 3.5 pJ.
+     - None yet. The node capacitance follows the 2.88 mV LSB. The idle row is met.
+     - ``cmp_delay`` at tt; pending ``cmp_energy``
+     - open
+   * - P13
+     - serious
+     - At ss_cold the comparator needs a 0.95 V rail and the passive rail reaches 1.172 V, so
+       V_off of at least 1.00 V and V_on of at most 1.072 V leave 72 mV for 0.1 V of
+       hysteresis.
+     - None in the detector (V_on 1.062 V, hysteresis 0.104 V, V_off 0.958 V). A comparator
+       copy with low-Vt second-stage PMOS decided at 0.92 V and is not adopted.
+     - ``por`` and ``cmp_delay --at vrail=V`` at ss_cold; pending ``por_voff_ss_cold``
+     - open
+   * - P14
+     - serious
+     - The detector's hysteresis was 25 to 33 mV.
+     - Five-to-one hysteresis branch and a 30/1 high-Vt sense device.
+     - ``por`` at three corners and five crossings, 8 mismatch samples at ss_cold
+       (0.103 V or more)
+     - done
+   * - P15
+     - serious
+     - With a standard-Vt first inverter, ``rail_ok`` stayed high on a 36 mV/us collapse at
+       ss_cold.
+     - Low-Vt first inverter and a 10 fF guard.
+     - ``por`` fast ramp
+     - done
+   * - P16
+     - serious
+     - V_off lies under the comparator's lowest working rail plus 0.05 V at tt, ff_hot, ss_hot
+       and ff_cold, and at ss_hot the logic and the latch fail near V_off (0.65 V).
+     - None yet. A comparator that works lower, or a detector that follows the comparator,
+       would change the architecture.
+     - ``cmp_delay --at vrail=V``, ``adiode_r4 --at vrail=0.6``; pending ``por_voff_corners``
+       and ``low_rail_ss_hot``
+     - open
+   * - P17
+     - minor
+     - Test mux leakage at ff_hot against the 100 nA budget, and an input above the rail in
+       test mode turns an off switch on.
+     - Leakage 91.4 nA. Interface condition: ``inp`` and ``inn`` stay within the rail in test
+       mode.
+     - ``tmux`` at three corners
+     - done
+   * - P18
+     - serious
+     - Crossing misses on the schematic before the comparator was drawn: NMOS on-resistance
+       1.61 ohm at ss_hot, trim reach 37.4 mV at ss_cold with res and cap low, balanced
+       energy 4.00 pJ at ff_hot with res and cap high.
+     - None yet.
+     - ``make crossings``; pending ``crossing_nmos_ron``, ``crossing_trim_reach``,
+       ``crossing_cmp_energy``
+     - open

@@ -32,13 +32,53 @@ ground, the switch junction clamps it, and the unit loads the node for that one 
 the next precharge the plate sits near the rail less a junction drop and the unit is out.
 Fix: the trim procedure discards one read after every code change.
 
-**The efficiency bench is about six times over its CPU budget.** One run takes about 17
-CPU-minutes against the 3 planned, because the whole macro has some 1,150 transistors (two thirds
-of them in the logic's kit cells) and each clock edge costs about 90 time points at `trtol=1`.
-We tried the default `trtol` with the time-step hints kept. A run then took about 10 CPU-minutes,
-but the switches chattered (24 to 31 pulses at tt and ss_cold) and the reverse charge rose to
-4.2 to 8.5%, so the comparators were deciding wrongly near the zero crossing. `trtol=1` stays,
-and the budget is on the pending list.
+**The efficiency bench was about six times over its CPU budget.** One run took about 17
+CPU-minutes against the 3 planned, because the whole macro has some 1,150 transistors (two
+thirds of them in the logic's kit cells) and each clock edge cost about 90 time points at
+`trtol=1`. The default `trtol` is no way out. With the time-step hints kept a run took about
+10 CPU-minutes, but the switches chattered (24 to 31 pulses at tt and ss_cold) and the reverse
+charge rose to 4.2 to 8.5%, so the comparators were deciding wrongly near the zero crossing.
+Fix: in `eff` the logic runs at gate level in Icarus inside the ngspice run (`d_cosim`, the
+synthesised netlist with the kit's cell models), with a kit cell on transistors on each side of
+every bridge (`benches/ctrl_gates.inc`). The hints go from `eff` and `trtol=1` stays. One run
+now takes about 4 CPU-minutes (222 s at tt, 229 s at ss_cold and 246 s at ff_hot, phase 0, with
+other runs sharing the machine). The same bench with the logic on transistors
+(`make eff-transistor`) gives the same pulse count and figures within 0.05 percentage points at
+all three corners (see the README).
+
+**A tight-step window around the decisions cost more than it saved (eff, tt).** We tried the
+default `trtol` with breakpoints every 0.25 ns over the first 16 ns after each clock edge, a
+window that covers the clock path (about 3 ns to `clk_a`) and a sub-millivolt decision at
+ss_cold (3.4 ns) with room to spare. The figures matched the `trtol=1` run (4 pulses, PCE
+97.605%, reverse charge 0.430%), but the run took 405 CPU-seconds against 222, because every
+breakpoint restarts the step from its minimum. Not kept.
+
+**Is `trtol=1` tight enough? (eff, ss_cold)** We ran the gate-level bench once at ss_cold,
+phase 0, with `reltol=1e-4` on top of `trtol=1`. It gave 4 pulses, PCE 97.528%, VCE 0.93581 and
+0.651% reverse charge, against 97.530%, 0.93581 and 0.651% from the CI setting, in 8.2 against
+3.8 CPU-minutes.
+
+**The logic's cells had no junction areas.** The kit's cell netlists carry no `ad`, `as`, `pd`
+or `ps`. Fix: the build writes a copy of each used cell with areas on every transistor
+(`rtl/cell_areas.py`, into `build/spice/spirec_ctrl.spice`). Each terminal gets 0.217 um of
+diffusion beside its gate and 0.588 um of perimeter besides its width, the averages of the kit's
+`sky130_fd_sc_hd__dfrtp_1` as extracted from its layout by `signoff extract signoff/spirec.toml
+sky130_fd_sc_hd__dfrtp_1` (5.81 um2 and 59.8 um on 26.8 um of terminal width, so the rule
+gives that flop's totals exactly). The hints are still needed. `ctrl_spice` with areas and a
+20 ns step limit in place of 0.2 ns gave drv_en at 4.02 us at ss_cold (0.2 ns answer 4.00 us),
+but drv_en never rose at tt and ff_hot. So the flops still race at a coarse step, and
+`startup` and `idle` keep the hints (`benches/step_hints.inc`).
+
+**The start-up bench ran 3.5 input cycles for an answer near 0.2 (startup).** It took about
+19 CPU-minutes a corner. Fix: the transient stops half an input cycle after `active` has risen
+and stayed high. If `active` never does, the run ends at 3.5 cycles and prints that length as
+the figure, which fails the row. A corner now takes about 2.7 CPU-minutes at tt.
+
+**The microcontroller's pins reached 1.8 V while the rail was empty (startup, eff, idle).**
+They came from ideal 1.8 V sources, so the logic was clocked before any real clock source could
+run. Fix: each pin is driven through a kit buffer supplied from `vout`, and the pins are held
+low until `vout` passes 1.0 V (`benches/macro_pins.inc`). At tt the enable time stayed at 0.21
+input cycles. The idle figure now includes the pin buffers' own current (9.68 uW against 9.40).
 
 **The trim bench used two threads a run.** libngspice reads no `.spiceinit` from the run
 folder, so the trim session ran the models on its default of two threads, and four samples in
@@ -68,6 +108,36 @@ are about 0.03 mV and 0.08 pJ.
 thresholds add up to about the rail. Fix: low-Vt latch pairs, 3.4 ns now. Their mismatch
 coefficients are larger, but the offset spread over samples did not change (6.5 mV).
 
+**Offset of 20 mV at code 16 on the first extracted core (cmp_lsb, tt).** The clocked feet shared
+diffusion, so `sa` had more junction than `sb`. Paired tracks had different spans, and adjacent
+tracks gave `fa` and `outp` couplings that `fb` and `outn` lacked. The latch sources `tp` and
+`tn` differed by 0.33 fF, and that gap alone moved the trip by 2 mV in a netlist test. Fix: the
+feet are four islands, paired tracks run over the same span with grounded shields between all
+tracks, and `tp` and `tn` are joined in place. The trip at code 16 is now -0.84 mV (extracted).
+
+**Extracted LSB (cmp_lsb).** Without wire loads the schematic gives 3.61 mV at tt, and the first
+extracted core with the old 13 x 14 um fixed load gave 3.05 mV. We tried fixed loads of two
+9.75 um squares a node and then two 9.65 um squares. The second gives 2.88 mV at tt on the
+extracted core, inside the 2.75 to 2.9 mV target, and the trim search's half LSB follows it
+(`LSB_V`, 2.88 mV).
+
+**Reach at ff_hot (cmp_lsb, extracted).** The reach is 43.2 mV at tt and 46.5 mV at ss_cold but
+36.6 mV at ff_hot, because the LSB falls 15% from tt to ff_hot, as it did on the schematic. An
+LSB inside the window at tt cannot give 41 mV at ff_hot. The locked reach row is held at tt and
+is met there. Open (pending list).
+
+**Comparator energy (cmp_delay, extracted, tt).** The energy is 2.07 pJ idle and 3.81 pJ for a
+balanced decision, against 2.0 and 3.5 pJ, because the node capacitance follows the finer LSB.
+Idle power stays at about 11.3 uW against the 20 uW row. Open (pending list).
+
+**Code pins tied through 1 kOhm slowed the efficiency bench (eff, tt, extracted).** While the
+layout was being balanced, the idle bench on one version of the extracted core took 1287
+CPU-seconds with the code pins tied by 0 V sources and 73 with 1 kOhm ties, so the ties were
+changed. With 1 kOhm ties, and with 1 kOhm plus 1 pF, `eff` then slowed to over 15 minutes a
+run on the final layout, while 0 V ties ran a 12 us stretch in 19 s. On the final layout the
+idle bench takes 74 s with 0 V ties and 70 s with 1 kOhm ties. The 0 V ties were restored. We
+did not find out why the resistive ties slow `eff`.
+
 ## Switches and test mux
 
 **Dead band in the test mux (tmux, ss_cold).** Standard-Vt transmission gates at 1.5 V and ss_cold gave
@@ -95,3 +165,34 @@ could not follow a falling rail) and no operating point at ss_cold (an nfet of L
 to a floating node). The second uses stacks of 10 and 15 um devices, a 75 fF MIM capacitor on
 the sense node against coupling from the stacks' gates (a false trip at 0.6 V without it), and
 plain skewed inverters in place of a Schmitt trigger, which was coupled below ground and stuck.
+
+**Start-up detector hysteresis of 25 to 33 mV (por).** The hysteresis branch added only a third
+of the weak pull-down's current, while the sense current changes by a factor of about e for
+every 50 mV of rail at ss_cold. We switched in a branch of about five times the weak current
+(a 0.42/0.5 switch over 3 x 0.42/13) and resized the high-Vt sense device to 30/1. The
+hysteresis is now 0.104 V at ss_cold, 0.109 V at tt and 0.129 V at ff_hot on the 0.2 V/ms ramp,
+and at least 0.1030 V on 8 mismatch samples at ss_cold. The stacks are written by
+`cells/gen_por.py`.
+
+**rail_ok stuck high on a fast collapse (por, ss_cold).** With the stronger branch and the 75 fF
+guard, the sense node fell about 100 mV behind a 36 mV/us collapse (the stacks act as about
+18 MOhm against the guard). The standard-Vt first inverter could then no longer lift `trip_n`
+below 0.85 V, and the bench counted 3 edges. Fix: a 10 fF guard and a low-Vt first inverter.
+The fast V_off is now 0.925 V at ss_cold, with no false trip on the fast rise.
+
+**Model bin in the sense device (por, ss_cold).** A 3.5 um finger of the high-Vt PMOS moved both
+thresholds by 60 to 90 mV against a 3.75 um one. The sense device uses two 15 um fingers, far
+from that width.
+
+**Edges counted at 0 V (por, ss_hot).** At 85 C leakage holds `rail_ok` a few mV above half of
+a rail near 0 V, and the counter gave 6 edges. A level now counts as high only 10 mV above half
+the rail, with the rail above 0.1 V.
+
+**The comparator sets the lowest working rail (cmp_delay, adiode_turnoff, a copy of
+ctrl_spice).** At ss_cold the comparator gives no decision at 0.93 V and decides in 175 ns at
+0.95 V, while the logic still works at 0.92 V (drv_en 215 ns after its edge). The budget then
+asks for V_off of at least 1.00 V and V_on of at most 1.072 V, 72 mV apart against the 0.1 V of
+hysteresis. We kept V_on at 1.062 V and the hysteresis at 0.104 V, so V_off is 0.958 V. A copy
+of the comparator with low-Vt second-stage PMOS decided at 0.92 V in 12.6 ns. It is not adopted
+(the comparator is drawn), and the case is on the pending list.
+
