@@ -136,10 +136,10 @@ class PipelinedComparator(FakeSession):
         return RAIL if differential > trip else 0.0
 
 
-@pytest.mark.parametrize("offset, code", [(20e-3, 10), (-20e-3, 22), (0.0, 16)])
-def test_search_through_the_pipeline(offset, code):
+@pytest.mark.parametrize("steps, code", [(6.2, 10), (-5.8, 22), (0.0, 16)])
+def test_search_through_the_pipeline(steps, code):
     sources = harness_sources()
-    session = PipelinedComparator(offset, sources)
+    session = PipelinedComparator(steps * trim.LSB_V, sources)
     tester = trim_macro.MacroTester(session, RAIL, sources)
     tester.load_code("a", trim.MID_CODE)
     tester.advance(2)
