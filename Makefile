@@ -7,7 +7,8 @@ HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
 HD_MODELS := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
 IVERILOG ?= iverilog
 
-.PHONY: all build ctrl layout layout-png test signoff ci eff-tt r4 blocks crossings clean
+.PHONY: all build ctrl layout layout-png test signoff ci eff-tt r4 blocks crossings clean \
+	trim-corners trim-macro test-exit clock-stop brownout brownout-ungated
 
 all: build
 
@@ -60,14 +61,58 @@ eff-tt: build
 	signoff sim signoff/spirec.toml eff --corner tt
 
 # outside CI: the R4 run, the decision bench with the driver enabled and three small
-# decisions from a set latch; it prints r4_q_dips and r4_gate_rise_v
+# decisions from a set latch, at every corner; it prints r4_q_dips and r4_gate_rise_v
 r4:
-	signoff sim signoff/spirec.toml decide --corner tt --at r4=1
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/spirec.toml decide --corner $$corner --at r4=1 \
+	    --out build/signoff/r4_$$corner || exit 1; done
 
 # outside CI: every block bench at the typical corner
 BLOCK_BENCHES := cmp_lsb cmp_delay switch_ron adiode_turnoff adiode_r4 tmux por por_iq ctrl_spice passive
 blocks: build
 	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner tt || exit 1; done
+
+# Outside CI, the targets below. Each prints its figures; a failure is a result too.
+# Runs that fan out are held to two cores.
+TWO_CORES ?= 0,1
+
+# trim bench at the extreme corners, 10 mismatch samples each
+trim-corners: build
+	for corner in ss_cold ff_hot; do \
+	  taskset -c $(TWO_CORES) signoff sim signoff/spirec.toml trim --corner $$corner \
+	    --samples 10 -j 2 --out build/signoff/trim_$$corner || exit 1; done
+
+# production trim through the whole macro's pins, nominal, beside the trim bench; tt, and
+# ff_hot where the trim reach is least
+trim-macro: build
+	for corner in tt ff_hot; do \
+	  signoff sim benches/targets.toml trim_macro --corner $$corner \
+	    --out build/signoff/trim_macro_$$corner || exit 1; \
+	  signoff sim benches/targets.toml trim_nominal --corner $$corner \
+	    --out build/signoff/trim_nominal_$$corner || exit 1; done
+
+# test-mode exit with the source running, in the first input cycle: comparator A under test
+# at the peak of inp, the zero crossing and the peak of inn, then B at both peaks
+test-exit: build
+	taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner tt -j 2 \
+	  --at exit_phase=0.25,0.5,0.75 --out build/signoff/test_exit_a
+	taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner tt -j 2 \
+	  --at select_b=1 --at exit_phase=0.25,0.75 --out build/signoff/test_exit_b
+
+# clk stopped low and high inside the on-window of switch A
+clock-stop: build
+	for corner in ss_cold ff_hot; do \
+	  taskset -c $(TWO_CORES) signoff sim benches/targets.toml clock_stop --corner $$corner -j 2 \
+	    --at clk_stop_high=0,1 --out build/signoff/clock_stop_$$corner || exit 1; done
+
+# source removed for 1 ms at a loaded rail, ss_cold, load gated by active or not; about an
+# hour of CPU a run
+brownout: build
+	signoff sim benches/targets.toml brownout --corner ss_cold --out build/signoff/brownout
+
+brownout-ungated: build
+	signoff sim benches/targets.toml brownout --corner ss_cold --at load_gated=0 \
+	  --out build/signoff/brownout_ungated
 
 # outside CI: every block bench at each crossing corner of benches/blocks.toml, one run at a
 # time; a failed run is logged and the rest still run, and the target fails at the end
