@@ -7,8 +7,8 @@ HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
 HD_MODELS := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
 IVERILOG ?= iverilog
 
-.PHONY: all build ctrl layout layout-png test signoff ci eff-tt r4 blocks crossings clean \
-	trim-corners trim-macro test-exit clock-stop brownout brownout-ungated
+.PHONY: all build ctrl layout layout-png test signoff ci eff-tt eff-transistor r4 blocks trim-corners \
+	trim-macro test-exit clock-stop brownout brownout-ungated crossings clean
 
 all: build
 
@@ -66,6 +66,12 @@ r4:
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/spirec.toml decide --corner $$corner --at r4=1 \
 	    --out build/signoff/r4_$$corner || exit 1; done
+
+# outside CI: eff with the logic on transistors at phase 0, to compare with the gate-level eff
+eff-transistor: build
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/targets.toml eff_transistor --corner $$corner --at clk_phase=0 \
+	    --out build/signoff/eff_transistor_$$corner || exit 1; done
 
 # outside CI: every block bench at the typical corner
 BLOCK_BENCHES := cmp_lsb cmp_delay switch_ron adiode_turnoff adiode_r4 tmux por por_iq ctrl_spice passive

@@ -59,7 +59,8 @@ specification and the locked limits.
        a set latch); at tt q stayed at 1.772 V or above on a 1.8 V rail (no dip) and the gate
        rose by 0.06 nV. The block bench ``adiode_r4`` with stand-in comparator outputs gave no
        dip at tt, ss_cold and ff_hot
-     - done at tt; other corners not run
+     - done; ``make r4`` at tt, ss_cold and ff_hot gave no dip and a gate rise of at most
+       7.5 nV (schematic comparator)
    * - R5
      - minor
      - 2 MHz over 20 kHz is exactly 100, so four clock phases sample the worst lateness only on
@@ -96,14 +97,19 @@ specification and the locked limits.
      - With the full load on, the passive rail at ss_cold settles near 0.98 V, below the
        start-up threshold, so the rail stays passive.
      - Interface condition; widened by S1 below.
-     - brown-out make target (not built)
-     - open
+     - ``make brownout`` at ss_cold: with the load gated by ``active`` the rail crept from
+       1.040 to 1.053 V in the 3.5 cycles after the restore, under the detector's rising
+       threshold, and ``active`` stayed low; ``make brownout-ungated``: 0.848 V at the restore
+       (first-cut detector in both)
+     - open, fails
    * - R10
      - serious
      - A clock that stops during conduction leaves the latch set and drains the store.
      - Interface condition until the clock-loss monitor exists.
-     - ``spirec_clkmon`` and the stopped-clock target (not built)
-     - open
+     - ``make clock-stop`` at ss_cold and ff_hot: switch A stays closed, gate 1.59 to 1.66 V
+       below the rail 2 us after the last edge, 325 to 428 mV of rail lost in 15 us;
+       ``spirec_clkmon`` (not built)
+     - open, listed miss
    * - R11
      - serious
      - drv_en can rise over a stale latch at test-mode exit, and pre-charged benches never pass
@@ -112,8 +118,10 @@ specification and the locked limits.
        count restarts on reset release, test exit and any clock gate opening; rst_n joins
        rail_ok and is held low at the start of every pre-charged bench.
      - ``eff``, ``idle`` and ``trim`` hold rst_n low first; Icarus check of the control logic
-       in ``tests/test_ctrl.py``; logic bench row (not built)
-     - partly done: the logic bench row is pending
+       in ``tests/test_ctrl.py``; ``make test-exit`` at tt, test mode left at the peaks and
+       the zero crossing with a stale latch set: peak switch current 14.4 mA at most, no
+       stale closure, ``active`` 3.0 us after exit; logic bench row (not built)
+     - partly done: the logic bench row and the other corners are pending
 
 Second review of the plan
 -------------------------
@@ -421,4 +429,21 @@ found by reading the first cut's netlists, benches and runs.
      - None yet.
      - ``make crossings``; pending ``crossing_nmos_ron``, ``crossing_trim_reach``,
        ``crossing_cmp_energy``
+     - open
+   * - P19
+     - serious
+     - The trim bench reads the SR latch, so the readout register and ``cmp_out`` were never
+       exercised on transistors.
+     - ``make trim-macro`` runs the production procedure through ``test_en``, ``test_sel``,
+       the pads and ``cmp_out`` of the whole macro.
+     - ``make trim-macro`` at tt and ff_hot (schematic comparator): code 16 for both
+       comparators, as in the trim bench; the step is 3.5% smaller through the macro (pending
+       ``trim_macro_step``)
+     - done, one difference open
+   * - P20
+     - minor
+     - The trim bench holds the pads at 1.6 V also at ss_cold on a 1.5 V rail, above the
+       rail, against the test-mode interface condition.
+     - None yet. The offset rows run at tt on a 1.8 V rail.
+     - pending ``trim_pads_above_rail``
      - open

@@ -75,6 +75,22 @@ Each cell gives PCE, VCE, reverse charge and switch pulses, from `signoff sim` o
 that corner. The two views agree within 0.05 percentage points, inside the 0.1 point (0.002
 for VCE) that the gate-level bench must hold.
 
+Make targets outside CI, each run once. Unless a row says otherwise they ran on the schematic
+comparator before it was drawn, and the first-cut start-up detector for the brown-out.
+
+| target | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `make r4` | latch dips on +1, +1, +0.2 mV decisions from a set latch | 0 | 0 | 0 |
+| `make trim-corners` | offset after trim, worst of 10 samples (limit 3 mV) | | 2.55 mV | 1.20 mV |
+| `make trim-corners` | trim reach, least of 10 samples (limit 40 mV) | | 61.1 mV | 41.8 mV |
+| `make trim-macro` | code found through the macro's pins, nominal, A and B | 16 and 16 | | 16 and 16 |
+| `make trim-macro` | trim reach through the macro's pins, nominal | 47.0 mV | | 40.8 mV |
+| `make test-exit` | peak switch current at test-mode exit, 5 exit points (under 20 mA) | 14.4 mA | | |
+| `make test-exit` | switch closures on a stale latch | 0 | | |
+| `make clock-stop` | gate A below the rail 2 us after a stopped clock, low and high | | 1.59 V (fails) | 1.66 V (fails) |
+| `make brownout` | `active` back within 3 cycles of the restore, load gated | | no (fails) | |
+| `make brownout-ungated` | the same, load not gated (listed miss) | | no (fails) | |
+
 Block benches, outside CI. Each figure comes from `signoff sim benches/blocks.toml BENCH
 --corner C`. The comparator rows are on its extracted netlist. The switch, latch and driver rows
 were run on the first cut, and those cells have not changed since. `make blocks` runs every

@@ -94,6 +94,43 @@ itself is not fixed yet (see the pending list).
 floating point lies a few attoseconds past the last time point. Fix: the window check allows
 1 ps of slack. The table is written with 12 digits, because 8 digits gave repeated time stamps.
 
+**startup and idle lost `trtol=1` (startup, idle).** The option lived in the old pin include,
+for the efficiency bench's sake, and went with it. Both benches now run at the default `trtol`
+with the time-step hints. The enable time stayed at 0.21 cycles at tt and moved from 0.28 to
+0.29 at ss_cold and from 0.17 to 0.18 at ff_hot, with the new pins and detector in the same
+change, and no bench of the two decides on a millivolt input.
+
+**The stopped clock leaves switch A closed (clock_stop, ss_cold and ff_hot).** We stopped `clk`
+low, and in another run high, at the input's peak. The gate of MPa stayed low, and in the next
+15 us reverse current took 325 mV off the rail at ss_cold and 424 mV at ff_hot. No fix yet.
+The rail is protected only by the interface condition until the missing-clock monitor is built.
+
+**A clock stopped high moves with the rail (clock_stop).** The pins are driven by kit buffers
+supplied from `vout`, so a `clk` held high falls with the collapsing rail. The first version of
+the deck took that as a running clock and voided the case. Fix: the bench checks `clk` against
+the level it holds, ground or `vout`.
+
+**The macro's pin drivers were missing from the trim command bench (trim_macro).** signoff gives
+a command bench only the kit cells that its listed blocks instantiate, so the harness's `buf_2`
+was an unknown subcircuit. Fix: `spirec/trim_macro.py` takes the kit cells that the harness
+uses and the netlist lacks from the kit's cell library.
+
+**The active rail does not come back after a brown-out at ss_cold (brownout).** `active` dropped
+at 1.047 V, 715 us into the 1 ms gap. With the load gated to 20 uA, the passive rectifier lifted
+the 1 uF store only from 1.040 to 1.053 V in the 3.5 cycles after the restore, under the
+first-cut detector's rising threshold of 1.078 V, so `active` never rose. The unloaded 10 nF
+start-up passes easily because its store is a hundred times smaller. No fix yet. A fix has to
+lower the detector's rising threshold or raise the passive rail.
+
+**Through the macro the trim step is 3.5% smaller than in the trim bench (trim_macro, tt and
+ff_hot).** The nominal steps are 3.252 against 3.369 mV at tt, and the reach is 47.0 against
+48.6 mV at tt and 40.8 against 42.0 mV at ff_hot (schematic comparator). The cause is not found.
+The comparator's clock and input-wire loads in the macro are the first candidates.
+
+**A code step of 4.2 mV at ss_cold leaves 2.55 mV of offset (trim, ss_cold, sample 4).** With
+the search's half-LSB set for tt, comparator B stopped at code 17 at -2.549 mV, because code 18
+trips at +1.670 mV. That is within the 3 mV row with 0.45 mV to spare (schematic comparator).
+
 ## Comparator and trim bank
 
 **LSB of 5.3 mV (cmp_lsb, tt).** The clocked NMOS (4/0.5) added to the trim step per code. Fix: 10/0.15
