@@ -60,7 +60,7 @@ specification and the locked limits.
        rose by 0.06 nV. The block bench ``adiode_r4`` with stand-in comparator outputs gave no
        dip at tt, ss_cold and ff_hot
      - done; ``make r4`` at tt, ss_cold and ff_hot gave no dip and a gate rise of at most
-       7.5 nV (schematic comparator)
+       3.8 nV on the extracted comparator (7.5 nV on the schematic one)
    * - R5
      - minor
      - 2 MHz over 20 kHz is exactly 100, so four clock phases sample the worst lateness only on

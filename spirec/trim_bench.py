@@ -87,16 +87,24 @@ def main():
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
 
+    print_figures(results, tester.cycle)
+    return 0
+
+
+def print_figures(results, cycles, ends=False):
+    """Found codes, trip points beside them (and at both ends), row figures, cycles used."""
     for comparator, (code, trips) in sorted(results.items()):
         print(f"code_{comparator} = {code}")
         for step in (-1, 0, 1):
             if code + step in trips:
                 label = {-1: "below", 0: "at", 1: "above"}[step]
                 print(f"trip_{comparator}_{label}_mv = {1e3 * trips[code + step]:.3f}")
+        if ends:
+            for code_end in (0, trim.MAX_CODE):
+                print(f"trip_{comparator}_code{code_end}_mv = {1e3 * trips[code_end]:.3f}")
     for name, value in trim.figures(results).items():
         print(f"{name} = {value:.3f}")
-    print(f"cycles = {tester.cycle}")
-    return 0
+    print(f"cycles = {cycles}")
 
 
 if __name__ == "__main__":

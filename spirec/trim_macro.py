@@ -7,6 +7,7 @@ from pathlib import Path
 
 from spirec import trim
 from spirec.ngspice import Session, SpiceError
+from spirec.trim_bench import print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "benches" / "trim_macro.sp"
@@ -160,17 +161,7 @@ def main():
         print(f"trim through the macro failed: {error}", file=sys.stderr)
         return 1
 
-    for comparator, (code, trips) in sorted(results.items()):
-        print(f"code_{comparator} = {code}")
-        for step in (-1, 0, 1):
-            if code + step in trips:
-                label = {-1: "below", 0: "at", 1: "above"}[step]
-                print(f"trip_{comparator}_{label}_mv = {1e3 * trips[code + step]:.3f}")
-        for code_end in (0, trim.MAX_CODE):
-            print(f"trip_{comparator}_code{code_end}_mv = {1e3 * trips[code_end]:.3f}")
-    for name, value in trim.figures(results).items():
-        print(f"{name} = {value:.3f}")
-    print(f"cycles = {tester.cycle}")
+    print_figures(results, tester.cycle, ends=True)
     return 0
 
 

@@ -9,7 +9,8 @@ trimmed comparator sets and resets at 2 MHz, so the threshold drop of a diode-co
 rectifier is gone and no bias current flows between clock edges. A start-up detector keeps the
 switches open (the PMOS then works as a diode) until the rail is up.
 
-Every block is a hand-written SPICE subcircuit on the kit, except the control logic, which is
+Every block is a SPICE subcircuit on the kit, hand-written or, for the trim bank and the
+detector's long stacks, typed out by a short script beside it. The control logic is
 SystemVerilog synthesised onto the kit's standard cells. The comparator core with its trim bank
 is drawn (`layout/spirec_cmp.py`, a klayout.db script) and every bench that holds it simulates
 its extracted netlist. The other blocks are not drawn yet and keep estimated wire loads, so each
@@ -30,8 +31,8 @@ comparator core, or the extracted core alone.
 
 ## Results
 
-The sign-off run in CI (`.ci/run` on a clean clone, commit of this README's figures) gave these
-figures. The limits are the specification's. "Schematic and extracted core" means the whole
+These figures come from the sign-off run of `.ci/run` on a clean clone of commit 1563d7e; the
+circuits and benches of the rows have not changed since. The limits are the specification's. "Schematic and extracted core" means the whole
 macro on the schematic with the comparators' extracted netlist in place of their schematic.
 The control logic runs at gate level (Icarus inside ngspice, with kit cells on transistors on
 each side of every bridge) in `eff`, and as the kit cells' transistors in every other bench.
@@ -80,7 +81,7 @@ comparator before it was drawn, and the first-cut start-up detector for the brow
 
 | target | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `make r4` | latch dips on +1, +1, +0.2 mV decisions from a set latch | 0 | 0 | 0 |
+| `make r4` | latch dips on +1, +1, +0.2 mV decisions from a set latch (extracted comparator) | 0 | 0 | 0 |
 | `make trim-corners` | offset after trim, worst of 10 samples (limit 3 mV) | | 2.55 mV | 1.20 mV |
 | `make trim-corners` | trim reach, least of 10 samples (limit 40 mV) | | 61.1 mV | 41.8 mV |
 | `make trim-macro` | code found through the macro's pins, nominal, A and B | 16 and 16 | | 16 and 16 |
