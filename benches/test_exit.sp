@@ -23,7 +23,8 @@ Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
 * The harness ties its test_en and test_sel drivers low, so the macro's test pins are on the
 * tester's nets here, driven at the rail's level through 1 kOhm. The pads hold +120 mV, as in
 * the last trip-point trial, so the comparator under test leaves its latch set (switch on)
-* when test mode ends. They stay under the rail, which sags towards 1.55 V in test mode. test_en falls at exit_phase of the first input cycle, where phase 0.25 is
+* when test mode ends. They stay under the rail, which sags towards 1.55 V in test mode.
+* test_en falls at exit_phase of the first input cycle, where phase 0.25 is
 * the peak of inp and 0.75 the peak of inn.
 Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 tester_en tester_sel
 + pad_p pad_n cmp_out rail_ok active spirec

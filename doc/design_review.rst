@@ -372,7 +372,8 @@ found by reading the first cut's netlists, benches and runs.
      - The extracted trim reach at ff_hot is 36.6 mV against the 41 mV budget, because the
        LSB falls 15% from tt to ff_hot.
      - None. The locked reach row holds at tt (43.2 mV extracted in ``cmp_lsb``).
-     - ``cmp_lsb`` at ff_hot; pending ``cmp_reach_ff_hot``
+     - ``cmp_lsb`` at ff_hot; ``make trim-corners`` (35.4 mV least of 10 samples at ff_hot,
+       52.7 mV at ss_cold); pending ``cmp_reach_ff_hot``
      - open
    * - P12
      - minor

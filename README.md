@@ -70,7 +70,8 @@ the logic on transistors:
 |---|---|---|---|
 | gate level (`eff`), schematic comparator | 97.605 % / 0.92732 / 0.430 % / 4 | 97.530 % / 0.93581 / 0.651 % / 4 | 95.889 % / 0.92040 / 0.391 % / 4 |
 | transistors (`eff_transistor`), schematic comparator | 97.573 % / 0.92732 / 0.426 % / 4 | 97.486 % / 0.93580 / 0.647 % / 4 | 95.856 % / 0.92039 / 0.389 % / 4 |
-EFFTRANSISTOR_EXTRACTED
+| gate level (`eff`), extracted comparator (the CI run) | 97.540 % / 0.92730 / 0.430 % / 4 | 97.441 % / 0.93577 / 0.789 % / 4 | 95.832 % / 0.92038 / 0.391 % / 4 |
+| transistors (`eff_transistor`), extracted comparator | 97.505 % / 0.92729 / 0.426 % / 4 | XT_SS | 95.800 % / 0.92036 / 0.389 % / 4 |
 
 Each cell gives PCE, VCE, reverse charge and switch pulses, from `signoff sim` of the bench at
 that corner. The two views agree within 0.05 percentage points, inside the 0.1 point (0.002
@@ -82,8 +83,9 @@ comparator before it was drawn, and the first-cut start-up detector for the brow
 | target | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | `make r4` | latch dips on +1, +1, +0.2 mV decisions from a set latch (extracted comparator) | 0 | 0 | 0 |
-| `make trim-corners` | offset after trim, worst of 10 samples (limit 3 mV) | | 2.55 mV | 1.20 mV |
-| `make trim-corners` | trim reach, least of 10 samples (limit 40 mV) | | 61.1 mV | 41.8 mV |
+| `make trim-corners` | offset after trim, worst of 10 samples (limit 3 mV), extracted comparator | | 1.96 mV | 1.32 mV |
+| `make trim-corners` | trim reach, least of 10 samples (limit 40 mV, held at tt), extracted comparator | | 52.7 mV | **35.4 mV** |
+| `make trim-corners` | untrimmed offset of comparator A, sigma of 10 samples, extracted comparator | | 9.05 mV | 7.71 mV |
 | `make trim-macro` | code found through the macro's pins, nominal, A and B | 16 and 16 | | 16 and 16 |
 | `make trim-macro` | trim reach through the macro's pins, nominal | 47.0 mV | | 40.8 mV |
 | `make test-exit` | peak switch current at test-mode exit, 5 exit points (under 20 mA) | 14.4 mA | | |
@@ -227,7 +229,7 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 
 | run | CPU time | architecture's allocation |
 |---|---|---|
-| the whole `.ci/run` on a clean clone, empty HOME, 8 cores | CI_TOTAL | at most 160 CPU-minutes |
+| the whole `.ci/run` on a clean clone of commit 1563d7e, empty HOME, 8 cores (21.8 minutes of wall time) | 138.0 min (8218 s user, 57 s system) | at most 160 CPU-minutes |
 | one `eff` run, tt, phase 0, extracted core, on an idle core | 4.4 min | at most 6 |
 | one `eff` run with the logic on transistors (`make eff-transistor`), tt, schematic comparator | 10.5 min | outside CI |
 | one `startup` run, tt, extracted core | 2.9 min | at most 5 |

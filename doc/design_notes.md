@@ -129,7 +129,8 @@ The comparator's clock and input-wire loads in the macro are the first candidate
 
 **A code step of 4.2 mV at ss_cold leaves 2.55 mV of offset (trim, ss_cold, sample 4).** With
 the search's half-LSB set for tt, comparator B stopped at code 17 at -2.549 mV, because code 18
-trips at +1.670 mV. That is within the 3 mV row with 0.45 mV to spare (schematic comparator).
+trips at +1.670 mV. That is within the 3 mV row with 0.45 mV to spare (schematic comparator). On the extracted
+comparator the worst of 10 samples at ss_cold is 1.96 mV, with the half LSB of 1.44 mV.
 
 ## Comparator and trim bank
 
