@@ -71,7 +71,7 @@ the logic on transistors:
 | gate level (`eff`), schematic comparator | 97.605 % / 0.92732 / 0.430 % / 4 | 97.530 % / 0.93581 / 0.651 % / 4 | 95.889 % / 0.92040 / 0.391 % / 4 |
 | transistors (`eff_transistor`), schematic comparator | 97.573 % / 0.92732 / 0.426 % / 4 | 97.486 % / 0.93580 / 0.647 % / 4 | 95.856 % / 0.92039 / 0.389 % / 4 |
 | gate level (`eff`), extracted comparator (the CI run) | 97.540 % / 0.92730 / 0.430 % / 4 | 97.441 % / 0.93577 / 0.789 % / 4 | 95.832 % / 0.92038 / 0.391 % / 4 |
-| transistors (`eff_transistor`), extracted comparator | 97.505 % / 0.92729 / 0.426 % / 4 | XT_SS | 95.800 % / 0.92036 / 0.389 % / 4 |
+| transistors (`eff_transistor`), extracted comparator | 97.505 % / 0.92729 / 0.426 % / 4 | not finished in this session | 95.800 % / 0.92036 / 0.389 % / 4 |
 
 Each cell gives PCE, VCE, reverse charge and switch pulses, from `signoff sim` of the bench at
 that corner. The two views agree within 0.05 percentage points, inside the 0.1 point (0.002
