@@ -267,8 +267,13 @@ Review of the revised plan
 The plan was revised after the first cut: the efficiency bench's logic at gate level, a new CI
 allocation, the clock and reset condition from a 1.0 V rail, and the extracted LSB. One reader
 with no part in the revision read it against the specification and the landed project by hand
-calculation and found the five cases below (P1 to P5). The rows after them (P6 to P10) are cases
-found by reading the first cut's netlists, benches and runs.
+calculation and found the five cases below (P1 to P5). The rows after them are cases met while
+building this stage: from reading the first cut's netlists, benches and runs (P6 to P8), on the
+drawn comparator core (P9 to P12), on the start-up detector, the test mux and the crossings
+(P13 to P18), and in the make targets (P19, P20). No change in this stage altered the plan's
+blocks, ports or budgets, so no new reading of the plan was made; the detector keeps its ports
+and role, and the split of the macro netlist into its analog core and the logic is a netlist
+arrangement only.
 
 .. list-table::
    :header-rows: 1

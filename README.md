@@ -71,10 +71,10 @@ the logic on transistors:
 | gate level (`eff`), schematic comparator | 97.605 % / 0.92732 / 0.430 % / 4 | 97.530 % / 0.93581 / 0.651 % / 4 | 95.889 % / 0.92040 / 0.391 % / 4 |
 | transistors (`eff_transistor`), schematic comparator | 97.573 % / 0.92732 / 0.426 % / 4 | 97.486 % / 0.93580 / 0.647 % / 4 | 95.856 % / 0.92039 / 0.389 % / 4 |
 | gate level (`eff`), extracted comparator (the CI run) | 97.540 % / 0.92730 / 0.430 % / 4 | 97.441 % / 0.93577 / 0.789 % / 4 | 95.832 % / 0.92038 / 0.391 % / 4 |
-| transistors (`eff_transistor`), extracted comparator | 97.505 % / 0.92729 / 0.426 % / 4 | not finished in this session | 95.800 % / 0.92036 / 0.389 % / 4 |
+| transistors (`eff_transistor`), extracted comparator | 97.505 % / 0.92729 / 0.426 % / 4 | 97.396 % / 0.93576 / 0.784 % / 4 | 95.800 % / 0.92036 / 0.389 % / 4 |
 
 Each cell gives PCE, VCE, reverse charge and switch pulses, from `signoff sim` of the bench at
-that corner. The two views agree within 0.05 percentage points, inside the 0.1 point (0.002
+that corner. The two views agree within 0.05 percentage points and 0.0001 of VCE, inside the 0.1 point (0.002
 for VCE) that the gate-level bench must hold.
 
 Make targets outside CI, each run once. Unless a row says otherwise they ran on the schematic
@@ -231,7 +231,7 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 |---|---|---|
 | the whole `.ci/run` on a clean clone of commit 1563d7e, empty HOME, 8 cores (21.8 minutes of wall time) | 138.0 min (8218 s user, 57 s system) | at most 160 CPU-minutes |
 | one `eff` run, tt, phase 0, extracted core, on an idle core | 4.4 min | at most 6 |
-| one `eff` run with the logic on transistors (`make eff-transistor`), tt, schematic comparator | 10.5 min | outside CI |
+| one `eff` run with the logic on transistors (`make eff-transistor`), extracted comparator | 12.9 min at tt, 43.5 min at ss_cold, 12.2 min at ff_hot | outside CI |
 | one `startup` run, tt, extracted core | 2.9 min | at most 5 |
 | one `trim` sample, tt, extracted core (two samples in 3.4 min) | 1.7 min | 1.0 |
 | one `idle` run, tt, extracted core | 1.6 min | `decide` and `idle` 8 in all |
