@@ -86,8 +86,8 @@ comparator before it was drawn, and the first-cut start-up detector for the brow
 | `make trim-corners` | offset after trim, worst of 10 samples (limit 3 mV), extracted comparator | | 1.96 mV | 1.32 mV |
 | `make trim-corners` | trim reach, least of 10 samples (limit 40 mV, held at tt), extracted comparator | | 52.7 mV | **35.4 mV** |
 | `make trim-corners` | untrimmed offset of comparator A, sigma of 10 samples, extracted comparator | | 9.05 mV | 7.71 mV |
-| `make trim-macro` | code found through the macro's pins, nominal, A and B | 16 and 16 | | 16 and 16 |
-| `make trim-macro` | trim reach through the macro's pins, nominal | 47.0 mV | | 40.8 mV |
+| `make trim-macro` | code found through the macro's pins, nominal, A and B | 16 and 16 (extracted) | | 16 and 16 |
+| `make trim-macro` | trim reach through the macro's pins, nominal | 40.5 mV (extracted) | | 40.8 mV |
 | `make test-exit` | peak switch current at test-mode exit, 5 exit points (under 20 mA) | 14.4 mA | | |
 | `make test-exit` | switch closures on a stale latch | 0 | | |
 | `make clock-stop` | gate A below the rail 2 us after a stopped clock, low and high | | 1.59 V (fails) | 1.66 V (fails) |

@@ -124,8 +124,9 @@ lower the detector's rising threshold or raise the passive rail.
 
 **Through the macro the trim step is 3.5% smaller than in the trim bench (trim_macro, tt and
 ff_hot).** The nominal steps are 3.252 against 3.369 mV at tt, and the reach is 47.0 against
-48.6 mV at tt and 40.8 against 42.0 mV at ff_hot (schematic comparator). The cause is not found.
-The comparator's clock and input-wire loads in the macro are the first candidates.
+48.6 mV at tt and 40.8 against 42.0 mV at ff_hot (schematic comparator). On the extracted comparator the macro gives codes 16 and 16 at tt with 40.5 mV of nominal
+reach. The cause is not found. The comparator's clock and input-wire loads in the macro are the
+first candidates.
 
 **A code step of 4.2 mV at ss_cold leaves 2.55 mV of offset (trim, ss_cold, sample 4).** With
 the search's half-LSB set for tt, comparator B stopped at code 17 at -2.549 mV, because code 18
