@@ -230,6 +230,7 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 | run | CPU time | architecture's allocation |
 |---|---|---|
 | the whole `.ci/run` on a clean clone of commit 1563d7e, empty HOME, 8 cores (21.8 minutes of wall time) | 138.0 min (8218 s user, 57 s system) | at most 160 CPU-minutes |
+| the same on commit fa889d0, with three long make targets sharing the machine (24.6 minutes) | 149.6 min (8909 s user, 65 s system) | at most 160 CPU-minutes |
 | one `eff` run, tt, phase 0, extracted core, on an idle core | 4.4 min | at most 6 |
 | one `eff` run with the logic on transistors (`make eff-transistor`), extracted comparator | 12.9 min at tt, 43.5 min at ss_cold, 12.2 min at ff_hot | outside CI |
 | one `startup` run, tt, extracted core | 2.9 min | at most 5 |
