@@ -98,12 +98,16 @@ trim-macro: build
 	    --out build/signoff/trim_nominal_$$corner || exit 1; done
 
 # test-mode exit with the source running, in the first input cycle: comparator A under test
-# at the peak of inp, the zero crossing and the peak of inn, then B at both peaks
+# at the peak of inp, the zero crossing and the peak of inn, then B at both peaks, at each corner
+TEST_EXIT_CORNERS ?= tt ss_cold ff_hot
+
 test-exit: build
-	taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner tt -j 2 \
-	  --at exit_phase=0.25,0.5,0.75 --out build/signoff/test_exit_a
-	taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner tt -j 2 \
-	  --at select_b=1 --at exit_phase=0.25,0.75 --out build/signoff/test_exit_b
+	for corner in $(TEST_EXIT_CORNERS); do \
+	  taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner $$corner -j 2 \
+	    --at exit_phase=0.25,0.5,0.75 --out build/signoff/test_exit_a_$$corner || exit 1; \
+	  taskset -c $(TWO_CORES) signoff sim benches/targets.toml test_exit --corner $$corner -j 2 \
+	    --at select_b=1 --at exit_phase=0.25,0.75 --out build/signoff/test_exit_b_$$corner \
+	    || exit 1; done
 
 # clk stopped low and high inside the on-window of switch A
 clock-stop: build

@@ -118,10 +118,12 @@ specification and the locked limits.
        count restarts on reset release, test exit and any clock gate opening; rst_n joins
        rail_ok and is held low at the start of every pre-charged bench.
      - ``eff``, ``idle`` and ``trim`` hold rst_n low first; Icarus check of the control logic
-       in ``tests/test_ctrl.py``; ``make test-exit`` at tt, test mode left at the peaks and
-       the zero crossing with a stale latch set: peak switch current 14.4 mA at most, no
-       stale closure, ``active`` 3.0 us after exit; logic bench row (not built)
-     - partly done: the logic bench row and the other corners are pending
+       in ``tests/test_ctrl.py``; ``make test-exit``, test mode left at the peaks and the zero
+       crossing with a stale latch set: no stale closure at any corner, ``active`` 3.0 us
+       after exit, peak switch current 14.4 mA at tt (schematic comparator), 8.84 mA at
+       ss_cold and 19.93 mA at ff_hot (extracted comparator, exit at the zero crossing, where
+       the rail has sagged most), under the 20 mA limit; logic bench row (not built)
+     - partly done: the logic bench row is pending
 
 Second review of the plan
 -------------------------

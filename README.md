@@ -88,8 +88,8 @@ comparator before it was drawn, and the first-cut start-up detector for the brow
 | `make trim-corners` | untrimmed offset of comparator A, sigma of 10 samples, extracted comparator | | 9.05 mV | 7.71 mV |
 | `make trim-macro` | code found through the macro's pins, nominal, A and B | 16 and 16 (extracted) | | 16 and 16 |
 | `make trim-macro` | trim reach through the macro's pins, nominal | 40.5 mV (extracted) | | 40.8 mV |
-| `make test-exit` | peak switch current at test-mode exit, 5 exit points (under 20 mA) | 14.4 mA | | |
-| `make test-exit` | switch closures on a stale latch | 0 | | |
+| `make test-exit` | peak switch current at test-mode exit, 5 exit points (under 20 mA); ss_cold and ff_hot on the extracted comparator | 14.4 mA | 8.84 mA | 19.93 mA |
+| `make test-exit` | switch closures on a stale latch | 0 | 0 | 0 |
 | `make clock-stop` | gate A below the rail 2 us after a stopped clock, low and high | | 1.59 V (fails) | 1.66 V (fails) |
 | `make brownout` | `active` back within 3 cycles of the restore, load gated | | no (fails) | |
 | `make brownout-ungated` | the same, load not gated (listed miss) | | no (fails) | |
