@@ -61,7 +61,7 @@ def main():
         "* fixed node load, always connected",
         "* the same 1x1 um square as a unit, so that the load follows the units over the cap",
         "* corner and the LSB moves only with the transistor and wiring share of the node",
-        f"* {LOAD_UNITS} a node put the extracted LSB at 2.88 mV at tt",
+        f"* {LOAD_UNITS} a node put the extracted LSB at 2.89 mV at tt",
     ]
     for side in "ab":
         for index in range(1, LOAD_UNITS + 1):

@@ -219,6 +219,7 @@ def load_plan(units):
 
 
 LOAD_ROWS = LOAD_TALL + 2
+LOAD_BALANCE = 7.5
 LOAD_COLUMNS = 10
 LOAD_WIDTH = 2 * LOAD_MARGIN + LOAD_COLUMNS * LOAD_PITCH - 0.84
 LOAD_Y = snap(ARRAY_Y - 1.2 + LOAD_MARGIN)
@@ -268,6 +269,16 @@ def load_array(x0, plan):
             square("via4", gap_x, FB_PAD_Y, 0.8)
             square("met4", gap_x, FB_PAD_Y, 1.18)
         lines[node].append(gap_x)
+
+    # Balance stub: fa runs LOAD_BALANCE um up the free middle gap, over the bottom plate. It
+    # matches what fb's via pads and metal5 bus add (about 1.7 fF over both arrays), which
+    # put the trip point at code 16 at -2.6 mV at tt without it.
+    low = LOAD_Y + 0.5 + LOAD_PITCH
+    inner = [column for column in (middle, middle + 1) if plan[column - 1][0] == "a"][0]
+    x = x0 + LOAD_MARGIN + 0.5 + inner * LOAD_PITCH
+    stub_x = x0 + LOAD_MARGIN + 0.5 + (middle + 0.5) * LOAD_PITCH
+    box("met4", min(x, stub_x) - 0.15, low - 0.165, max(x, stub_x) + 0.15, low + 0.165)
+    box("met4", stub_x - 0.15, low - 0.165, stub_x + 0.15, low + LOAD_BALANCE)
 
     # bottom plate to the row grounds below it, at the sides
     for row in range(ROWS):
