@@ -18,8 +18,10 @@ XMNcb sb clk vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 
 * latch supply switches, gated by the falling preamp nodes
 * 2.3 um^2 for matching, because the preamp gain into the latch is only about 1
-XMPsa tp fa vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78
-XMPsb tn fb vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78
+* Low-Vt, so that they open while the preamp nodes are still apart at a low rail. With
+* standard devices the comparator gave no decision at 0.93 V at ss_cold.
+XMPsa tp fa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78
+XMPsb tn fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78
 
 * latch output resets, low while the preamp nodes are high
 * 0.75 um^2 for matching

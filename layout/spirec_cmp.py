@@ -454,7 +454,7 @@ nmos_row = [latch_n, reset_a, input_a, input_b, foot_a, foot_b,
 nmos_gaps = [0.9, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.9]
 
 latch_p = Device(["outp", "tp"], ["outn"], 4.6, 0.5, lvt=True)
-supply_a = Device(["tp", "vdd"], ["fa"], 4.6, 0.5)
+supply_a = Device(["tp", "vdd"], ["fa"], 4.6, 0.5, lvt=True)
 precharge_a = Device(["vdd", "fa"], ["clk"], 1.0, 0.15)
 pmos_row = [latch_p, supply_a, precharge_a,
             precharge_a.mirrored(True), supply_a.mirrored(True), latch_p.mirrored(True)]
