@@ -5,22 +5,22 @@ import os
 import sys
 
 # Sense device
-SENSE_W = 30.0
-SENSE_L = 1.0
-SENSE_FINGERS = 2
+SENSE_W = 0.42
+SENSE_L = 8.0
+SENSE_FINGERS = 1
 
 # Weak pull-down, always on
-WEAK_COUNT = 20
-WEAK_L = 10.0
+WEAK_COUNT = 74
+WEAK_L = 10.2
 
 # Hysteresis pull-down, on while rail_ok is low
-HYST_COUNT = 3
-HYST_L = 13.0
+HYST_COUNT = 47
+HYST_L = 10.3
 
 STACK_W = 0.42
 
 # Coupling guard, capm side
-GUARD_SIDE = 2.0
+GUARD_SIDE = 4.0
 
 
 def mos(name, drain, gate, source, bulk, model, width, length, fingers=1):
@@ -64,32 +64,36 @@ def main():
         ".subckt spirec_por vdd vss rail_ok",
         "",
         "* Sense device",
-        "* hvt like the kit cells' pull-ups, so the thresholds follow the logic's weakest device.",
-        "* W/L sets the thresholds against the weak stack, and the area holds their mismatch to",
-        "* about 2 mV. Keep the fingers wide, because a 3.5 um finger falls into another model",
-        "* bin and moves the thresholds by 60 to 90 mV at ss_cold.",
-        mos("Msense", "sense", "vss", "vdd", "vdd", "pfet_01v8_hvt", SENSE_W, SENSE_L,
+        "* A narrow, long standard-Vt device runs near moderate inversion at the thresholds, so",
+        "* they fall only about 0.22 V from ss_cold to ss_hot (0.30 V for the former hvt 30/1 in",
+        "* deep subthreshold), which follows the comparator's lowest working rail. Keep it at",
+        "* the minimum width, because wider devices fall into another bin with a higher",
+        "* threshold and a steeper temperature drift.",
+        mos("Msense", "sense", "vss", "vdd", "vdd", "pfet_01v8", SENSE_W, SENSE_L,
             SENSE_FINGERS),
         "",
         "* Weak pull-down",
-        f"* {WEAK_COUNT} x {STACK_W:g}/{WEAK_L:g} in series ({STACK_W:g}/{weak_total:g}) holds the"
-        " current at 1.8 V near 0.3 uA;",
-        "* one long device is not used because L = 20 gives no operating point at 0 V at ss_cold",
+        f"* {WEAK_COUNT} x {STACK_W:g}/{WEAK_L:g} in series ({STACK_W:g}/{weak_total:g}) sets V_off"
+        " against the sense device",
+        "* and holds the current at 1.8 V under 0.2 uA. One long device is not used, because",
+        "* L = 20 gives no operating point at 0 V at ss_cold.",
         *stack("weak", "sense", "vss", WEAK_COUNT, WEAK_L),
         "",
         "* Hysteresis pull-down",
-        f"* {STACK_W:g}/{hyst_total:g}, some {weak_total / hyst_total:.0f} times the weak stack's"
+        f"* {STACK_W:g}/{hyst_total:g}, some {weak_total / hyst_total:.1f} times the weak stack's"
         " current while trip_n is high.",
-        "* The ratio sets the hysteresis, which is smallest at ss_cold, where the sense current",
-        "* is steepest against the rail.",
+        "* The ratio sets the hysteresis, which is smallest at ff_cold and ss_cold. At ss_cold",
+        "* the room between V_off's floor and V_on's ceiling is only 2 mV wider than the 0.1 V",
+        "* of hysteresis, so both stack lengths are set to a tenth of a micron.",
         "* minimum switch, its current is set by the stack below",
         mos("Mswitch", "sense", "trip_n", "hyst_top", "vss", "nfet_01v8", STACK_W, 0.5),
         *stack("hyst", "hyst_top", "vss", HYST_COUNT, HYST_L),
         "",
         "* Coupling guard",
         "* The stacks couple the rail into sense while their currents are still picoamperes.",
-        "* About 10 fF to vss holds sense under the first inverter's threshold on a fast rail.",
-        "* More slows the fall of sense, and with it rail_ok on a fast collapse.",
+        "* About 35 fF to vss holds sense under the first inverter's threshold on a fast rail.",
+        "* With 10 fF, rail_ok rose to 0.26 V at ff_cold on the fast ramp, before V_off. More",
+        "* slows the fall of sense, and with it rail_ok on a fast collapse.",
         f"XCsense sense vss sky130_fd_pr__cap_mim_m3_1 w={GUARD_SIDE:g} l={GUARD_SIDE:g}",
         "",
         "* Output buffer",
