@@ -11,11 +11,11 @@ SENSE_FINGERS = 1
 
 # Weak pull-down, always on
 WEAK_COUNT = 74
-WEAK_L = 10.2
+WEAK_L = 10.7
 
 # Hysteresis pull-down, on while rail_ok is low
 HYST_COUNT = 47
-HYST_L = 10.3
+HYST_L = 10.4
 
 STACK_W = 0.42
 
@@ -83,7 +83,7 @@ def main():
         f"* {STACK_W:g}/{hyst_total:g}, some {weak_total / hyst_total:.1f} times the weak stack's"
         " current while trip_n is high.",
         "* The ratio sets the hysteresis, which is smallest at ff_cold and ss_cold. At ss_cold",
-        "* the room between V_off's floor and V_on's ceiling is only 2 mV wider than the 0.1 V",
+        "* the room between V_off's floor and V_on's ceiling is only 12 mV wider than the 0.1 V",
         "* of hysteresis, so both stack lengths are set to a tenth of a micron.",
         "* minimum switch, its current is set by the stack below",
         mos("Mswitch", "sense", "trip_n", "hyst_top", "vss", "nfet_01v8", STACK_W, 0.5),
