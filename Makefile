@@ -36,7 +36,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: build/gds/spirec_cmp.gds
 
-build/gds/spirec_cmp.gds: layout/spirec_cmp.py cells/gen_trim.py
+build/gds/spirec_cmp.gds: layout/spirec_cmp.py
 	$(LAYOUT_PYTHON) layout/spirec_cmp.py
 
 # picture for the documents, rewritten only on request

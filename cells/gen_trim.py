@@ -7,7 +7,7 @@ UNIT_W = 1.0
 UNIT_L = 1.0
 SWITCH_W = 0.42
 SWITCH_L = 0.15
-LOAD_UNITS = 138
+FIXED_SIDE = 9.45
 BITS = 5
 UNITS = 2**BITS - 1
 MID = 2 ** (BITS - 1)
@@ -58,16 +58,14 @@ def main():
 
     lines += [
         "",
-        "* fixed node load, always connected",
-        "* the same 1x1 um square as a unit, so that the load follows the units over the cap",
-        "* corner and the LSB moves only with the transistor and wiring share of the node",
-        f"* {LOAD_UNITS} a node put the extracted LSB at 2.89 mV at tt",
-    ]
-    for side in "ab":
-        for index in range(1, LOAD_UNITS + 1):
-            lines.append(f"XCf{side}{index} f{side} vss sky130_fd_pr__cap_mim_m3_1 "
-                         f"w={UNIT_W} l={UNIT_L}")
-    lines += [
+        "* fixed node load",
+        "* sets the LSB, and being MIM it makes the step track the capacitor corner",
+        "* two square pieces a node, so that the layout can place them ABBA about the array;",
+        f"* {FIXED_SIDE} um sides put the extracted LSB at 2.85 mV at tt",
+        f"XCfa1 fa vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_SIDE} l={FIXED_SIDE}",
+        f"XCfa2 fa vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_SIDE} l={FIXED_SIDE}",
+        f"XCfb1 fb vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_SIDE} l={FIXED_SIDE}",
+        f"XCfb2 fb vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_SIDE} l={FIXED_SIDE}",
         ".ends spirec_trim",
         "",
     ]

@@ -7,9 +7,6 @@ import sys
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.dont_write_bytecode = True
-sys.path.insert(0, os.path.join(ROOT, "cells"))
-from gen_trim import LOAD_UNITS  # noqa: E402
 GDS = os.path.join(ROOT, "build", "gds", "spirec_cmp.gds")
 PNG = os.path.join(ROOT, "doc", "spirec_cmp_layout.png")
 
@@ -85,6 +82,8 @@ PITCH_Y = 4.0
 COLUMNS = 10
 ROWS = 10
 LIVE = 8
+FIXED_SIDE = 9.45
+FIXED_GAP = 2.0
 BUS_PITCH = 0.40
 
 # row lines: 0 vss, 1..5 c0..c4, 6 vdd; bus order at the left edge is the same
@@ -193,109 +192,42 @@ def row_lines(y, x0, x1):
         box("met1", x0 - 0.1, y + line_y, x1, y + line_y + 0.26)
 
 
+def fixed_piece(x0, y0, strap_to):
+    """Fixed MIM load piece: top plate up through met4, bottom plate to the row ground."""
+    box("capm", x0, y0, x0 + FIXED_SIDE, y0 + FIXED_SIDE)
+    box("met3", x0 - 0.14, y0 - 0.14, x0 + FIXED_SIDE + 0.14, y0 + FIXED_SIDE + 0.14)
+    box("met4", x0, y0, x0 + FIXED_SIDE, y0 + FIXED_SIDE)
+    count = int((FIXED_SIDE - 0.8) / 1.0) + 1
+    start = x0 + (FIXED_SIDE - (count - 1) * 1.0) / 2
+    for column in range(count):
+        for row in range(count):
+            square("via3", start + column * 1.0, y0 + (FIXED_SIDE - (count - 1) * 1.0) / 2
+                   + row * 1.0, 0.2)
+
+    # bottom plate down to the ground line of the row below it
+    row = int((y0 - ARRAY_Y) // PITCH_Y)
+    ground_y = ARRAY_Y + row * PITCH_Y + 0.205
+    if y0 - 0.14 - ground_y < 0.3:
+        row -= 1
+        ground_y -= PITCH_Y
+    centre = x0 + FIXED_SIDE / 2
+    box("met3", centre - 0.6, ground_y - 0.185, centre + 0.6, y0)
+    for offset in (-0.3, 0.3):
+        via2(centre + offset, ground_y)
+        via1(centre + offset, ground_y)
+
+    # top plate strap down to its bus
+    box("met4", centre - 0.6, strap_to, centre + 0.6, y0)
+    return centre
+
+
 ARRAY_Y = 0.0
-
-# fixed load: two arrays of always-connected units, one each side of the trim array
-LOAD_PITCH = 1.84
-LOAD_MARGIN = 0.84
-# units a node in the left and the right array
-LOAD_HALVES = (-(-LOAD_UNITS // 2), LOAD_UNITS // 2)
-LOAD_TALL = -(-LOAD_HALVES[0] // 4)
-
-
-def load_plan(units):
-    """Node and unit count of each live column of the left array, with this many units a node.
-
-    fa takes the outer half and fb the inner half, so that each node has one edge column and
-    the fb bus stays short. The right array is the mirror image, which gives both nodes one
-    centroid. Spare units go to alternate columns, so that the two nodes keep one height.
-    """
-    counts = []
-    for node in "ab":
-        base, extra = divmod(units, 4)
-        for position in range(4):
-            counts.append((node, base + (1 if (0, 2, 1, 3).index(position) < extra else 0)))
-    return counts
-
-
-LOAD_ROWS = LOAD_TALL + 2
-LOAD_BALANCE = 7.5
-LOAD_COLUMNS = 10
-LOAD_WIDTH = 2 * LOAD_MARGIN + LOAD_COLUMNS * LOAD_PITCH - 0.84
-LOAD_Y = snap(ARRAY_Y - 1.2 + LOAD_MARGIN)
-
-
-def load_array(x0, plan):
-    """Load array starting at x0, dummies all round; returns the bus line x of each node."""
-    top_edge = LOAD_Y + LOAD_ROWS * LOAD_PITCH
-
-    box("met3", x0, LOAD_Y - LOAD_MARGIN, x0 + LOAD_WIDTH, top_edge)
-
-    lines = {"a": [], "b": []}
-    middle = len(plan) // 2
-    for column in range(LOAD_COLUMNS):
-        x = x0 + LOAD_MARGIN + 0.5 + column * LOAD_PITCH
-        node, count = plan[column - 1] if 1 <= column <= len(plan) else (None, 0)
-        for row in range(LOAD_ROWS):
-            y = LOAD_Y + 0.5 + row * LOAD_PITCH
-            square("capm", x, y, 1.0)
-            square("via3", x, y, 0.2)
-
-        # dummies: top plate to the bottom plate through a via beside the array
-        for row in (0, LOAD_ROWS - 1):
-            y = LOAD_Y + 0.5 + row * LOAD_PITCH
-            tie = y - 0.92 if row == 0 else y + 0.92
-            square("via3", x, tie, 0.2)
-            box("met4", x - 0.165, min(y, tie) - 0.165, x + 0.165, max(y, tie) + 0.165)
-        if not count:
-            tie = x - 0.92 if column == 0 else x + 0.92
-            for row in range(1, LOAD_ROWS - 1):
-                y = LOAD_Y + 0.5 + row * LOAD_PITCH
-                square("via3", tie, y, 0.2)
-                box("met4", min(x, tie) - 0.165, y - 0.165, max(x, tie) + 0.165, y + 0.165)
-            continue
-        if count < LOAD_TALL:
-            box("met4", x - 0.165, LOAD_Y + 0.5 + (count + 1) * LOAD_PITCH - 0.165,
-                x + 0.165, LOAD_Y + 0.5 + (LOAD_ROWS - 1) * LOAD_PITCH)
-
-        # live column: line over the units, then down its gap to the bus, away from the middle
-        low = LOAD_Y + 0.5 + LOAD_PITCH
-        box("met4", x - 0.165, low - 0.165, x + 0.165, low + (count - 1) * LOAD_PITCH + 0.165)
-        gap_x = x - 0.92 if column <= middle else x + 0.92
-        box("met4", min(x, gap_x) - 0.15, low - 0.165, max(x, gap_x) + 0.15, low + 0.165)
-        end_y = FA_BUS[0] if node == "a" else FB_PAD_Y
-        box("met4", gap_x - 0.15, end_y, gap_x + 0.15, low + 0.165)
-        if node == "b":
-            square("via4", gap_x, FB_PAD_Y, 0.8)
-            square("met4", gap_x, FB_PAD_Y, 1.18)
-        lines[node].append(gap_x)
-
-    # Balance stub: fa runs LOAD_BALANCE um up the free middle gap, over the bottom plate. It
-    # matches what fb's via pads and metal5 bus add (about 1.7 fF over both arrays), which
-    # put the trip point at code 16 at -2.6 mV at tt without it.
-    low = LOAD_Y + 0.5 + LOAD_PITCH
-    inner = [column for column in (middle, middle + 1) if plan[column - 1][0] == "a"][0]
-    x = x0 + LOAD_MARGIN + 0.5 + inner * LOAD_PITCH
-    stub_x = x0 + LOAD_MARGIN + 0.5 + (middle + 0.5) * LOAD_PITCH
-    box("met4", min(x, stub_x) - 0.15, low - 0.165, max(x, stub_x) + 0.15, low + 0.165)
-    box("met4", stub_x - 0.15, low - 0.165, stub_x + 0.15, low + LOAD_BALANCE)
-
-    # bottom plate to the row grounds below it, at the sides
-    for row in range(ROWS):
-        ground_y = ARRAY_Y + row * PITCH_Y + 0.205
-        if LOAD_Y - LOAD_MARGIN + 0.3 < ground_y < top_edge - 0.3:
-            for x in (x0 + 0.3, x0 + LOAD_WIDTH - 0.3):
-                via2(x, ground_y)
-                via1(x, ground_y)
-    return lines
-
-
-LOAD_LEFT_X = 3.5
-# the trim units' MIMs must keep 1.34 um from a foreign metal3 plate (Magic's capm.11)
-LOAD_CLEARANCE = 1.25
-ARRAY_X = snap(LOAD_LEFT_X + LOAD_WIDTH + LOAD_CLEARANCE - 0.76)
-LOAD_RIGHT_X = ARRAY_X + COLUMNS * PITCH_X - 0.96 + LOAD_CLEARANCE
-RIGHT_X = LOAD_RIGHT_X + LOAD_WIDTH + 1.0
+FA1_X = 3.5
+FB1_X = FA1_X + FIXED_SIDE + FIXED_GAP
+ARRAY_X = snap(FB1_X + FIXED_SIDE + 1.5 - 0.76 + 0.5)
+FB2_X = ARRAY_X + COLUMNS * PITCH_X - 0.96 + 2.0
+FA2_X = FB2_X + FIXED_SIDE + FIXED_GAP
+RIGHT_X = FA2_X + FIXED_SIDE + 1.0
 AXIS_X = ARRAY_X + 4.5 * PITCH_X + 1.4
 
 FA_BUS = (-4.2, -3.6)
@@ -327,15 +259,15 @@ for column in range(1, LIVE + 1):
     square("via4", x + 2.19, FB_PAD_Y, 0.8)
     square("met4", x + 2.19, FB_PAD_Y, 1.18)
 
-# load arrays, the right one mirrored, and their buses
-load_lines = {"a": [], "b": []}
-for x0, plan in ((LOAD_LEFT_X, load_plan(LOAD_HALVES[0])),
-                 (LOAD_RIGHT_X, load_plan(LOAD_HALVES[1])[::-1])):
-    for node, xs in load_array(x0, plan).items():
-        load_lines[node] += xs
+fixed_y = ARRAY_Y + (3.9 + (ROWS - 1) * PITCH_Y + 4.9) / 2 - FIXED_SIDE / 2
+fa_straps = [fixed_piece(FA1_X, fixed_y, FA_BUS[0]), fixed_piece(FA2_X, fixed_y, FA_BUS[0])]
+fb_straps = [fixed_piece(FB1_X, fixed_y, FB_PAD_Y), fixed_piece(FB2_X, fixed_y, FB_PAD_Y)]
+for centre in fb_straps:
+    square("via4", centre, FB_PAD_Y, 0.8)
+    square("met4", centre, FB_PAD_Y, 1.18)
 
-box("met4", min(load_lines["a"]) - 0.15, FA_BUS[0], max(load_lines["a"]) + 0.15, FA_BUS[1])
-box("met5", min(load_lines["b"]) - 0.8, FB_BUS[0], max(load_lines["b"]) + 0.8, FB_BUS[1])
+box("met4", fa_straps[0] - 0.6, FA_BUS[0], fa_straps[1] + 0.6, FA_BUS[1])
+box("met5", fb_straps[0] - 0.8, FB_BUS[0], fb_straps[1] + 0.8, FB_BUS[1])
 
 # ---------------------------------------------------------------- comparator core
 

@@ -12,7 +12,7 @@ MID_CODE = 1 << (CODE_BITS - 1)
 MAX_CODE = (1 << CODE_BITS) - 1
 
 # Nominal LSB at the trim common mode, extracted comparator, typical corner (cmp_lsb bench)
-LSB_V = 2.886e-3
+LSB_V = 2.849e-3
 
 # Trim common mode of the pads
 TRIM_CM_V = 1.6
