@@ -272,7 +272,8 @@ with no part in the revision read it against the specification and the landed pr
 calculation and found the five cases below (P1 to P5). The rows after them are cases met while
 building this stage: from reading the first cut's netlists, benches and runs (P6 to P8), on the
 drawn comparator core (P9 to P12), on the start-up detector, the test mux and the crossings
-(P13 to P18), and in the make targets (P19, P20). No change in this stage altered the plan's
+(P13 to P18), in the make targets (P19, P20), and in the third attempts at the comparator's
+lowest working rail and its trim reach (P21 to P24). No change in this stage altered the plan's
 blocks, ports or budgets, so no new reading of the plan was made; the detector keeps its ports
 and role, and the split of the macro netlist into its analog core and the logic is a netlist
 arrangement only.
@@ -376,17 +377,20 @@ arrangement only.
      - done
    * - P11
      - serious
-     - The extracted trim reach at ff_hot is 36.6 mV against the 41 mV budget, because the
-       LSB falls 15% from tt to ff_hot.
-     - None. The locked reach row holds at tt (43.2 mV extracted in ``cmp_lsb``).
-     - ``cmp_lsb`` at ff_hot; ``make trim-corners`` (35.4 mV least of 10 samples at ff_hot,
-       52.7 mV at ss_cold); pending ``cmp_reach_ff_hot``
+     - The extracted trim reach at ff_hot is 36.1 mV against 41 mV, because the LSB falls
+       with the kit's low cap corner (2.32 mV at tt with low res and cap, 2.85 mV typical).
+     - None kept. The architecture states the 41 mV at tt, where it is met (42.6 mV in
+       ``cmp_lsb``). A fixed load of unit squares that follows the cap corner was tried and
+       not kept (P24).
+     - ``cmp_lsb`` at three corners and at split corners; ``make trim-corners`` (35.4 mV
+       least of 10 samples at ff_hot before the low-Vt latch supply, not rerun); pending
+       ``cmp_reach_ff_hot``
      - open
    * - P12
      - minor
-     - The extracted comparator energy at tt is 2.07 pJ idle and 3.81 pJ balanced (3.57 pJ
+     - The extracted comparator energy at tt is 2.10 pJ idle and 3.81 pJ balanced (3.77 pJ
        balanced at ff_hot) against 2.0 and 3.5 pJ.
-     - None yet. The node capacitance follows the 2.88 mV LSB. The idle row is met.
+     - None yet. The node capacitance follows the 2.85 mV LSB. The idle row is met.
      - ``cmp_delay`` at tt, ss_cold and ff_hot; pending ``cmp_energy``
      - open
    * - P13
@@ -394,10 +398,13 @@ arrangement only.
      - At ss_cold the comparator needs a 0.95 V rail and the passive rail reaches 1.172 V, so
        V_off of at least 1.00 V and V_on of at most 1.072 V leave 72 mV for 0.1 V of
        hysteresis.
-     - None in the detector (V_on 1.062 V, hysteresis 0.104 V, V_off 0.958 V). A comparator
-       copy with low-Vt second-stage PMOS decided at 0.92 V and is not adopted.
-     - ``por`` and ``cmp_delay --at vrail=V`` at ss_cold; pending ``por_voff_ss_cold``
-     - open
+     - Low-Vt latch supply switches in the comparator (0.91 V at ss_cold, extracted) and a
+       standard-Vt 0.42/8 sense device in the detector: V_on 1.069 V, V_off 0.964 V,
+       hysteresis 0.105 V at nominal. On 8 mismatch samples only 2 meet every budget (V_off
+       sigma 5.2 mV).
+     - ``por`` at ss_cold with 8 samples, ``cmp_delay --at vrail=0.90/0.91``; pending
+       ``por_voff_ss_cold``
+     - done at nominal, open on mismatch
    * - P14
      - serious
      - The detector's hysteresis was 25 to 33 mV.
@@ -416,11 +423,12 @@ arrangement only.
      - serious
      - V_off lies under the comparator's lowest working rail plus 0.05 V at tt, ff_hot, ss_hot
        and ff_cold, and at ss_hot the logic and the latch fail near V_off (0.65 V).
-     - None yet. A comparator that works lower, or a detector that follows the comparator,
-       would change the architecture.
-     - ``cmp_delay --at vrail=V``, ``adiode_r4 --at vrail=0.6``; pending ``por_voff_corners``
-       and ``low_rail_ss_hot``
-     - open
+     - As P13. V_off is now 0.889, 0.743, 0.744 and 1.013 V against 0.79, 0.60, 0.73 and
+       0.83 V. The latch, driver and logic work at the comparator's low-Vt-only rails, each
+       under the new V_off (``adiode_turnoff`` 22 to 64 ns off, drv_en 4.1 to 4.2 us).
+     - ``por`` at five corners; ``cmp_delay``, ``adiode_turnoff`` and ``ctrl_spice`` with
+       ``--at vrail``
+     - done
    * - P17
      - minor
      - Test mux leakage at ff_hot against the 100 nA budget, and an input above the rail in
@@ -455,3 +463,36 @@ arrangement only.
      - None yet. The offset rows run at tt on a 1.8 V rail.
      - pending ``trim_pads_above_rail``
      - open
+   * - P21
+     - serious
+     - The low-Vt latch supply cut the trim step: LSB 2.76 mV at tt, and the trim bench's
+       reach at tt 39.7 to 40.0 mV on 8 samples, against the 40 mV row.
+     - Fixed load cut from 9.65 to 9.45 um squares: LSB 2.849 mV, and the trim search's half
+       LSB follows it.
+     - ``trim --samples 8`` at tt (41.0 to 41.5 mV); ``cmp_lsb`` at three corners; the CI
+       run's 40 samples
+     - done
+   * - P22
+     - minor
+     - At the comparator's lowest working rails the losing output rises past half the rail
+       before the latch resolves (also on the former comparator).
+     - None yet. Those rails lie at least 0.05 V under V_off at nominal.
+     - ``cmp_delay --at vrail=V``; pending ``cmp_low_rail_loser``
+     - open
+   * - P23
+     - minor
+     - The detector's 0.42/8 sense device gives a V_off sigma of 5.2 mV at ss_cold, against
+       about 2 mV for the former 30/1 device.
+     - None. Wider devices drift more with temperature.
+     - ``por --samples 8`` at ss_cold; pending ``por_voff_ss_cold``
+     - open
+   * - P24
+     - minor
+     - A fixed load built from 1x1 um unit squares, which follows the cap corner, raised the
+       reach at ff_hot to 40.6 mV but raised the comparator's lowest rail at ss_cold to
+       0.92 V (with the low-Vt supply) and the 800 mV decision at ss_cold to 3.02 ns (with
+       the standard-Vt supply).
+     - Not kept; the squares stay (P11).
+     - ``cmp_lsb`` and ``cmp_delay`` at three corners and ``cmp_delay --at vrail=0.91/0.92``
+       at ss_cold, on the unit-array load
+     - closed, not adopted

@@ -78,7 +78,9 @@ that corner. The two views agree within 0.05 percentage points and 0.0001 of VCE
 for VCE) that the gate-level bench must hold.
 
 Make targets outside CI, each run once. Unless a row says otherwise they ran on the schematic
-comparator before it was drawn, and the first-cut start-up detector for the brown-out.
+comparator before it was drawn, and the first-cut start-up detector for the brown-out. The rows
+on the extracted comparator ran before its latch supply became low-Vt and its fixed load 9.45 um
+squares, with the start-up detector of that time, and have not been rerun since.
 
 | target | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -103,22 +105,26 @@ block bench at tt.
 |---|---|---|---|---|---|
 | PMOS switch on-resistance | switch_ron | 3.37 ohm | 4.94 ohm | 3.11 ohm | 3 to 5 ohm at tt, at most 6 at ss_cold |
 | NMOS switch on-resistance | switch_ron | 1.05 ohm | 1.21 ohm | 1.22 ohm | at most 1.5 ohm at ss_cold |
-| comparator LSB at 1.6 V common mode, extracted | cmp_lsb | 2.882 mV | 3.091 mV | 2.439 mV | 2.75 to 2.9 mV at tt |
-| comparator reach from code 16, extracted | cmp_lsb | 43.2 mV | 46.5 mV | 36.6 mV | at least 41 mV (not met at ff_hot) |
-| decision delay at 1 mV / 800 mV, extracted | cmp_delay | 2.73 / 1.85 ns | 4.33 / 2.84 ns | 2.46 / 1.72 ns | at most 10 / 3 ns at ss_cold |
-| comparator energy, idle / balanced decision, extracted | cmp_delay | 2.07 / 3.81 pJ | 1.57 / 2.91 pJ | 1.92 / 3.57 pJ | at most 2.0 / 3.5 pJ at 1.8 V (not met at tt and ff_hot) |
+| comparator LSB at 1.6 V common mode, extracted | cmp_lsb | 2.849 mV | 2.878 mV | 2.413 mV | 2.75 to 2.9 mV at tt |
+| comparator reach from code 16, extracted | cmp_lsb | 42.6 mV | 43.0 mV | **36.1 mV** | at least 41 mV at tt |
+| decision delay at 1 mV / 800 mV, extracted | cmp_delay | 1.91 / 1.20 ns | 2.99 / 1.77 ns | 1.71 / 1.08 ns | at most 10 / 3 ns at ss_cold |
+| comparator energy, idle / balanced decision, extracted | cmp_delay | **2.10 / 3.81 pJ** | 1.53 / 2.83 pJ | **2.12 / 3.77 pJ** | at most 2.0 / 3.5 pJ at 1.8 V |
+| comparator lowest working rail, extracted | cmp_delay --at vrail | 0.74 V | 0.91 V | 0.55 V | V_off less 0.05 V |
 | switch turn-off after the decision | adiode_turnoff | 0.78 ns | 1.39 ns | 0.80 ns | at most 30 ns at ss_cold |
 | latch dips on +1, +1, +0.2 mV decisions | adiode_r4 | 0 | 0 | 0 | none |
 | test mux on-resistance, worst over the input range | tmux | 274 ohm | 1393 ohm | 247 ohm | at most 2 kOhm |
 | test mux off leakage, inputs at 0 V and the rail | tmux | 0.37 nA | 0.002 nA | 91.4 nA | at most 100 nA at ff_hot |
-| start-up detector V_on / V_off, 0.2 V/ms ramp | por | 0.920 / 0.811 V | 1.062 / 0.958 V | 0.750 / 0.621 V | V_on at most 1.072 V and V_off at least 1.00 V at ss_cold (V_off not met) |
-| start-up detector hysteresis, 0.2 V/ms ramp | por | 0.109 V | 0.104 V | 0.129 V | at least 0.1 V |
-| start-up detector V_on / V_off, 36 mV/us ramp | por | 0.944 / 0.781 V | 1.080 / 0.925 V | 0.772 / 0.614 V | |
-| start-up detector current at 1.8 V | por_iq | 0.285 uA | 0.292 uA | 0.341 uA | at most 0.5 uA |
+| start-up detector V_on / V_off, 0.2 V/ms ramp | por | 1.000 / 0.889 V | 1.069 / 0.964 V | 0.871 / 0.743 V | V_on at most 1.072 V at ss_cold, V_off at least the comparator's rail plus 0.05 V (met at nominal; 2 of 8 mismatch samples at ss_cold meet both) |
+| start-up detector hysteresis, 0.2 V/ms ramp | por | 0.110 V | 0.105 V | 0.128 V | at least 0.1 V |
+| start-up detector V_on / V_off, 36 mV/us ramp | por | 0.937 / 0.936 V | 1.014 / 0.983 V | 0.813 / 0.860 V | |
+| start-up detector current at 1.8 V | por_iq | 0.074 uA | 0.075 uA | 0.166 uA | at most 0.5 uA |
 
 The crossings of the specification's ranges were run once with `make crossings` (every block
 bench at each extra corner of `benches/blocks.toml`), on the schematic, before the comparator
-was drawn. Misses are in bold and stand on the pending list.
+was drawn, with the start-up detector and the comparator's standard-Vt latch supply of that
+time. Only the detector's thresholds at ss_hot and ff_cold were run again on the present
+detector (`por`); the other figures have not been rerun. Misses are in bold and stand on the
+pending list.
 
 | block figure | budget | ss, 85 C, 1.5 V rail | ff, -20 C | ff, 85 C, 1.7 V peak, 1.5 V rail | ss, -20 C, res and cap low | ff, 85 C, res and cap high |
 |---|---|---|---|---|---|---|
@@ -132,9 +138,9 @@ was drawn. Misses are in bold and stand on the pending list.
 | latch dips on the R4 sequence | none | 0 | 0 | 0 | 0 | 0 |
 | test mux on-resistance, worst | at most 2 kOhm | 694 ohm | 222 ohm | 410 ohm | 1393 ohm | 247 ohm |
 | test mux off leakage | at most 100 nA | 1.96 nA | 0.091 nA | 84.0 nA | 0.002 nA | 91.4 nA |
-| detector V_on / V_off, 0.2 V/ms | | 0.784 / 0.653 V | 1.028 / 0.922 V | 0.750 / 0.621 V | 1.062 / 0.958 V | 0.750 / 0.621 V |
-| detector hysteresis | at least 0.1 V | 0.131 V | 0.106 V | 0.129 V | 0.104 V | 0.129 V |
-| detector current at 1.8 V | at most 0.5 uA | 0.204 uA | 0.399 uA | 0.341 uA | 0.292 uA | 0.341 uA |
+| detector V_on / V_off, 0.2 V/ms | | 0.876 / 0.744 V | 1.113 / 1.013 V | not rerun | not rerun | not rerun |
+| detector hysteresis | at least 0.1 V | 0.132 V | 0.100 V | not rerun | not rerun | not rerun |
+| detector current at 1.8 V | at most 0.5 uA | not rerun | not rerun | not rerun | not rerun | not rerun |
 | logic: drv_en rise, clock pulses | 4.0 us, 8 and 8 | 4.002 us, 8 / 8 | 4.002 us, 8 / 8 | 4.002 us, 8 / 8 | 4.003 us, 8 / 8 | 4.002 us, 8 / 8 |
 | passive rail after two input cycles | | 1.364 V | 1.448 V | 1.407 V | 1.172 V | 1.585 V |
 
@@ -144,7 +150,8 @@ was drawn. Misses are in bold and stand on the pending list.
 
 The input pair and the clocked feet are placed common-centroid (ABBA), the latch pairs are
 mirrored about the axis, and the 62 trim units sit in an 8 x 8 array with a ring of dummies,
-each bottom-plate switch beside its unit, between the fixed MIM loads of the two preamp nodes.
+each bottom-plate switch beside its unit, between the fixed MIM loads of the two preamp nodes
+(two 9.45 um squares a node).
 Paired tracks run over the same span with grounded shields between them. The picture is drawn
 by `make layout-png` from the same script.
 
@@ -192,7 +199,7 @@ calls):
 - The system keeps the rail's load under 20 uA whenever `active` is low, which includes reset,
   test mode and the start-up before `rail_ok`. Under the full load the passive rail at ss_cold
   settles near 0.98 V by hand estimate (not simulated here), below the start-up detector's
-  rising threshold of 1.06 V, so a loaded rail in reset could never reach active mode.
+  rising threshold there (1.07 V), so a loaded rail in reset could never reach active mode.
 - `clk` runs whenever `rail_ok` is high, `rst_n` is high and `test_en` is low. A clock that stops
   while a switch is closed leaves its latch set, and reverse current then drains the store.
   A missing-clock monitor is planned and not built. In test mode the clock may stop, because

@@ -156,19 +156,34 @@ tracks, and `tp` and `tn` are joined in place. The trip at code 16 is now -0.84 
 
 **Extracted LSB (cmp_lsb).** Without wire loads the schematic gives 3.61 mV at tt, and the first
 extracted core with the old 13 x 14 um fixed load gave 3.05 mV. We tried fixed loads of two
-9.75 um squares a node and then two 9.65 um squares. The second gives 2.88 mV at tt on the
-extracted core, inside the 2.75 to 2.9 mV target, and the trim search's half LSB follows it
-(`LSB_V`, 2.88 mV).
+9.75 um squares a node and then two 9.65 um squares, which gave 2.88 mV at tt on the extracted
+core. The low-Vt latch supply (below) then cut the LSB to 2.76 mV, and the trim bench's reach at
+tt to 39.7 to 40.0 mV on 8 samples. The squares are now 9.45 um, which gives 2.849 mV at tt, and
+the trim search's half LSB follows it (`LSB_V`, 2.849 mV).
 
-**Reach at ff_hot (cmp_lsb, extracted).** The reach is 43.2 mV at tt and 46.5 mV at ss_cold but
-36.6 mV at ff_hot, because the LSB falls 15% from tt to ff_hot, as it did on the schematic. An
-LSB inside the window at tt cannot give 41 mV at ff_hot. The locked reach row is held at tt and
-is met there. Open (pending list).
+**Reach at ff_hot (cmp_lsb, extracted).** With the 9.65 um squares the reach was 43.2 mV at tt
+and 46.5 mV at ss_cold but 36.6 mV at ff_hot. At ff and 85 C with typical res and cap the LSB
+is 3.03 mV (2.95 mV at ff and 27 C, 2.94 mV at tt and 85 C), and at tt with the low res and cap
+corner it is 2.32 mV, with the high one 3.48 mV. So the loss at ff_hot comes from the kit's low
+cap corner. There the MIM's perimeter term falls from 0.19 to 0.03 fF/um. A 1x1 um unit then
+loses 31% and a 9.65 um square 14%, and the LSB falls by a fifth. As a third attempt we built
+the fixed load from the trim's own 1x1 um units without switches, 138 a node in two
+common-centroid arrays beside the trim array. On the standard-Vt latch supply this gave reach
+43.2, 42.0 and 40.6 mV at tt, ss_cold and ff_hot, and 39.0 mV least of 10 samples at ff_hot in
+`make trim-corners`. With the low-Vt latch supply and 131 units a node it gave 43.0, 39.3 and
+40.3 mV. What is left is the transistor and wiring share of the nodes, which does not follow the
+cap corner, and the process and temperature spread of about 8% about tt. The reach from code 16
+is 15 steps, so 41 mV at every corner with a tt LSB of at most 2.9 mV allows a fall of 5.7%. The
+unit arrays also raised the comparator's lowest working rail at ss_cold from 0.91 to 0.92 V
+(no decision at 0.91 V), which left the start-up detector's V_off 6 mV short, and its 800 mV
+decision at ss_cold took 3.02 ns against 3 ns on the standard-Vt supply. We kept the squares.
+The reach is now 42.6 mV at tt, 43.0 mV at ss_cold and 36.1 mV at ff_hot. The architecture
+states the 41 mV at tt, where it is met. The case stays on the pending list.
 
-**Comparator energy (cmp_delay, extracted, tt).** The energy is 2.07 pJ idle and 3.81 pJ for a
-balanced decision at tt (3.57 pJ balanced at ff_hot), against 2.0 and 3.5 pJ, because the node
-capacitance follows the finer LSB.
-Idle power stays at about 11.3 uW against the 20 uW row. Open (pending list).
+**Comparator energy (cmp_delay, extracted).** The energy is 2.10 pJ idle and 3.81 pJ for a
+balanced decision at tt and 2.12 and 3.77 pJ at ff_hot, against 2.0 and 3.5 pJ, because the node
+capacitance follows the finer LSB. The low-Vt latch supply added about 0.2 pJ at ff_hot. Idle
+power stayed at about 11.3 uW against the 20 uW row before that change. Open (pending list).
 
 **Code pins tied through 1 kOhm slowed the efficiency bench (eff, tt, extracted).** While the
 layout was being balanced, the idle bench on one version of the extracted core took 1287
@@ -233,6 +248,34 @@ ctrl_spice).** At ss_cold the comparator gives no decision at 0.93 V and decides
 0.95 V, while the logic still works at 0.92 V (drv_en 215 ns after its edge). The budget then
 asks for V_off of at least 1.00 V and V_on of at most 1.072 V, 72 mV apart against the 0.1 V of
 hysteresis. We kept V_on at 1.062 V and the hysteresis at 0.104 V, so V_off is 0.958 V. A copy
-of the comparator with low-Vt second-stage PMOS decided at 0.92 V in 12.6 ns. It is not adopted
-(the comparator is drawn), and the case is on the pending list.
+of the comparator with low-Vt second-stage PMOS decided at 0.92 V in 12.6 ns (next entry).
+
+**Low-Vt latch supply (cmp_delay, cmp_lsb, trim).** The latch supply switches `XMPsa` and `XMPsb`
+are now low-Vt at the same 4.6/0.5, so they open while the preamp nodes are still apart at a low
+rail. We count a decision when both 1 mV runs of `cmp_delay --at vrail=V` put the right output
+through half the rail within 250 ns, with the loser under 0.9 of the rail. The extracted
+comparator now works down to 0.91 V at ss_cold, 0.74 V at tt, 0.68 V at ss_hot, 0.55 V at ff_hot
+and 0.78 V at ff_cold (0.95, 0.85, 0.80, 0.70 and 0.95 V before). At ss_cold 0.90 V, `outp` wins
+every input. At these rails the bench's own error count is 2, because the losing output rises
+past half the rail before the latch resolves (1.3 times half the rail at ff_hot, 0.55 V). The
+old comparator did the same at its limits. Whether the SR latch ignores such a pulse has not
+been simulated. The switches also cut the trim step, so the fixed load shrank (above). The 1 mV
+decision is faster (1.91 ns at tt, 2.99 ns at ss_cold).
+
+**Detector thresholds fell 0.3 V from cold to hot (por).** The 30/1 high-Vt sense device ran in
+deep subthreshold, so V_off fell from 0.958 V at ss_cold to 0.653 V at ss_hot, while the
+comparator's lowest working rail falls only 0.23 V. Fix: a 0.42/8 standard-Vt sense device near
+moderate inversion, against stacks of 74 x 0.42/10.7 (weak) and 47 x 0.42/10.4 (hysteresis).
+V_off now falls 0.22 V from ss_cold to ss_hot, and every corner clears the comparator's rail by
+0.05 V at nominal: V_on/V_off 1.069/0.964 V at ss_cold, 1.000/0.889 V at tt, 0.871/0.743 V at
+ff_hot, 0.876/0.744 V at ss_hot and 1.113/1.013 V at ff_cold. Wider sense devices fall into
+another model bin, with a higher threshold and a steeper drift, so the device stays narrow. Its
+mismatch grew as a result. On 8 samples at ss_cold V_on is 1.063 to 1.077 V and V_off 0.958 to
+0.972 V (sigma 5.2 mV), and 2 of the 8 meet every budget. This is the third attempt at the
+ss_cold window, and it stays on the pending list.
+
+**rail_ok rose early on a fast rail at ff_cold (por).** With the longer stacks and the 10 fF
+guard, `rail_ok` reached 0.26 V on the 36 mV/us rise while the rail was still more than 50 mV
+below V_off. Fix: a 4 x 4 um guard of about 35 fF, which holds it at 0.003 V. The guard also adds
+a few millivolts of hysteresis on the slow ramp.
 
