@@ -33,6 +33,12 @@ HIGH_SHARE = 0.7
 # Operating code: one step above the trimmed code, toward early turn-off
 OPERATING_STEP = 1
 
+# A trip point away from mid-code is first bisected in a 15 mV bracket about the place that
+# the nominal LSB predicts, in 8 steps to the same 59 uV as 12 steps over the full bracket.
+# A trip point outside it (a bank far from nominal, or wired wrongly) takes the full bracket.
+NEAR_HALF_WIDTH_V = 7.5e-3
+NEAR_STEPS = 8
+
 
 class TrimError(RuntimeError):
     pass
@@ -113,13 +119,26 @@ def trip_point(tester, comparator, code, low=-0.12, high=0.12, steps=12,
     return 0.5 * (low + high)
 
 
+def trip_point_near(tester, comparator, code, expected, common_mode=TRIM_CM_V):
+    """Trip point bisected about an expected value, over the full bracket if it lies outside."""
+    try:
+        return trip_point(tester, comparator, code, expected - NEAR_HALF_WIDTH_V,
+                          expected + NEAR_HALF_WIDTH_V, NEAR_STEPS, common_mode)
+    except TrimError:
+        return trip_point(tester, comparator, code, common_mode=common_mode)
+
+
 def characterise(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V):
-    """Search, then trip points at the found code, its neighbours, mid-code and both ends."""
+    """Search, then trip points at mid-code, the found code, its neighbours and both ends."""
     found = search(tester, comparator, lsb, common_mode)
-    codes = sorted({0, MAX_CODE, MID_CODE, found} |
+    codes = sorted({0, MAX_CODE, found} |
                    {c for c in (found - 1, found + 1) if 0 <= c <= MAX_CODE})
-    trips = {code: trip_point(tester, comparator, code, common_mode=common_mode)
-             for code in codes}
+    middle = trip_point(tester, comparator, MID_CODE, common_mode=common_mode)
+    trips = {MID_CODE: middle}
+    for code in codes:
+        if code != MID_CODE:
+            expected = middle + (code - MID_CODE) * lsb
+            trips[code] = trip_point_near(tester, comparator, code, expected, common_mode)
     tester.set_code(comparator, found)
     return found, trips
 

@@ -72,6 +72,39 @@ def test_trip_point_outside_bracket_fails():
         trim.trip_point(ModelTester(0.2), "a", 16)
 
 
+def test_characterise_known_trip_points():
+    tester = ModelTester(12.3e-3)
+    code, trips = trim.characterise(tester, "a")
+    assert code == 12
+    assert sorted(trips) == [0, 11, 12, 13, 16, 31]
+    for each, trip in trips.items():
+        assert trip == pytest.approx(tester.trip(each), abs=0.06e-3)
+
+
+def test_near_bracket_saves_reads():
+    near = ModelTester(12.3e-3)
+    trim.characterise(near, "a")
+    full = ModelTester(12.3e-3)
+    trim.search(full, "a")
+    for code in (0, 11, 12, 13, 16, 31):
+        trim.trip_point(full, "a", code)
+    assert near.reads < full.reads - 12
+
+
+@pytest.mark.parametrize("step", [2 * trim.LSB_V, 0.5 * trim.LSB_V, -trim.LSB_V])
+def test_trip_points_far_from_the_nominal_step(step):
+    # ends 16 steps from mid-code, well outside the near bracket, so the full one is used
+    tester = ModelTester(-3e-3, step)
+    code, trips = trim.characterise(tester, "a")
+    for end in (0, trim.MAX_CODE):
+        assert trips[end] == pytest.approx(tester.trip(end), abs=0.06e-3)
+
+
+def test_trip_point_near_rejects_a_trip_outside_both_brackets():
+    with pytest.raises(trim.TrimError):
+        trim.trip_point_near(ModelTester(0.2), "a", 16, expected=0.0)
+
+
 def test_residual_after_trim_is_half_lsb():
     # offsets over the bank's reach, 15 LSB either side of mid-code
     for step in range(-40, 41, 3):
@@ -104,7 +137,9 @@ def test_figures_take_the_worse_comparator_in_either_order():
 
 
 def test_reversed_bank_gives_negative_reach():
-    assert figures_of(0.0, 0.0, step_a=-3.3e-3)["reach_mv"] < 0
+    # code 0 lies 16 steps below mid-code, on the wrong side
+    assert figures_of(0.0, 0.0, step_a=-3.3e-3)["reach_mv"] == pytest.approx(-16 * 3.3,
+                                                                              abs=0.2)
 
 
 class GarbledTester(ModelTester):

@@ -64,7 +64,7 @@ The efficiency figures depend on the step control, so two cross-checks were run 
 run at ss_cold with `reltol=1e-4` on top of the bench's `trtol=1` gave PCE 97.528 %, VCE
 0.93581 and 0.651 % reverse charge against 97.530 %, 0.93581 and 0.651 % from the bench as it
 stands (both before the comparator was drawn). `make eff-transistor` runs the same bench with
-the logic on transistors:
+the logic on transistors (all before the comparator's latch supply became low-Vt):
 
 | view of the logic, phase 0 | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -32,6 +32,18 @@ ground, the switch junction clamps it, and the unit loads the node for that one 
 the next precharge the plate sits near the rail less a junction drop and the unit is out.
 Fix: the trim procedure discards one read after every code change.
 
+**The CI run went over its CPU budget (trim, tt).** On the low-Vt comparator the whole `.ci/run`
+took 164 CPU-minutes on a clean clone (162.8 user), over the 160 allowed, with the trim bench
+at about 1.7 CPU-minutes a sample the largest share. The trip points away from mid-code are now
+bisected in a 15 mV bracket about the place that the nominal LSB predicts, in 8 steps to the
+same 59 uV, and fall back to the full +-120 mV bracket when the trip lies outside it (a bank
+far from nominal, or the reversed bus of the planted fault). Two samples at tt took 160 and 171
+cycles against 192 and 207, and 1.47 CPU-minutes a sample. The same samples showed that a trip
+point depends on the pad steps before it: comparator B's trip at its found code read 0.029 mV
+after the full bracket and -0.56 and -0.43 mV after the near one, and A's 1.260 and 1.384 mV.
+The steps either side of B's code are 2.70 and 2.85 mV with the near bracket and 2.11 and
+3.46 mV with the full one. We did not find the cause (pending list).
+
 **The efficiency bench was about six times over its CPU budget.** One run took about 17
 CPU-minutes against the 3 planned, because the whole macro has some 1,150 transistors (two
 thirds of them in the logic's kit cells) and each clock edge cost about 90 time points at
