@@ -100,7 +100,7 @@ specification and the locked limits.
      - ``make brownout`` at ss_cold: with the load gated by ``active`` the rail crept from
        1.040 to 1.053 V in the 3.5 cycles after the restore, under the detector's rising
        threshold, and ``active`` stayed low; ``make brownout-ungated``: 0.848 V at the restore
-       (first-cut detector in both)
+       (first-cut detector in both; reruns on later detectors stopped unfinished)
      - open, fails
    * - R10
      - serious

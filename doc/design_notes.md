@@ -132,7 +132,10 @@ at 1.047 V, 715 us into the 1 ms gap. With the load gated to 20 uA, the passive 
 the 1 uF store only from 1.040 to 1.053 V in the 3.5 cycles after the restore, under the
 first-cut detector's rising threshold of 1.078 V, so `active` never rose. The unloaded 10 nF
 start-up passes easily because its store is a hundred times smaller. No fix yet. A fix has to
-lower the detector's rising threshold or raise the passive rail.
+lower the detector's rising threshold or raise the passive rail. The present detector rises at
+1.069 V at ss_cold, above the 1.053 V that the rail reached. Two reruns on later detectors, with
+the logic on transistors over the whole 1.2 ms, were stopped unfinished after 92 minutes and
+after about 3 hours.
 
 **Through the macro the trim step is 3.5% smaller than in the trim bench (trim_macro, tt and
 ff_hot).** The nominal steps are 3.252 against 3.369 mV at tt, and the reach is 47.0 against
