@@ -31,7 +31,7 @@ comparator core, or the extracted core alone.
 
 ## Results
 
-These figures come from the sign-off run of `.ci/run` on a clean clone of commit 1563d7e; the
+These figures come from the sign-off run of `.ci/run` on a clean clone of commit 7d2c966; the
 circuits and benches of the rows have not changed since. The limits are the specification's. "Schematic and extracted core" means the whole
 macro on the schematic with the comparators' extracted netlist in place of their schematic.
 The control logic runs at gate level (Icarus inside ngspice, with kit cells on transistors on
@@ -39,22 +39,22 @@ each side of every bridge) in `eff`, and as the kit cells' transistors in every 
 
 | figure | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| power conversion efficiency, worst of four clock phases | at least 75 % | 97.53 % | 97.44 % | 95.82 % | schematic and extracted core |
+| power conversion efficiency, worst of four clock phases | at least 75 % | 97.54 % | 97.47 % | 95.81 % | schematic and extracted core |
 | voltage conversion efficiency, worst phase | at least 0.88 | 0.927 | 0.936 | 0.920 | schematic and extracted core |
-| reverse charge per input cycle, worst cycle and phase | at most 4 % | 0.43 % | 0.79 % | 0.40 % | schematic and extracted core |
+| reverse charge per input cycle, worst cycle and phase | at most 4 % | 0.43 % | 0.79 % | 0.39 % | schematic and extracted core |
 | switch pulses over two input cycles, every phase | exactly 4 | 4 | 4 | 4 | schematic and extracted core |
-| offset after trim, worse comparator, worst of 40 mismatch samples | at most 3 mV | 1.61 mV | not set | not set | test path, extracted core |
-| trim reach from mid-code, least direction and sample | at least 40 mV | 41.3 mV | not set | not set | test path, extracted core |
-| untrimmed offset, comparator A, sigma of 40 samples | reported | 5.95 mV | not set | not set | test path, extracted core |
+| offset after trim, worse comparator, worst of 40 mismatch samples | at most 3 mV | 1.49 mV | not set | not set | test path, extracted core |
+| trim reach from mid-code, least direction and sample | at least 40 mV | 40.8 mV | not set | not set | test path, extracted core |
+| untrimmed offset, comparator A, sigma of 40 samples | reported | 7.45 mV | not set | not set | test path, extracted core |
 | wrong decisions in the step sequence | 0 | 0 | 0 | 0 | extracted core (`spirec_cmp` configuration) and its copy in the macro's configuration |
-| input cycles from an empty 10 nF store to `active` | at most 3 | 0.21 | 0.29 | 0.18 | schematic and extracted core |
-| idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.3 uW | not set | not set | schematic and extracted core |
+| input cycles from an empty 10 nF store to `active` | at most 3 | 0.22 | 0.27 | 0.18 | schematic and extracted core |
+| idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.0 uW | not set | not set | schematic and extracted core |
 
 The table is left in `build/signoff/spirec/spec/table.md`. `signoff run signoff/spirec.toml`
 ends `SIGNOFF OPEN`, because the rows of the model, the logic bench and the flow are not built
 yet and stand on the pending list. `signoff run signoff/spirec_cmp.toml` ends `SIGNOFF PASS`:
 the drawn comparator core has no DRC error (the kit's KLayout deck and Magic's full rules), LVS
-matches (142 devices, 12 ports), its area is 5443 um2 (79.6 x 68.3 um), and the planted layout
+matches (142 devices, 12 ports), its area is 5388 um2 (78.8 x 68.3 um), and the planted layout
 fault (a trim unit on the wrong code bit) is caught by LVS. In that configuration the decision
 bench's test mux and active diode are read as schematic fixtures around the drawn comparator.
 The idle figure includes the microcontroller's pin buffers, which the bench supplies from the
@@ -238,10 +238,12 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 |---|---|---|
 | the whole `.ci/run` on a clean clone of commit 1563d7e, empty HOME, 8 cores (21.8 minutes of wall time) | 138.0 min (8218 s user, 57 s system) | at most 160 CPU-minutes |
 | the same on commit fa889d0, with three long make targets sharing the machine (24.6 minutes) | 149.6 min (8909 s user, 65 s system) | at most 160 CPU-minutes |
+| the same on commit 2f80fde (low-Vt latch supply), with a long make target and block benches sharing the machine (25.2 minutes) | 164.0 min (9765 s user, 75 s system), over | at most 160 CPU-minutes |
+| the same on commit 7d2c966 (trip points in a near bracket), machine otherwise idle (22.3 minutes) | 154.1 min (9185 s user, 62 s system) | at most 160 CPU-minutes |
 | one `eff` run, tt, phase 0, extracted core, on an idle core | 4.4 min | at most 6 |
 | one `eff` run with the logic on transistors (`make eff-transistor`), extracted comparator | 12.9 min at tt, 43.5 min at ss_cold, 12.2 min at ff_hot | outside CI |
 | one `startup` run, tt, extracted core | 2.9 min | at most 5 |
-| one `trim` sample, tt, extracted core (two samples in 3.4 min) | 1.7 min | 1.0 |
+| one `trim` sample, tt, extracted core (two samples in 2.9 min, near bracket) | 1.47 min | 1.0 |
 | one `idle` run, tt, extracted core | 1.6 min | `decide` and `idle` 8 in all |
 
 The trim sample is over its share, and the total still holds. The efficiency bench keeps

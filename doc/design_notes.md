@@ -275,7 +275,9 @@ every input. At these rails the bench's own error count is 2, because the losing
 past half the rail before the latch resolves (1.3 times half the rail at ff_hot, 0.55 V). The
 old comparator did the same at its limits. Whether the SR latch ignores such a pulse has not
 been simulated. The switches also cut the trim step, so the fixed load shrank (above). The 1 mV
-decision is faster (1.91 ns at tt, 2.99 ns at ss_cold).
+decision is faster (1.91 ns at tt, 2.99 ns at ss_cold). In the CI run of 7d2c966 the untrimmed
+offset's sigma over 40 samples rose from 5.95 to 7.45 mV and the least trim reach fell from
+41.3 to 40.8 mV, against the 40 mV row.
 
 **Detector thresholds fell 0.3 V from cold to hot (por).** The 30/1 high-Vt sense device ran in
 deep subthreshold, so V_off fell from 0.958 V at ss_cold to 0.653 V at ss_hot, while the
