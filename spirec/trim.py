@@ -44,6 +44,10 @@ class TrimError(RuntimeError):
     pass
 
 
+class OutsideBracket(TrimError):
+    pass
+
+
 def operating_code(trimmed):
     """Code to program in operation, and whether the part must be flagged.
 
@@ -105,10 +109,10 @@ def trip_point(tester, comparator, code, low=-0.12, high=0.12, steps=12,
     apply_code(tester, comparator, code)
     apply_pads(tester, low, common_mode)
     if read_bit(tester, 1):
-        raise TrimError(f"comparator {comparator} code {code}: trip point below {low} V")
+        raise OutsideBracket(f"comparator {comparator} code {code}: trip point below {low} V")
     apply_pads(tester, high, common_mode)
     if not read_bit(tester, 1):
-        raise TrimError(f"comparator {comparator} code {code}: trip point above {high} V")
+        raise OutsideBracket(f"comparator {comparator} code {code}: trip point above {high} V")
     for _ in range(steps):
         middle = 0.5 * (low + high)
         apply_pads(tester, middle, common_mode)
@@ -124,7 +128,7 @@ def trip_point_near(tester, comparator, code, expected, common_mode=TRIM_CM_V):
     try:
         return trip_point(tester, comparator, code, expected - NEAR_HALF_WIDTH_V,
                           expected + NEAR_HALF_WIDTH_V, NEAR_STEPS, common_mode)
-    except TrimError:
+    except OutsideBracket:
         return trip_point(tester, comparator, code, common_mode=common_mode)
 
 

@@ -158,6 +158,29 @@ def test_garbled_or_missing_read_fails(levels):
         trim.search(GarbledTester(levels), "a")
 
 
+class OneGarbleTester(ModelTester):
+    """Reads well except for one cycle, where cmp_out sits between the levels."""
+
+    def __init__(self, offset, garbled_cycle):
+        super().__init__(offset)
+        self.garbled_cycle = garbled_cycle
+
+    def read(self, cycles):
+        first = self.reads + 1
+        levels = super().read(cycles)
+        if first <= self.garbled_cycle < first + cycles:
+            levels[self.garbled_cycle - first] = 0.5 * self.rail
+        return levels
+
+
+def test_one_garbled_read_in_the_near_bracket_fails_rather_than_falling_back():
+    # cycle 1 settles the code and is not read; cycle 2 is the bracket's low check
+    with pytest.raises(trim.TrimError):
+        trim.trip_point_near(OneGarbleTester(0.0, 2), "a", 16, expected=0.0)
+    assert trim.trip_point_near(OneGarbleTester(0.0, 1), "a", 16, expected=0.0) == \
+        pytest.approx(0.0, abs=0.06e-3)
+
+
 def test_operating_code_steps_toward_early_turn_off():
     assert trim.operating_code(16) == (17, False)
     assert trim.operating_code(0) == (1, False)
