@@ -177,8 +177,8 @@ tt to 39.7 to 40.0 mV on 8 samples. The squares are now 9.45 um, which gives 2.8
 the trim search's half LSB follows it (`LSB_V`, 2.849 mV).
 
 **Reach at ff_hot (cmp_lsb, extracted).** With the 9.65 um squares the reach was 43.2 mV at tt
-and 46.5 mV at ss_cold but 36.6 mV at ff_hot. At ff and 85 C with typical res and cap the LSB
-is 3.03 mV (2.95 mV at ff and 27 C, 2.94 mV at tt and 85 C), and at tt with the low res and cap
+and 46.5 mV at ss_cold but 36.6 mV at ff_hot. On that core (`cmp_lsb` at split corners of a
+scratch configuration), at ff and 85 C with typical res and cap the LSB is 3.03 mV (2.95 mV at ff and 27 C, 2.94 mV at tt and 85 C), and at tt with the low res and cap
 corner it is 2.32 mV, with the high one 3.48 mV. So the loss at ff_hot comes from the kit's low
 cap corner. There the MIM's perimeter term falls from 0.19 to 0.03 fF/um. A 1x1 um unit then
 loses 31% and a 9.65 um square 14%, and the LSB falls by a fifth. As a third attempt we built
@@ -197,8 +197,8 @@ states the 41 mV at tt, where it is met. The case stays on the pending list.
 
 **Comparator energy (cmp_delay, extracted).** The energy is 2.10 pJ idle and 3.81 pJ for a
 balanced decision at tt and 2.12 and 3.77 pJ at ff_hot, against 2.0 and 3.5 pJ, because the node
-capacitance follows the finer LSB. The low-Vt latch supply added about 0.2 pJ at ff_hot. Idle
-power stayed at about 11.3 uW against the 20 uW row before that change. Open (pending list).
+capacitance follows the finer LSB. The low-Vt latch supply added about 0.2 pJ at ff_hot. The
+idle power row stays at 11.0 uW against 20 uW (CI run of 7d2c966). Open (pending list).
 
 **Code pins tied through 1 kOhm slowed the efficiency bench (eff, tt, extracted).** While the
 layout was being balanced, the idle bench on one version of the extracted core took 1287
