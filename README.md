@@ -31,7 +31,7 @@ comparator core, or the extracted core alone.
 
 ## Results
 
-These figures come from the sign-off run of `.ci/run` on a clean clone of commit 7d2c966; the
+These figures come from the sign-off run of `.ci/run` on a clean clone of commit e725d03 (the run on 7d2c966 gave the same); the
 circuits and benches of the rows have not changed since. The limits are the specification's. "Schematic and extracted core" means the whole
 macro on the schematic with the comparators' extracted netlist in place of their schematic.
 The control logic runs at gate level (Icarus inside ngspice, with kit cells on transistors on
@@ -240,13 +240,16 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 | the same on commit fa889d0, with three long make targets sharing the machine (24.6 minutes) | 149.6 min (8909 s user, 65 s system) | at most 160 CPU-minutes |
 | the same on commit 2f80fde (low-Vt latch supply), with a long make target and block benches sharing the machine (25.2 minutes) | 164.0 min (9765 s user, 75 s system), over | at most 160 CPU-minutes |
 | the same on commit 7d2c966 (trip points in a near bracket), machine otherwise idle (22.3 minutes) | 154.1 min (9185 s user, 62 s system) | at most 160 CPU-minutes |
+| the same on commit e725d03 (a garbled trim read no longer falls back), machine otherwise idle (22.6 minutes) | 159.3 min (9486 s user, 71 s system) | at most 160 CPU-minutes |
 | one `eff` run, tt, phase 0, extracted core, on an idle core | 4.4 min | at most 6 |
 | one `eff` run with the logic on transistors (`make eff-transistor`), extracted comparator | 12.9 min at tt, 43.5 min at ss_cold, 12.2 min at ff_hot | outside CI |
 | one `startup` run, tt, extracted core | 2.9 min | at most 5 |
 | one `trim` sample, tt, extracted core (two samples in 2.9 min, near bracket) | 1.47 min | 1.0 |
 | one `idle` run, tt, extracted core | 1.6 min | `decide` and `idle` 8 in all |
 
-The trim sample is over its share, and the total still holds. The efficiency bench keeps
+The trim sample is over its share, and the total holds with little margin: two runs of the same
+work on an otherwise idle machine took 154.1 and 159.3 CPU-minutes, and one with other jobs
+sharing the machine took 164.0. The efficiency bench keeps
 `trtol=1`, because with the default the comparators decide wrongly near the current's zero
 crossing and the switches chatter. The time-step hints (`benches/step_hints.inc`) stay in
 `startup` and `idle`, where the logic runs on transistors, because the kit flops race at a
