@@ -74,7 +74,7 @@ eff-transistor: build
 	    --out build/signoff/eff_transistor_$$corner || exit 1; done
 
 # outside CI: every block bench at the typical corner
-BLOCK_BENCHES := cmp_lsb cmp_delay switch_ron adiode_turnoff adiode_r4 tmux por por_iq ctrl_spice passive
+BLOCK_BENCHES := cmp_lsb cmp_delay cmp_noise switch_ron adiode_turnoff adiode_r4 tmux por por_iq ctrl_spice passive
 blocks: build
 	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner tt || exit 1; done
 
