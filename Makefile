@@ -14,13 +14,13 @@ all: build
 
 build: ctrl layout
 
-ctrl: build/spice/spirec_ctrl.spice build/ctrl/spirec_ctrl_cosim.vvp
+ctrl: build/spice/spirec_ctrl.spice build/ctrl/spirec_ctrl_cosim.vvp build/ctrl/spirec_ctrl_flow.v
 
 build/ctrl/kit_stubs.v: rtl/kit_stubs.py
 	mkdir -p build/ctrl
 	$(PYTHON) rtl/kit_stubs.py $(CELLS_SPICE) $(HD_BLACKBOX) $@
 
-build/ctrl/spirec_ctrl.raw.spice build/ctrl/spirec_ctrl.v &: rtl/spirec_ctrl.sv rtl/synth.tcl build/ctrl/kit_stubs.v
+build/ctrl/spirec_ctrl.raw.spice build/ctrl/spirec_ctrl.v build/ctrl/spirec_ctrl_flow.v &: rtl/spirec_ctrl.sv rtl/synth.tcl build/ctrl/kit_stubs.v
 	TMPDIR=/tmp $(YOSYS) -q -l build/ctrl/synth.log -c rtl/synth.tcl
 
 build/spice/spirec_ctrl.spice: build/ctrl/spirec_ctrl.raw.spice rtl/wrap_spice.py rtl/kit_stubs.py rtl/cell_areas.py

@@ -32,3 +32,11 @@ check -assert
 
 write_verilog -noattr -noexpr $build/spirec_ctrl.v
 write_spice -inames -neg vss -pos vdd $build/spirec_ctrl.raw.spice
+
+# Copy for the OpenROAD flow, without the supply ports. They carry no logic and exist for the
+# SPICE subcircuit. In a placed block the cells are supplied by the power grid, and constants
+# come from a tie cell.
+delete -port spirec_ctrl/vdd spirec_ctrl/vss
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+opt_clean -purge
+write_verilog -noattr -noexpr $build/spirec_ctrl_flow.v
