@@ -7,8 +7,8 @@ HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
 HD_MODELS := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
 IVERILOG ?= iverilog
 
-.PHONY: all build ctrl layout layout-png test signoff ci eff-tt eff-transistor r4 blocks trim-corners \
-	trim-macro test-exit clock-stop brownout brownout-ungated crossings clean
+.PHONY: all build ctrl layout layout-png test signoff ci eff-tt logic eff-transistor r4 blocks \
+	trim-corners trim-macro test-exit clock-stop brownout brownout-ungated crossings clean
 
 all: build
 
@@ -59,6 +59,10 @@ ci: build test
 # main job: the efficiency bench at the typical corner
 eff-tt: build
 	signoff sim signoff/spirec.toml eff --corner tt
+
+# the logic bench alone, as the sign-off run has it
+logic: ctrl
+	signoff sim signoff/spirec.toml logic --corner tt --out build/signoff/logic
 
 # outside CI: the R4 run, the decision bench with the driver enabled and three small
 # decisions from a set latch, at every corner; it prints r4_q_dips and r4_gate_rise_v
