@@ -7,7 +7,7 @@ HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
 HD_MODELS := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
 IVERILOG ?= iverilog
 
-.PHONY: all build ctrl layout layout-png test signoff ci eff-tt logic eff-transistor r4 blocks \
+.PHONY: all build ctrl layout layout-png test signoff ci eff-tt logic flow eff-transistor r4 blocks \
 	trim-corners trim-macro test-exit clock-stop brownout brownout-ungated crossings clean
 
 all: build
@@ -60,9 +60,12 @@ ci: build test
 eff-tt: build
 	signoff sim signoff/spirec.toml eff --corner tt
 
-# the logic bench alone, as the sign-off run has it
+# the logic bench and the OpenROAD flow alone, as the sign-off run has them
 logic: ctrl
 	signoff sim signoff/spirec.toml logic --corner tt --out build/signoff/logic
+
+flow: ctrl
+	signoff sim signoff/spirec.toml flow --corner tt --out build/signoff/flow
 
 # outside CI: the R4 run, the decision bench with the driver enabled and three small
 # decisions from a set latch, at every corner; it prints r4_q_dips and r4_gate_rise_v
