@@ -7,20 +7,20 @@ HD_BLACKBOX := $(HD_DIR)/verilog/sky130_fd_sc_hd__blackbox_pp.v
 HD_MODELS := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
 IVERILOG ?= iverilog
 
-.PHONY: all build ctrl layout layout-png test signoff ci eff-tt eff-transistor r4 blocks trim-corners \
-	trim-macro test-exit clock-stop brownout brownout-ungated crossings clean
+.PHONY: all build ctrl layout layout-png test signoff ci eff-tt logic flow eff-transistor r4 blocks \
+	trim-corners trim-macro test-exit clock-stop brownout brownout-ungated crossings clean
 
 all: build
 
 build: ctrl layout
 
-ctrl: build/spice/spirec_ctrl.spice build/ctrl/spirec_ctrl_cosim.vvp
+ctrl: build/spice/spirec_ctrl.spice build/ctrl/spirec_ctrl_cosim.vvp build/ctrl/spirec_ctrl_flow.v
 
 build/ctrl/kit_stubs.v: rtl/kit_stubs.py
 	mkdir -p build/ctrl
 	$(PYTHON) rtl/kit_stubs.py $(CELLS_SPICE) $(HD_BLACKBOX) $@
 
-build/ctrl/spirec_ctrl.raw.spice build/ctrl/spirec_ctrl.v &: rtl/spirec_ctrl.sv rtl/synth.tcl build/ctrl/kit_stubs.v
+build/ctrl/spirec_ctrl.raw.spice build/ctrl/spirec_ctrl.v build/ctrl/spirec_ctrl_flow.v &: rtl/spirec_ctrl.sv rtl/synth.tcl build/ctrl/kit_stubs.v
 	TMPDIR=/tmp $(YOSYS) -q -l build/ctrl/synth.log -c rtl/synth.tcl
 
 build/spice/spirec_ctrl.spice: build/ctrl/spirec_ctrl.raw.spice rtl/wrap_spice.py rtl/kit_stubs.py rtl/cell_areas.py
@@ -59,6 +59,13 @@ ci: build test
 # main job: the efficiency bench at the typical corner
 eff-tt: build
 	signoff sim signoff/spirec.toml eff --corner tt
+
+# the logic bench and the OpenROAD flow alone, as the sign-off run has them
+logic: ctrl
+	signoff sim signoff/spirec.toml logic --corner tt --out build/signoff/logic
+
+flow: ctrl
+	signoff sim signoff/spirec.toml flow --corner tt --out build/signoff/flow
 
 # outside CI: the R4 run, the decision bench with the driver enabled and three small
 # decisions from a set latch, at every corner; it prints r4_q_dips and r4_gate_rise_v
