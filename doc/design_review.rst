@@ -122,8 +122,13 @@ specification and the locked limits.
        crossing with a stale latch set: no stale closure at any corner, ``active`` 3.0 us
        after exit, peak switch current 14.4 mA at tt (schematic comparator), 8.84 mA at
        ss_cold and 19.93 mA at ff_hot (extracted comparator, exit at the zero crossing, where
-       the rail has sagged most), under the 20 mA limit; logic bench row (not built)
-     - partly done: the logic bench row is pending
+       the rail has sagged most), under the 20 mA limit; ``logic`` bench: test_en pulses of
+       1 to 130 slots raised and dropped at each of 20 clock phases, test_sel toggled at every
+       phase in and out of test mode, and four seeds of random traffic, with the RTL and the
+       gate netlist checked against the logic's model and at the pins (drv_en only after two
+       fresh decisions on each side): 0 failures, row logic_bench. The planted logic fault
+       (raw test_en no longer clears the count) gave 16026 failures
+     - done
 
 Second review of the plan
 -------------------------
@@ -164,8 +169,8 @@ with the shortest run that shows it, on one block at one corner where that serve
        synchroniser, so a switch stays closed and the store discharges into the NVC.
      - Raw test_en forces drv_en low without a clock, as raw rail_ok and rst_n do; only the
        release is synchronised.
-     - ``tests/test_ctrl.py`` runs the control logic in Icarus and stops clk right after
-       test_en rises
+     - the ``logic`` bench, with a test request and a reset each made with clk stopped high
+       and low (row logic_bench)
      - done
    * - S4
      - minor

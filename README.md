@@ -158,7 +158,7 @@ by `make layout-png` from the same script.
 ## Getting started
 
 The tools are those of the chip machine image: ngspice 45 with libngspice, Yosys with the kit's
-sky130_fd_sc_hd cells, Icarus Verilog, Python 3.11 with NumPy and pytest, and `signoff`, the
+sky130_fd_sc_hd cells, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with NumPy and pytest, and `signoff`, the
 project's sign-off command. `signoff` is needed to run anything here. Its last line is the
 verdict, and only `SIGNOFF PASS` means signed off (`SIGNOFF OPEN` means that everything that
 failed is on the pending list).
@@ -230,6 +230,35 @@ trimmed code plus one step toward early turn-off (`spirec.trim.operating_code`).
 at 31 has no such step, so it keeps 31 and is flagged for rejection, because adding one in five
 bits would wrap to 0 and turn the switch off some 30 LSB late.
 
+## Control logic bench and flow
+
+The `logic` bench (`python3 -m spirec.logic_bench`) runs the RTL and the synthesised gate netlist
+of `spirec_ctrl` in Icarus, with the kit's functional cell models, against a reference model
+written from the intended behaviour (`benches/ctrl_model.sv`). The testbench
+(`benches/ctrl_bench.sv`) works on a grid of 25 ns slots, 20 to a clock period. It raises and
+drops `test_en` at every phase in pulses of 1 to 130 slots, and toggles `test_sel` at every phase
+both in and out of test mode. It drops `rst_n` and `rail_ok` at every phase, and stops the clock
+high and low during a test request and a reset. It then runs 8000 slots of seeded random traffic
+on every input, with four fixed seeds. Every output is compared with the model 10 ns after each
+clock edge and each input change, and rising edges of `drv_en`, `clk_a` and `clk_b` are counted
+in between, so that a glitch is seen. Apart from the model, the bench checks at the pins that
+`drv_en` rises only just after a rising clock edge, after two finished decisions on each
+comparator clock with both test muxes off. The run starts from the unknown power-up state and
+asserts reset, and every output that is unknown or floating after that counts in
+`unknown_outputs`. The bench prints `failures` for both designs together. The kit's functional
+models have zero-delay gates and unit-delay flops, so the bench says nothing about glitches or
+metastability from real delays.
+
+The `flow` bench (`python3 -m spirec.flow`) takes the synthesised netlist through the stock
+OpenROAD flow scripts on sky130hd, in the run's own folder under `build/`. The flow uses two
+Liberty corners, ss at 1.28 V and ff at 1.95 V (both at -40 C), with a 0.1 ns hold margin. The
+2 MHz clock and a 5% derate are set in `flow/spirec_ctrl.sdc`. The flow reads a copy of the
+netlist without the `vdd` and `vss` ports, because they carry no logic and a placed block is
+supplied by its power grid. The bench prints the worst setup and hold slack at each corner after
+extraction, and the detailed router's DRC and antenna violations. The routed block (50 x 50 um)
+is not used in the macro, whose logic is simulated from our own netlist, and its GDS has had no
+DRC or LVS of ours.
+
 ## CPU time
 
 Each ngspice run uses one thread. The figures are user CPU time from `time`.
@@ -262,8 +291,9 @@ coarse step even with junction areas (see the design notes).
 | cells/ | one subcircuit a block, hand-written except `spirec_trim.spice` (written by `gen_trim.py`) and `spirec_por.spice` (written by `gen_por.py`); `spirec_core.spice` wires the analog blocks and `spirec.spice` adds the logic |
 | layout/ | klayout.db script of the comparator core with its trim bank |
 | rtl/ | control logic, synthesis script, the netlist wrapper and the junction-area rule for the kit cells |
-| benches/ | ngspice decks; `eff`, `decide`, `startup`, `idle` and `trim` are the sign-off benches; `blocks.toml` holds the block benches and the crossing corners |
+| benches/ | ngspice decks; `eff`, `decide`, `startup`, `idle` and `trim` are the sign-off benches; `blocks.toml` holds the block benches and the crossing corners; `ctrl_bench.sv` and `ctrl_model.sv` are the control logic's Icarus bench and reference model |
 | spirec/ | trim procedure, bench measurements and the libngspice session |
 | signoff/ | sign-off configurations (the macro, and the drawn comparator core), the locked limits and the pending list |
-| tests/ | pytest, the control logic's Icarus testbench, test cases and the planted faults |
+| flow/ | OpenROAD flow configuration, timing constraints and hooks of the control logic |
+| tests/ | pytest, test cases and the planted faults |
 | doc/ | design notes, the design review and a picture of the drawn core |

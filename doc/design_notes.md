@@ -222,6 +222,23 @@ gate was still moving. Fix: feedback from the PMOS gate through a high-trip inve
 **Two ports on one net.** `rst_a` and `rst_b` are the same signal and a subcircuit cannot alias
 ports. Fix: a buffer on `rst_b`.
 
+**The clock tree stopped on a kept clock gate (flow).** With `gate_a` and `gate_b` marked
+dont_touch, the clock tree builder stopped with ODB-0370 when it reconnected their CLK pins.
+Fix: only the comparator clock drivers and the pin driver are kept, and the clock gates are left
+to the flow.
+
+**A constant taken as a power net (flow).** Our netlist carries the reset synchroniser's
+constant 1 as a literal, which OpenROAD read as a net of type POWER, and routing stopped with
+DRT-0305. Fix: the flow's copy of the netlist takes its constants from a `conb_1` tie cell.
+
+**Kept cells left off the power grid (flow).** global_connect skips a dont_touch cell
+(ODB-0383). The drivers were kept from floorplan on, so the routed block had no supply on them
+while the flow reported no violation. Fix: they are marked dont_touch after the power grid
+step, and the final database has them on VDD and VSS.
+
+**No worst slack per corner (flow).** In this OpenROAD, `report_worst_slack` takes no
+`-corner`. Fix: the report hook calls `sta::worst_slack -corner` for each corner.
+
 **drv_en released without a synchronised edge.** A `test_en` pulse too short for the
 synchroniser let drv_en return at once. Fix: raw `test_en` also clears the count and the
 drv_en register.
