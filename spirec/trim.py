@@ -5,6 +5,8 @@ The tester holds both pads at the trim common mode with a half-LSB differential 
 each step. The trip point rises with the code, so a high read (trip below the pad
 differential) keeps the bit. With the half-LSB differential the search stops at the last
 code whose trip point lies below +LSB/2, which is the nearest code rather than the one below.
+The last two steps land within a few LSB of the trip point, where noise can flip single
+reads, so they keep reading until the vote is decided.
 """
 
 CODE_BITS = 5
@@ -19,6 +21,13 @@ TRIM_CM_V = 1.6
 
 # Reads per search step, decided by majority
 READS_PER_STEP = 3
+
+# The last steps read one cycle at a time until one side leads by 8 reads (8 equal reads in
+# a row at the least) or holds a majority of 128, and a 64-64 tie drops the bit. A lead
+# decides as well as a run of equal reads and takes about half as many reads near the trip.
+LATE_STEPS = 2
+LATE_READS = 128
+DECIDING_LEAD = 8
 
 # A unit that is switched off keeps its bottom plate at ground until the next decision has
 # pulled it below ground and the following precharge has lifted it, so the first decision
@@ -63,8 +72,8 @@ def operating_code(trimmed):
     return code, False
 
 
-def read_bit(tester, cycles):
-    """Majority of cmp_out over the next cycles; an undefined level is an error."""
+def read_bits(tester, cycles):
+    """cmp_out over the next cycles as bits; an undefined level is an error."""
     levels = tester.read(cycles)
     if len(levels) != cycles:
         raise TrimError(f"tester returned {len(levels)} reads for {cycles} cycles")
@@ -78,7 +87,26 @@ def read_bit(tester, cycles):
             bits.append(0)
         else:
             raise TrimError(f"cmp_out at {level:.3f} V is neither low nor high")
+    return bits
+
+
+def read_bit(tester, cycles):
+    """Majority of cmp_out over the next cycles."""
+    bits = read_bits(tester, cycles)
     return 1 if 2 * sum(bits) > len(bits) else 0
+
+
+def read_vote(tester, limit=LATE_READS, lead=DECIDING_LEAD):
+    """Reads cmp_out until the vote is decided; returns the bit and the reads taken."""
+    ones = zeros = 0
+    while ones + zeros < limit:
+        if read_bits(tester, 1)[0]:
+            ones += 1
+        else:
+            zeros += 1
+        if abs(ones - zeros) >= lead or 2 * max(ones, zeros) > limit:
+            break
+    return (1 if ones > zeros else 0), ones + zeros
 
 
 def apply_code(tester, comparator, code):
@@ -90,14 +118,22 @@ def apply_pads(tester, differential, common_mode=TRIM_CM_V):
     tester.set_pads(common_mode + differential / 2, common_mode - differential / 2)
 
 
-def search(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, reads=READS_PER_STEP):
-    """Binary search for the code nearest to zero offset; leaves that code applied."""
+def search(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, reads=READS_PER_STEP,
+           late_reads=LATE_READS, late_steps=LATE_STEPS):
+    """Binary search for the code nearest to zero offset; leaves that code applied.
+
+    With late_reads=None the last steps take the same majority of reads as the others.
+    """
     apply_pads(tester, lsb / 2, common_mode)
     code = 0
     for bit in reversed(range(CODE_BITS)):
         trial = code | (1 << bit)
         apply_code(tester, comparator, trial)
-        if read_bit(tester, reads):
+        if late_reads is not None and bit < late_steps:
+            high, _ = read_vote(tester, late_reads)
+        else:
+            high = read_bit(tester, reads)
+        if high:
             code = trial
     tester.set_code(comparator, code)
     return code

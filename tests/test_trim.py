@@ -1,3 +1,5 @@
+import random
+
 import pytest
 
 from spirec import trim
@@ -194,3 +196,114 @@ def test_operating_code_at_top_code_is_flagged_not_wrapped():
 def test_operating_code_rejects_codes_off_the_bus(code):
     with pytest.raises(trim.TrimError):
         trim.operating_code(code)
+
+
+class NoisyTester(ModelTester):
+    """Each read sees the pad differential plus Gaussian noise."""
+
+    def __init__(self, offset, noise, seed=1):
+        super().__init__(offset)
+        self.noise = noise
+        self.random = random.Random(seed)
+
+    def read(self, cycles):
+        self.reads += cycles
+        levels = []
+        for _ in range(cycles):
+            differential = self.pads[0] - self.pads[1] + self.random.gauss(0.0, self.noise)
+            high = differential > self.trip(self.code[self.comparator])
+            levels.append(self.rail if high else 0.0)
+        return levels
+
+
+class ScriptedTester(ModelTester):
+    """Returns the given bits, one a cycle, and counts the cycles read."""
+
+    def __init__(self, bits):
+        super().__init__(0.0)
+        self.bits = list(bits)
+
+    def read(self, cycles):
+        levels = [self.rail if bit else 0.0 for bit in self.bits[self.reads:self.reads + cycles]]
+        self.reads += cycles
+        return levels
+
+
+# settle cycle and 3 reads in each early step, settle cycle and votes in the last two
+EARLY_CYCLES = (trim.CODE_BITS - trim.LATE_STEPS) * (trim.CODE_SETTLE_CYCLES
+                                                     + trim.READS_PER_STEP)
+
+
+def test_noiseless_vote_stops_after_the_deciding_lead():
+    assert trim.read_vote(ScriptedTester([1] * 200)) == (1, 8)
+    assert trim.read_vote(ScriptedTester([0] * 200)) == (0, 8)
+    tester = ModelTester(offset_for(10.2))
+    assert trim.search(tester, "a") == 10
+    assert tester.reads == EARLY_CYCLES + trim.LATE_STEPS * (trim.CODE_SETTLE_CYCLES + 8)
+
+
+def test_lead_is_counted_over_mixed_reads():
+    # 1 0 then eight more ones than zeros
+    bits = [1, 0, 1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 0, 0]
+    assert trim.read_vote(ScriptedTester(bits)) == (1, 12)
+
+
+def test_noisy_part_near_the_trip_reads_more():
+    # ideal code 10.5, so the last step's trial (11) sits exactly on its trip point
+    quiet = ModelTester(offset_for(10.5) + 0.05 * trim.LSB_V)
+    trim.search(quiet, "a")
+    reads = []
+    for seed in range(20):
+        noisy = NoisyTester(offset_for(10.5), 0.5 * trim.LSB_V, seed)
+        assert trim.search(noisy, "a") in (10, 11)
+        reads.append(noisy.reads)
+    assert sum(reads) / len(reads) > quiet.reads + 30
+
+
+def test_noisy_part_away_from_the_trip_finds_its_code():
+    for seed in range(20):
+        assert trim.search(NoisyTester(offset_for(12.0), 0.3 * trim.LSB_V, seed), "a") == 12
+
+
+def test_vote_decided_by_majority():
+    # alternating reads never give a lead of 8, so the 65th read of one side decides
+    assert trim.read_vote(ScriptedTester([1, 0] * 62 + [1, 1, 1, 1])) == (1, 127)
+    assert trim.read_vote(ScriptedTester([0, 1] * 62 + [0, 0, 0, 0])) == (0, 127)
+
+
+def test_tied_vote_drops_the_bit():
+    assert trim.read_vote(ScriptedTester([1, 0] * 64 + [1] * 10)) == (0, 128)
+
+
+def test_every_step_votes_when_asked():
+    tester = ModelTester(offset_for(10.2))
+    assert trim.search(tester, "a", late_steps=trim.CODE_BITS) == 10
+    assert tester.reads == trim.CODE_BITS * (trim.CODE_SETTLE_CYCLES + 8)
+
+
+def test_three_read_majority_when_late_reads_are_off():
+    tester = ModelTester(offset_for(10.2))
+    assert trim.search(tester, "a", late_reads=None) == 10
+    assert tester.reads == trim.CODE_BITS * (trim.CODE_SETTLE_CYCLES + trim.READS_PER_STEP)
+
+
+@pytest.mark.parametrize("level", [0.9, None, float("nan")])
+def test_garbled_late_read_fails(level):
+    # the first late vote begins after the early steps and the late step's settle cycle
+    late_cycle = EARLY_CYCLES + trim.CODE_SETTLE_CYCLES + 3
+
+    class LateGarble(ModelTester):
+        def read(self, cycles):
+            first = self.reads + 1
+            levels = super().read(cycles)
+            if first <= late_cycle < first + cycles:
+                levels[late_cycle - first] = level
+            return levels
+
+    with pytest.raises(trim.TrimError):
+        trim.search(LateGarble(offset_for(10.2)), "a")
+
+
+def test_missing_late_read_fails():
+    with pytest.raises(trim.TrimError):
+        trim.read_vote(ScriptedTester([1, 1, 1]))
