@@ -119,7 +119,7 @@ def apply_pads(tester, differential, common_mode=TRIM_CM_V):
 
 
 def search(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, reads=READS_PER_STEP,
-           late_reads=LATE_READS, late_steps=LATE_STEPS):
+           late_reads=LATE_READS, late_steps=LATE_STEPS, lead=DECIDING_LEAD):
     """Binary search for the code nearest to zero offset; leaves that code applied.
 
     With late_reads=None the last steps take the same majority of reads as the others.
@@ -130,7 +130,7 @@ def search(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, reads=READS_PER
         trial = code | (1 << bit)
         apply_code(tester, comparator, trial)
         if late_reads is not None and bit < late_steps:
-            high, _ = read_vote(tester, late_reads)
+            high, _ = read_vote(tester, late_reads, lead)
         else:
             high = read_bit(tester, reads)
         if high:

@@ -242,6 +242,13 @@ def test_noiseless_vote_stops_after_the_deciding_lead():
     assert tester.reads == EARLY_CYCLES + trim.LATE_STEPS * (trim.CODE_SETTLE_CYCLES + 8)
 
 
+def test_longer_lead_takes_more_reads():
+    assert trim.read_vote(ScriptedTester([0] * 200), lead=12) == (0, 12)
+    tester = ModelTester(offset_for(10.2))
+    assert trim.search(tester, "a", lead=12) == 10
+    assert tester.reads == EARLY_CYCLES + trim.LATE_STEPS * (trim.CODE_SETTLE_CYCLES + 12)
+
+
 def test_lead_is_counted_over_mixed_reads():
     # 1 0 then eight more ones than zeros
     bits = [1, 0, 1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 0, 0]
