@@ -5,8 +5,8 @@ The tester holds both pads at the trim common mode with a half-LSB differential 
 each step. The trip point rises with the code, so a high read (trip below the pad
 differential) keeps the bit. With the half-LSB differential the search stops at the last
 code whose trip point lies below +LSB/2, which is the nearest code rather than the one below.
-The last two steps land within a few LSB of the trip point, where noise can flip single
-reads, so they keep reading until the vote is decided.
+The last two steps try codes within two LSB of the answer, where noise most often flips
+single reads, so they keep reading until the vote is decided.
 """
 
 CODE_BITS = 5
