@@ -46,9 +46,11 @@ specification and the locked limits.
      - At the rail's common mode the preamp gain into the latch is about 1, so a minimum latch
        sets an untrimmed offset of 15 to 37 mV and its kT/C exceeds the noise budget.
      - Latch pairs sized for matching (gate areas at or above 0.75 um2 NMOS and 2.3 um2 PMOS).
-     - row offset_untrimmed (sigma over 40 samples, reported); noise estimate from .noise
-       (not built)
-     - partly done: the noise estimate is pending
+     - row offset_untrimmed (sigma over 40 samples, reported); ``cmp_noise`` block bench, an
+       estimate from .noise on the extracted core with the latch's kT/C through the preamp
+       gain: 0.589, 0.464 and 0.755 mV rms at tt, ss_cold and ff_hot against 0.7 mV;
+       ``tests/test_cmp_noise.py``
+     - partly done: the estimate is over budget at ff_hot (pending ``noise``)
    * - R4
      - serious
      - Both comparator outputs rise together before regeneration, so an SR latch with q = 1
@@ -246,10 +248,11 @@ bench was run for this review.
      - The search uses a fixed half-LSB of 1.65 mV. With an extracted LSB of 2.8 mV the
        residual spans -1.1 to +1.65 mV, so about 5% of comparators lie above 1.5 mV and the
        99% trim-yield stretch is out of reach.
-     - Not fixed yet. The half-LSB will be taken from the extracted LSB once the comparator
-       is drawn (in ``spirec/trim.py`` and the decision bench alike).
-     - model's trim yield (not built); layout stage
-     - open
+     - The half-LSB follows the extracted LSB (2.849 mV) in ``spirec/trim.py`` and the
+       decision bench, so the residual spans -1.42 to +1.42 mV.
+     - ``spirec/trim_yield.py`` without noise at tt (sigma 10 mV, 10 000 samples): every
+       comparator within 1.5 mV, largest 1.425 mV
+     - done
    * - C5
      - minor
      - A part trimmed at code 31 has no operating code above it. Adding one in five bits

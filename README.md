@@ -110,6 +110,7 @@ block bench at tt.
 | decision delay at 1 mV / 800 mV, extracted | cmp_delay | 1.91 / 1.20 ns | 2.99 / 1.77 ns | 1.71 / 1.08 ns | at most 10 / 3 ns at ss_cold |
 | comparator energy, idle / balanced decision, extracted | cmp_delay | **2.10 / 3.81 pJ** | 1.53 / 2.83 pJ | **2.12 / 3.77 pJ** | at most 2.0 / 3.5 pJ at 1.8 V |
 | comparator lowest working rail, extracted | cmp_delay --at vrail | 0.74 V | 0.91 V | 0.55 V | V_off less 0.05 V |
+| comparator input-referred noise, an estimate (.noise of the frozen preamp plus the latch's kT/C), extracted | cmp_noise | 0.589 mV | 0.464 mV | **0.755 mV** | at most 0.7 mV rms |
 | switch turn-off after the decision | adiode_turnoff | 0.78 ns | 1.39 ns | 0.80 ns | at most 30 ns at ss_cold |
 | latch dips on +1, +1, +0.2 mV decisions | adiode_r4 | 0 | 0 | 0 | none |
 | test mux on-resistance, worst over the input range | tmux | 274 ohm | 1393 ohm | 247 ohm | at most 2 kOhm |

@@ -208,6 +208,37 @@ run on the final layout, while 0 V ties ran a 12 us stretch in 19 s. On the fina
 idle bench takes 74 s with 0 V ties and 70 s with 1 kOhm ties. The 0 V ties were restored. We
 did not find out why the resistive ties slow `eff`.
 
+**The noise estimate and its window (cmp_noise, tt).** The preamp integrates for about a
+nanosecond, which `.noise` cannot follow. So we freeze it at its mean level over the evaluation
+window, which opens when the clock crosses half the rail and closes when the winning output
+reaches a tenth of it. The frozen input-referred spectrum is weighted by the sinc² of the window
+T = A·C/gm, where A is the gain measured in two transients at ±2 mV. The latch's kT/C across its
+output pair is added through A. At tt this gives 0.589 mV rms (preamp 0.390, latch 0.442,
+A = 1.10, T = 1.12 ns, 17.4 fF) on the extracted comparator. Closing the window at a twentieth
+or a fifth of the rail gives 0.625 or 0.559 mV. The other choices (frozen level, latch frequency,
+noise below 1 kHz, step and tolerance) move it by under 3%. It stays an estimate.
+
+**ngspice 45 runs no .noise with KLU (cmp_noise).** KLU is its default solver, and the analysis
+stops with "Noise simulation is not (yet) supported with 'option KLU'". Fix: the deck sets
+`.option sparse`, and it exits 1 when the noise analysis is incomplete.
+
+**A stalled transient still printed a noise figure (cmp_noise, tt).** With 1 GH chokes on the
+preamp nodes, the −2 mV transient stopped at 14 ps. ngspice then built the gain from a
+half-empty expression and printed 0.797 mV. Fix: 1 MH chokes, with gm/C read above 1 MHz (at
+1 kHz a choke lifts the node impedance by 7%). Every measure starts from an impossible value and
+is checked, every analysis is checked, and the deck quits with status 1. A pytest runs the deck
+on a stand-in comparator with known answers.
+
+**The kit's poly resistor is noiseless apart from its heads.** A `res_xhigh_po` of 21.2 kΩ gave
+1.63 nV/√Hz in `.noise` against 18.8 nV/√Hz for 4kTR, because its body is a voltage-dependent
+resistor that ngspice leaves without noise. The comparator holds no poly resistor, and a test
+keeps it that way.
+
+**The noise estimate is over budget at ff_hot (cmp_noise).** It reads 0.755 mV against 0.7 mV
+(0.464 mV at ss_cold), because the preamp gain into the latch falls to 0.91 and the latch's
+kT/C gives 0.589 mV of the total. Not fixed: a larger latch capacitance or more preamp gain
+changes the drawn comparator's LSB, energy and lowest rail, which are at their limits too.
+
 ## Switches and test mux
 
 **Dead band in the test mux (tmux, ss_cold).** Standard-Vt transmission gates at 1.5 V and ss_cold gave
