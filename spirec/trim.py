@@ -5,8 +5,9 @@ The tester holds both pads at the trim common mode with a half-LSB differential 
 each step. The trip point rises with the code, so a high read (trip below the pad
 differential) keeps the bit. With the half-LSB differential the search stops at the last
 code whose trip point lies below +LSB/2, which is the nearest code rather than the one below.
-The last two steps try codes within two LSB of the answer, where noise most often flips
-single reads, so they keep reading until the vote is decided.
+Noise flips single reads when a trial code sits close to the answer, and that can happen at
+any step (code 16 is tried first), so every step votes: a unanimous opening decides at once,
+and a split one keeps reading until one side leads.
 """
 
 CODE_BITS = 5
@@ -19,15 +20,18 @@ LSB_V = 2.849e-3
 # Trim common mode of the pads
 TRIM_CM_V = 1.6
 
-# Reads per search step, decided by majority
+# Reads per search step when the vote is switched off, decided by majority
 READS_PER_STEP = 3
 
-# The last steps read one cycle at a time until one side leads by 8 reads (8 equal reads in
-# a row at the least) or holds a majority of 128, and a 64-64 tie drops the bit. A lead
-# decides as well as a run of equal reads and takes about half as many reads near the trip.
-LATE_STEPS = 2
-LATE_READS = 128
-DECIDING_LEAD = 8
+# Every step opens with 6 reads, which decide if they agree. A split opening keeps reading one
+# cycle at a time until one side leads by 12 or holds a majority of 128, and a 64-64 tie drops
+# the bit. With the noise estimate at typical the model trims 99.2% of macros within 1.5 mV
+# this way, against 94.9% when only the last two steps voted (lead 8) and 83.5% with three
+# reads a step, and a noiseless part takes 30 reads.
+VOTING_STEPS = 5
+OPENING_READS = 6
+VOTE_LIMIT = 128
+DECIDING_LEAD = 12
 
 # A unit that is switched off keeps its bottom plate at ground until the next decision has
 # pulled it below ground and the following precharge has lifted it, so the first decision
@@ -96,16 +100,19 @@ def read_bit(tester, cycles):
     return 1 if 2 * sum(bits) > len(bits) else 0
 
 
-def read_vote(tester, limit=LATE_READS, lead=DECIDING_LEAD):
+def read_vote(tester, limit=VOTE_LIMIT, lead=DECIDING_LEAD, opening=OPENING_READS):
     """Reads cmp_out until the vote is decided; returns the bit and the reads taken."""
-    ones = zeros = 0
-    while ones + zeros < limit:
-        if read_bits(tester, 1)[0]:
-            ones += 1
-        else:
-            zeros += 1
-        if abs(ones - zeros) >= lead or 2 * max(ones, zeros) > limit:
-            break
+    bits = read_bits(tester, opening)
+    ones = sum(bits)
+    zeros = len(bits) - ones
+    if ones and zeros:
+        while ones + zeros < limit:
+            if read_bits(tester, 1)[0]:
+                ones += 1
+            else:
+                zeros += 1
+            if abs(ones - zeros) >= lead or 2 * max(ones, zeros) > limit:
+                break
     return (1 if ones > zeros else 0), ones + zeros
 
 
@@ -119,18 +126,20 @@ def apply_pads(tester, differential, common_mode=TRIM_CM_V):
 
 
 def search(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, reads=READS_PER_STEP,
-           late_reads=LATE_READS, late_steps=LATE_STEPS, lead=DECIDING_LEAD):
+           vote_limit=VOTE_LIMIT, voting_steps=VOTING_STEPS, lead=DECIDING_LEAD,
+           opening=OPENING_READS):
     """Binary search for the code nearest to zero offset; leaves that code applied.
 
-    With late_reads=None the last steps take the same majority of reads as the others.
+    With vote_limit=None every step takes a plain majority of reads. voting_steps counts the
+    voting steps from the last one.
     """
     apply_pads(tester, lsb / 2, common_mode)
     code = 0
     for bit in reversed(range(CODE_BITS)):
         trial = code | (1 << bit)
         apply_code(tester, comparator, trial)
-        if late_reads is not None and bit < late_steps:
-            high, _ = read_vote(tester, late_reads, lead)
+        if vote_limit is not None and bit < voting_steps:
+            high, _ = read_vote(tester, vote_limit, lead, opening)
         else:
             high = read_bit(tester, reads)
         if high:

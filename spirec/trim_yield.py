@@ -48,18 +48,19 @@ class ModelComparator:
                 for _ in range(cycles)]
 
 
-def trim_one(offset, lsb, noise, draw, reach=None, late_reads=trim.LATE_READS,
-             late_steps=trim.LATE_STEPS, lead=trim.DECIDING_LEAD):
+def trim_one(offset, lsb, noise, draw, reach=None, vote_limit=trim.VOTE_LIMIT,
+             voting_steps=trim.VOTING_STEPS, lead=trim.DECIDING_LEAD,
+             opening=trim.OPENING_READS):
     """Post-trim offset and clock cycles of one comparator's search."""
     comparator = ModelComparator(offset, lsb, noise, draw, reach)
-    code = trim.search(comparator, "a", late_reads=late_reads, late_steps=late_steps,
-                       lead=lead)
+    code = trim.search(comparator, "a", vote_limit=vote_limit, voting_steps=voting_steps,
+                       lead=lead, opening=opening)
     return comparator.trip(code), comparator.cycles
 
 
 def simulate(lsb_v, sigma_offset_v, noise_v_rms, samples=10000, seed=1, reach_v=None,
-             late_reads=trim.LATE_READS, late_steps=trim.LATE_STEPS,
-             lead=trim.DECIDING_LEAD):
+             vote_limit=trim.VOTE_LIMIT, voting_steps=trim.VOTING_STEPS,
+             lead=trim.DECIDING_LEAD, opening=trim.OPENING_READS):
     """Yield over macro samples of two comparators, with the reads and time that trims take.
 
     yield_pct counts a sample when both comparators end within 1.5 mV, as the post-trim
@@ -86,7 +87,7 @@ def simulate(lsb_v, sigma_offset_v, noise_v_rms, samples=10000, seed=1, reach_v=
         worst = 0.0
         for _ in range(2):
             residual, used = trim_one(draw(0.0, sigma_offset_v), lsb_v, noise_v_rms, draw,
-                                      reach_v, late_reads, late_steps, lead)
+                                      reach_v, vote_limit, voting_steps, lead, opening)
             cycles.append(used)
             residuals.append(residual)
             comparators_passed += abs(residual) <= OFFSET_LIMIT_V
@@ -118,17 +119,19 @@ def main():
     parser.add_argument("--samples", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--three-reads", action="store_true",
-                        help="last steps take the three-read majority too")
-    parser.add_argument("--late-steps", type=int, default=trim.LATE_STEPS,
+                        help="every step takes a three-read majority")
+    parser.add_argument("--voting-steps", type=int, default=trim.VOTING_STEPS,
                         help="steps, counted from the last, that vote")
     parser.add_argument("--lead", type=int, default=trim.DECIDING_LEAD,
-                        help="lead of reads that decides a vote")
+                        help="lead of reads that decides a split vote")
+    parser.add_argument("--opening", type=int, default=trim.OPENING_READS,
+                        help="reads that decide a vote when they agree")
     arguments = parser.parse_args()
     result = simulate(arguments.lsb_mv * 1e-3, arguments.sigma_mv * 1e-3,
                       arguments.noise_mv * 1e-3, arguments.samples, arguments.seed,
                       None if arguments.reach_mv is None else arguments.reach_mv * 1e-3,
-                      None if arguments.three_reads else trim.LATE_READS,
-                      arguments.late_steps, arguments.lead)
+                      None if arguments.three_reads else trim.VOTE_LIMIT,
+                      arguments.voting_steps, arguments.lead, arguments.opening)
     for name, value in result.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
 

@@ -229,30 +229,35 @@ class ScriptedTester(ModelTester):
         return levels
 
 
-# settle cycle and 3 reads in each early step, settle cycle and votes in the last two
-EARLY_CYCLES = (trim.CODE_BITS - trim.LATE_STEPS) * (trim.CODE_SETTLE_CYCLES
-                                                     + trim.READS_PER_STEP)
+# a settle cycle and the opening reads at each step
+STEP_CYCLES = trim.CODE_SETTLE_CYCLES + trim.OPENING_READS
 
 
-def test_noiseless_vote_stops_after_the_deciding_lead():
-    assert trim.read_vote(ScriptedTester([1] * 200)) == (1, 8)
-    assert trim.read_vote(ScriptedTester([0] * 200)) == (0, 8)
+def test_noiseless_vote_stops_after_the_opening():
+    assert trim.read_vote(ScriptedTester([1] * 200)) == (1, 6)
+    assert trim.read_vote(ScriptedTester([0] * 200)) == (0, 6)
     tester = ModelTester(offset_for(10.2))
     assert trim.search(tester, "a") == 10
-    assert tester.reads == EARLY_CYCLES + trim.LATE_STEPS * (trim.CODE_SETTLE_CYCLES + 8)
+    assert tester.reads == trim.CODE_BITS * STEP_CYCLES
 
 
-def test_longer_lead_takes_more_reads():
-    assert trim.read_vote(ScriptedTester([0] * 200), lead=12) == (0, 12)
-    tester = ModelTester(offset_for(10.2))
-    assert trim.search(tester, "a", lead=12) == 10
-    assert tester.reads == EARLY_CYCLES + trim.LATE_STEPS * (trim.CODE_SETTLE_CYCLES + 12)
+def test_split_opening_reads_on_to_the_lead():
+    # 5 to 1 after the opening, then eight more ones give a lead of 12
+    bits = [1, 0, 1, 1, 1, 1] + [1] * 20
+    assert trim.read_vote(ScriptedTester(bits)) == (1, 14)
+    bits = [0, 0, 1, 0, 0, 0] + [0] * 20
+    assert trim.read_vote(ScriptedTester(bits)) == (0, 14)
 
 
 def test_lead_is_counted_over_mixed_reads():
-    # 1 0 then eight more ones than zeros
-    bits = [1, 0, 1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 0, 0]
-    assert trim.read_vote(ScriptedTester(bits)) == (1, 12)
+    # a split opening, then reads that reach a lead of 12 only at the 22nd
+    bits = [1, 0, 1, 0, 1, 0] + [1, 1, 0] * 4 + [1] * 8
+    assert trim.read_vote(ScriptedTester(bits)) == (1, 26)
+
+
+def test_longer_lead_and_opening_take_more_reads():
+    assert trim.read_vote(ScriptedTester([0] * 200), opening=8) == (0, 8)
+    assert trim.read_vote(ScriptedTester([1, 0] + [1] * 40), lead=16, opening=2) == (1, 18)
 
 
 def test_noisy_part_near_the_trip_reads_more():
@@ -272,8 +277,15 @@ def test_noisy_part_away_from_the_trip_finds_its_code():
         assert trim.search(NoisyTester(offset_for(12.0), 0.3 * trim.LSB_V, seed), "a") == 12
 
 
+def test_close_call_at_the_first_step_is_voted():
+    # ideal code 15.5, so the first trial (16) sits on its trip point
+    for seed in range(20):
+        noisy = NoisyTester(offset_for(15.5), 0.5 * trim.LSB_V, seed)
+        assert trim.search(noisy, "a") in (15, 16)
+
+
 def test_vote_decided_by_majority():
-    # alternating reads never give a lead of 8, so the 65th read of one side decides
+    # alternating reads never give a lead of 12, so the 65th read of one side decides
     assert trim.read_vote(ScriptedTester([1, 0] * 62 + [1, 1, 1, 1])) == (1, 127)
     assert trim.read_vote(ScriptedTester([0, 1] * 62 + [0, 0, 0, 0])) == (0, 127)
 
@@ -282,35 +294,39 @@ def test_tied_vote_drops_the_bit():
     assert trim.read_vote(ScriptedTester([1, 0] * 64 + [1] * 10)) == (0, 128)
 
 
-def test_every_step_votes_when_asked():
+def test_only_the_last_steps_vote_when_asked():
     tester = ModelTester(offset_for(10.2))
-    assert trim.search(tester, "a", late_steps=trim.CODE_BITS) == 10
-    assert tester.reads == trim.CODE_BITS * (trim.CODE_SETTLE_CYCLES + 8)
+    assert trim.search(tester, "a", voting_steps=2) == 10
+    assert tester.reads == (3 * (trim.CODE_SETTLE_CYCLES + trim.READS_PER_STEP)
+                            + 2 * STEP_CYCLES)
 
 
-def test_three_read_majority_when_late_reads_are_off():
+def test_three_read_majority_when_the_vote_is_off():
     tester = ModelTester(offset_for(10.2))
-    assert trim.search(tester, "a", late_reads=None) == 10
+    assert trim.search(tester, "a", vote_limit=None) == 10
     assert tester.reads == trim.CODE_BITS * (trim.CODE_SETTLE_CYCLES + trim.READS_PER_STEP)
 
 
 @pytest.mark.parametrize("level", [0.9, None, float("nan")])
-def test_garbled_late_read_fails(level):
-    # the first late vote begins after the early steps and the late step's settle cycle
-    late_cycle = EARLY_CYCLES + trim.CODE_SETTLE_CYCLES + 3
+@pytest.mark.parametrize("step", [0, 4])
+def test_garbled_vote_read_fails(level, step):
+    # the third read of the given step's opening
+    garbled_cycle = step * STEP_CYCLES + trim.CODE_SETTLE_CYCLES + 3
 
-    class LateGarble(ModelTester):
+    class Garble(ModelTester):
         def read(self, cycles):
             first = self.reads + 1
             levels = super().read(cycles)
-            if first <= late_cycle < first + cycles:
-                levels[late_cycle - first] = level
+            if first <= garbled_cycle < first + cycles:
+                levels[garbled_cycle - first] = level
             return levels
 
     with pytest.raises(trim.TrimError):
-        trim.search(LateGarble(offset_for(10.2)), "a")
+        trim.search(Garble(offset_for(10.2)), "a")
 
 
-def test_missing_late_read_fails():
+def test_missing_vote_read_fails():
     with pytest.raises(trim.TrimError):
         trim.read_vote(ScriptedTester([1, 1, 1]))
+    with pytest.raises(trim.TrimError):
+        trim.read_vote(ScriptedTester([1, 0, 1, 1, 1, 1, 1]))

@@ -11,10 +11,10 @@ def test_zero_noise_and_zero_offset():
     result = trim_yield.simulate(LSB, 0.0, 0.0, samples=50)
     assert result["yield_pct"] == 100.0
     assert result["residual_max_mv"] == 0.0
-    # three early steps of 3 reads, two late votes of 8, a settle cycle after each code
-    assert result["mean_reads"] == 25
-    assert result["mean_cycles"] == 30
-    assert result["trim_time_us"] == pytest.approx(15.0)
+    # five unanimous openings of 6 reads, a settle cycle after each code
+    assert result["mean_reads"] == 30
+    assert result["mean_cycles"] == 35
+    assert result["trim_time_us"] == pytest.approx(17.5)
 
 
 def test_uniform_residual_gives_the_known_yield():
@@ -39,7 +39,7 @@ def test_offset_beyond_reach():
     draw = random.Random(1).gauss
     residual, cycles = trim_yield.trim_one(60e-3, LSB, 0.0, draw)
     assert residual == pytest.approx(60e-3 - 16 * LSB)
-    assert cycles == 30
+    assert cycles == 35
     residual, _ = trim_yield.trim_one(-60e-3, LSB, 0.0, draw)
     assert residual == pytest.approx(-60e-3 + 15 * LSB)
     residual, _ = trim_yield.trim_one(60e-3, LSB, 0.0, draw, reach=40e-3)
@@ -56,10 +56,10 @@ def test_offsets_far_beyond_reach_give_no_yield():
     assert trim_yield.simulate(LSB, 1.0, 0.0, samples=300)["yield_pct"] < 2
 
 
-def test_reads_grow_with_noise_and_late_reads_beat_three():
+def test_reads_grow_with_noise_and_votes_beat_three():
     quiet = trim_yield.simulate(LSB, 10e-3, 0.0, samples=2000)
     noisy = trim_yield.simulate(LSB, 10e-3, 0.7e-3, samples=2000)
-    three = trim_yield.simulate(LSB, 10e-3, 0.7e-3, samples=2000, late_reads=None)
+    three = trim_yield.simulate(LSB, 10e-3, 0.7e-3, samples=2000, vote_limit=None)
     assert noisy["mean_reads"] > quiet["mean_reads"] + 5
     assert three["mean_reads"] == trim.CODE_BITS * trim.READS_PER_STEP
     assert noisy["yield_pct"] > three["yield_pct"] + 3
