@@ -339,10 +339,16 @@ arrangement only.
      - medium
      - With a rounding residual up to LSB/2 and a three-read majority, about 10% of trims
        exceed the 1.5 mV stretch row.
-     - The search's last two steps read up to 128 times and stop early once the vote is
-       decided; the model gives the stretch yield.
-     - model's trim yield and ``spirec/trim.py`` (the model's stage, not built)
-     - open
+     - Every step of the search votes: six agreeing reads decide, and a split opening reads
+       on, one a cycle up to 128, until one side leads by 12 or holds 65 reads. Voting in the
+       last two steps alone, as first planned, left the model at 94.9%, because code 16 and
+       the multiples of 4 get their close call in an early step.
+     - ``tests/test_trim.py``; ``spirec/trim_yield.py`` at tt (LSB 2.849 mV, reach 42.6 mV,
+       noise estimate 0.589 mV, 10 000 samples): 99.2% of macros with both comparators
+       within 1.5 mV at sigma 7.45 mV and 99.1% at 10 mV, against 83.5% with three reads and
+       94.9% with the last two steps voting; ``tests/test_trim_yield.py``; the ``model``
+       bench prints the yield for the stretch row trim_yield
+     - done
    * - P6
      - high
      - ``eff`` with the default ``trtol`` gave 28 pulses and 12.8% reverse charge at tt, so

@@ -239,6 +239,20 @@ keeps it that way.
 kT/C gives 0.589 mV of the total. Not fixed: a larger latch capacitance or more preamp gain
 changes the drawn comparator's LSB, energy and lowest rail, which are at their limits too.
 
+**Trim yield of 94.9% with votes in the last two steps (trim yield model, tt).** The first
+voting search read three times in its first three steps and voted (lead 8, up to 128 reads) in
+the last two. A binary search tests the code next to the trip point in the step of that code's
+lowest set bit, so code 16 and the multiples of 4 get their close call in a three-read step,
+and there about 8% of comparators failed. With the LSB (2.849 mV) and reach (42.6 mV) of
+`cmp_lsb` and the noise estimate (0.589 mV) at tt, 10 000 samples gave 83.5% of macros within
+1.5 mV with three reads a step, 94.9% with the last two steps voting, and 98.8% (lead 8) or
+99.4% (lead 12) with all five voting. Fix: every step votes. Six agreeing reads decide at once,
+and a split opening reads on until one side leads by 12 or holds 65 of 128. The model now gives
+99.2% at a sigma of 7.45 mV and 99.1% at 10 mV, 45.6 reads and 25.3 us a comparator on average
+at 2 MHz (78.5 us at most). A noiseless part takes 30 reads against 25 before, so the trim bench
+gains 10 cycles a sample. A unanimous opening lets a wrong close call through now and then, and
+a longer opening buys little (99.1 to 99.5% over two seeds with openings of 6 to 8 reads).
+
 ## Switches and test mux
 
 **Dead band in the test mux (tmux, ss_cold).** Standard-Vt transmission gates at 1.5 V and ss_cold gave
