@@ -223,8 +223,11 @@ calls):
 
 `spirec/trim.py` is the production trim procedure. With `test_en` high, the tester holds
 `pad_p` and `pad_n` at 1.6 V common mode with a differential of half an LSB and runs a 5-step
-binary search over the code, MSB first, reading the comparator three times at each step and
-taking the majority. The half-LSB differential makes the search stop at the code nearest to
+binary search over the code, MSB first. At each step it reads the comparator six times, and
+six equal reads decide the bit; a split opening is read on, one read a clock cycle, until one
+side leads by 12 reads or holds 65 of 128 (a tie clears the bit). Noise flips single reads only
+when the trial code sits close to the answer, so a noiseless part takes 30 reads and a noisy
+close call up to 128 at that step. The half-LSB differential makes the search stop at the code nearest to
 zero offset rather than the one below. The first read after every code change is discarded
 (see `doc/design_notes.md`). In operation each comparator runs at its operating code, the
 trimmed code plus one step toward early turn-off (`spirec.trim.operating_code`). A part trimmed
