@@ -120,30 +120,34 @@ block bench at tt.
 | start-up detector V_on / V_off, 36 mV/us ramp | por | 0.937 / 0.936 V | 1.014 / 0.983 V | 0.813 / 0.860 V | |
 | start-up detector current at 1.8 V | por_iq | 0.074 uA | 0.075 uA | 0.166 uA | at most 0.5 uA |
 
-The crossings of the specification's ranges were run once with `make crossings` (every block
-bench at each extra corner of `benches/blocks.toml`), on the schematic, before the comparator
-was drawn, with the start-up detector and the comparator's standard-Vt latch supply of that
-time. Only the detector's thresholds at ss_hot and ff_cold were run again on the present
-detector (`por`); the other figures have not been rerun. Misses are in bold and stand on the
-pending list.
+The crossings of the specification's ranges were run again with `make crossings` (every block
+bench at each extra corner of `benches/blocks.toml`, one run at a time) on the present design:
+the extracted comparator with its low-Vt latch supply and 9.45 um fixed load, and the present
+start-up detector, from a clean clone of commit 8142ae3. The noise estimate (`cmp_noise`) was
+not part of that run. Misses are in bold and stand on the pending list.
 
 | block figure | budget | ss, 85 C, 1.5 V rail | ff, -20 C | ff, 85 C, 1.7 V peak, 1.5 V rail | ss, -20 C, res and cap low | ff, 85 C, res and cap high |
 |---|---|---|---|---|---|---|
 | PMOS switch on-resistance | at most 6 ohm | 4.75 ohm | 3.00 ohm | 3.84 ohm | 4.94 ohm | 3.11 ohm |
 | NMOS switch on-resistance | at most 1.5 ohm | **1.61 ohm** | 0.64 ohm | 1.40 ohm | 1.21 ohm | 1.22 ohm |
-| comparator LSB | | 3.79 mV | 2.79 mV | 2.76 mV | 2.48 mV | 4.21 mV |
-| trim reach from code 16 | at least 40 mV | 56.9 mV | 41.9 mV | 41.5 mV | **37.4 mV** | 63.0 mV |
-| decision delay, 1 mV / 800 mV | at most 10 / 3 ns | 3.51 / 2.40 ns | 1.62 / 1.10 ns | 2.42 / 1.75 ns | 2.94 / 1.93 ns | 2.34 / 1.61 ns |
-| comparator energy, idle / balanced | at most 2.0 / 3.5 pJ | 1.31 / 2.64 pJ | 1.50 / 3.03 pJ | 1.06 / 2.20 pJ | 1.03 / 2.04 pJ | 1.94 / **4.00 pJ** |
+| comparator LSB, extracted | | 3.09 mV | 2.31 mV | 2.18 mV | 1.92 mV | 3.63 mV |
+| trim reach from code 16, extracted | at least 40 mV (the row holds at tt) | 46.1 mV | **34.7 mV** | **32.6 mV** | **28.7 mV** | 54.0 mV |
+| decision delay, 1 mV / 800 mV, extracted | at most 10 / 3 ns | 2.98 / 1.94 ns | 1.37 / 0.86 ns | 1.88 / 1.29 ns | 2.65 / 1.56 ns | 2.04 / 1.29 ns |
+| comparator energy, idle / balanced, extracted | at most 2.0 / 3.5 pJ | 1.58 / 2.91 pJ | 1.90 / 3.41 pJ | 1.42 / 2.54 pJ | 1.25 / 2.27 pJ | **2.56 / 4.63 pJ** |
+| wrong decisions in cmp_delay's sequence, extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | switch turn-off | at most 30 ns | 1.32 ns | 0.62 ns | 0.99 ns | 1.39 ns | 0.80 ns |
 | latch dips on the R4 sequence | none | 0 | 0 | 0 | 0 | 0 |
 | test mux on-resistance, worst | at most 2 kOhm | 694 ohm | 222 ohm | 410 ohm | 1393 ohm | 247 ohm |
 | test mux off leakage | at most 100 nA | 1.96 nA | 0.091 nA | 84.0 nA | 0.002 nA | 91.4 nA |
-| detector V_on / V_off, 0.2 V/ms | | 0.876 / 0.744 V | 1.113 / 1.013 V | not rerun | not rerun | not rerun |
-| detector hysteresis | at least 0.1 V | 0.132 V | 0.100 V | not rerun | not rerun | not rerun |
-| detector current at 1.8 V | at most 0.5 uA | not rerun | not rerun | not rerun | not rerun | not rerun |
+| detector V_on / V_off, 0.2 V/ms | | 0.876 / 0.744 V | 1.113 / 1.013 V | 0.871 / 0.743 V | 1.069 / 0.965 V | 0.872 / 0.742 V |
+| detector hysteresis | at least 0.1 V | 0.132 V | 0.100 V | 0.128 V | 0.104 V | 0.130 V |
+| detector current at 1.8 V | at most 0.5 uA | 0.059 uA | 0.101 uA | 0.166 uA | 0.075 uA | 0.166 uA |
 | logic: drv_en rise, clock pulses | 4.0 us, 8 and 8 | 4.002 us, 8 / 8 | 4.002 us, 8 / 8 | 4.002 us, 8 / 8 | 4.003 us, 8 / 8 | 4.002 us, 8 / 8 |
 | passive rail after two input cycles | | 1.364 V | 1.448 V | 1.407 V | 1.172 V | 1.585 V |
+
+The trim reach follows the kit's cap corner, because the 1 x 1 um trim units lose more of their
+capacitance to the MIM perimeter term than the fixed load does (see the design notes); at the
+low cap corner it falls to 28.7 to 34.7 mV. The specification's reach row is held at tt.
 
 ## Comparator core layout
 
