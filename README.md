@@ -104,7 +104,7 @@ block bench at tt.
 | block figure | bench | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|---|
 | PMOS switch on-resistance | switch_ron | 3.37 ohm | 4.94 ohm | 3.11 ohm | 3 to 5 ohm at tt, at most 6 at ss_cold |
-| NMOS switch on-resistance | switch_ron | 1.05 ohm | 1.21 ohm | 1.22 ohm | at most 1.5 ohm at ss_cold |
+| NMOS switch on-resistance | switch_ron | 0.88 ohm | 1.00 ohm | 1.01 ohm | at most 1.5 ohm at ss_cold |
 | comparator LSB at 1.6 V common mode, extracted | cmp_lsb | 2.849 mV | 2.878 mV | 2.413 mV | 2.75 to 2.9 mV at tt |
 | comparator reach from code 16, extracted | cmp_lsb | 42.6 mV | 43.0 mV | **36.1 mV** | at least 41 mV at tt |
 | decision delay at 1 mV / 800 mV, extracted | cmp_delay | 1.91 / 1.20 ns | 2.99 / 1.77 ns | 1.71 / 1.08 ns | at most 10 / 3 ns at ss_cold |
@@ -129,7 +129,7 @@ not part of that run. Misses are in bold and stand on the pending list.
 | block figure | budget | ss, 85 C, 1.5 V rail | ff, -20 C | ff, 85 C, 1.7 V peak, 1.5 V rail | ss, -20 C, res and cap low | ff, 85 C, res and cap high |
 |---|---|---|---|---|---|---|
 | PMOS switch on-resistance | at most 6 ohm | 4.75 ohm | 3.00 ohm | 3.84 ohm | 4.94 ohm | 3.11 ohm |
-| NMOS switch on-resistance | at most 1.5 ohm | **1.61 ohm** | 0.64 ohm | 1.40 ohm | 1.21 ohm | 1.22 ohm |
+| NMOS switch on-resistance (five copies; six since, see below) | at most 1.5 ohm | **1.61 ohm** | 0.64 ohm | 1.40 ohm | 1.21 ohm | 1.22 ohm |
 | comparator LSB, extracted | | 3.09 mV | 2.31 mV | 2.18 mV | 1.92 mV | 3.63 mV |
 | trim reach from code 16, extracted | at least 40 mV (the row holds at tt) | 46.1 mV | **34.7 mV** | **32.6 mV** | **28.7 mV** | 54.0 mV |
 | decision delay, 1 mV / 800 mV, extracted | at most 10 / 3 ns | 2.98 / 1.94 ns | 1.37 / 0.86 ns | 1.88 / 1.29 ns | 2.65 / 1.56 ns | 2.04 / 1.29 ns |
@@ -144,6 +144,12 @@ not part of that run. Misses are in bold and stand on the pending list.
 | detector current at 1.8 V | at most 0.5 uA | 0.059 uA | 0.101 uA | 0.166 uA | 0.075 uA | 0.166 uA |
 | logic: drv_en rise, clock pulses | 4.0 us, 8 and 8 | 4.002 us, 8 / 8 | 4.002 us, 8 / 8 | 4.002 us, 8 / 8 | 4.003 us, 8 / 8 | 4.002 us, 8 / 8 |
 | passive rail after two input cycles | | 1.364 V | 1.448 V | 1.407 V | 1.172 V | 1.585 V |
+
+After that run the NVC clamp went from five to six copies of its 18-finger device, which gives
+1.34 ohm at ss_hot (`switch_ron`), and the whole efficiency bench at phase 0 then gave PCE
+97.62 % and 95.90 %, VCE 0.928 and 0.921 and reverse charge 0.48 % and 0.43 % at tt and ff_hot,
+with 4 pulses each; `startup` at ss_cold gave 0.27 cycles as before. The other crossing figures
+do not depend on the clamp.
 
 The trim reach follows the kit's cap corner, because the 1 x 1 um trim units lose more of their
 capacitance to the MIM perimeter term than the fixed load does (see the design notes); at the

@@ -262,6 +262,11 @@ at 0.37 nA.
 **Negative break-before-make gap (tmux).** The feedback came from the NMOS gate while the slow PMOS
 gate was still moving. Fix: feedback from the PMOS gate through a high-trip inverter.
 
+**NVC NMOS of 1.61 ohm at ss_hot (make crossings, switch_ron).** The clamp was sized for
+1.2 ohm at ss_cold, but at 85 C on a 1.5 V rail the lower mobility gave 1.61 ohm against the
+1.5 ohm budget. Fix: six copies of the 18-finger device in place of five (864 um a side). The
+switch_ron bench now gives 1.34 ohm at ss_hot, 1.00 at ss_cold, 0.88 at tt and 1.01 at ff_hot.
+
 ## Control logic and start-up detector
 
 **Two ports on one net.** `rst_a` and `rst_b` are the same signal and a subcircuit cannot alias
