@@ -8,7 +8,8 @@ HD_MODELS := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
 IVERILOG ?= iverilog
 
 .PHONY: all build ctrl layout layout-png test signoff ci eff-tt logic flow eff-transistor r4 blocks \
-	trim-corners trim-macro test-exit clock-stop brownout brownout-ungated crossings clean
+	trim-corners trim-macro test-exit clock-stop brownout brownout-ungated crossings \
+	plot-transient plot-trim-yield clean
 
 all: build
 
@@ -140,6 +141,20 @@ crossings: build
 	  signoff sim benches/blocks.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	  grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: failed"; \
 	done; done; exit $$status
+
+# outside CI: the datasheet's one-cycle transient (eff at tt, phase 0) and the model's trim yield
+# at tt from the LSB, reach and noise estimate of the block benches. The plots need matplotlib,
+# which CI does not install (pip install matplotlib).
+plot-transient: build
+	signoff sim signoff/spirec.toml eff --corner tt --at clk_phase=0 --out build/plots/eff_tt
+	PYTHONPATH=. $(PYTHON) doc/plots/transient.py build/plots/eff_tt/spec/eff/tt_clk_phase_0.0/eff.dat \
+	  doc/transient_tt.png "eff bench at tt, phase 0: schematic with the extracted comparator"
+
+plot-trim-yield: build
+	mkdir -p build/plots
+	signoff sim benches/blocks.toml cmp_lsb --corner tt --out build/plots/cmp_lsb > build/plots/cmp_lsb.log
+	signoff sim benches/blocks.toml cmp_noise --corner tt --out build/plots/cmp_noise > build/plots/cmp_noise.log
+	PYTHONPATH=. $(PYTHON) doc/plots/trim_yield.py build/plots/cmp_lsb.log build/plots/cmp_noise.log doc/trim_yield.png
 
 clean:
 	rm -rf build

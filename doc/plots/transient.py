@@ -1,6 +1,6 @@
 """One input cycle of the efficiency bench: source, terminal voltages, current, rail and gates.
 
-Usage: python3 doc/plots/transient.py EFF_DAT OUT_PNG [TITLE]
+Usage (from the repository root): PYTHONPATH=. python3 doc/plots/transient.py EFF_DAT OUT_PNG [TITLE]
 EFF_DAT is the table that benches/eff.sp writes (eff.dat in the run folder).
 """
 
