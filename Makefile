@@ -8,7 +8,8 @@ HD_MODELS := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
 IVERILOG ?= iverilog
 
 .PHONY: all build ctrl layout layout-png test signoff ci eff-tt eff-transistor r4 blocks trim-corners \
-	trim-macro test-exit clock-stop brownout brownout-ungated crossings clean
+	trim-macro test-exit clock-stop brownout brownout-ungated crossings model-sweeps \
+	eff-worst-phase clean
 
 all: build
 
@@ -133,6 +134,24 @@ crossings: build
 	  signoff sim benches/blocks.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	  grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: failed"; \
 	done; done; exit $$status
+
+# outside CI: the model's sweeps at each corner, drawn into doc/model_*.png. The plots need
+# matplotlib, which CI does not install (pip install matplotlib).
+MODEL_CORNERS := tt ss_cold ff_hot
+model-sweeps: build
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim benches/targets.toml model_sweeps --corner $$corner \
+	    --out build/signoff/model_sweeps_$$corner || exit 1; done
+	$(PYTHON) -m spirec.model_plots --out doc \
+	  $(foreach corner,$(MODEL_CORNERS),build/signoff/model_sweeps_$(corner)/spec/model_sweeps/$(corner)/sweeps.json)
+
+# outside CI: the transistor eff at the model's worst clock phase, at the operating code and one
+# step either side, at each corner; about 40 CPU-minutes in all
+eff-worst-phase: build
+	for corner in $(MODEL_CORNERS); do \
+	  taskset -c $(TWO_CORES) signoff sim benches/targets.toml eff_worst_phase --corner $$corner \
+	    -j 2 --at operating_code=16,17,18 --out build/signoff/eff_worst_phase_$$corner \
+	    || exit 1; done
 
 clean:
 	rm -rf build

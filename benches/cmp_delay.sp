@@ -6,6 +6,12 @@
 .csparam vrail = {vrail}
 .csparam half = {vrail/2}
 
+* The rectifier model's run sets model_run = 1: reltol=1e-4 with a 20 ns step, as the trim and
+* decision benches, about 15 times faster. Delays and energies move by under 1%, the trip point
+* by about 0.05 mV and the small clock energy by about a quarter.
+.param model_run=0
+.csparam model_run = {model_run}
+
 * supply
 Vdd vdd 0 {vrail}
 
@@ -38,6 +44,11 @@ Clatn outn 0 5f
 save v(outp) v(outn) v(clk) i(vdd) i(vclk)
 setplot const
 let errors = 0
+let tran_step = 0.1e-9
+if model_run > 0
+  option reltol=1e-4
+  let tran_step = 20e-9
+end
 
 * trip point at code 16, 13 steps over +-30 mV
 let low = -0.03
@@ -48,7 +59,7 @@ while step < 13
   let middle = (low + high)/2
   alter vinp dc = vcm + middle/2
   alter vinn dc = vcm - middle/2
-  tran 0.1n 460n
+  tran $&tran_step 460n
   meas tran p_end find v(outp) at=455n
   meas tran n_end find v(outn) at=455n
   set p_level = "$&p_end"
@@ -78,7 +89,7 @@ while index < 4
   let overdrive = steps[index]
   alter vinp dc = vcm + (trip + overdrive)/2
   alter vinn dc = vcm - (trip + overdrive)/2
-  tran 0.1n 460n
+  tran $&tran_step 460n
   if overdrive > 0
     meas tran delay trig v(clk) val=$&half rise=1 td=200n targ v(outp) val=$&half rise=1 td=200n
     meas tran loser max v(outn) from=262n to=455n
@@ -112,7 +123,7 @@ echo "delay_800mv_ns = $&delay_800mv_ns"
 * idle: inp at 0 V, inn at the rail
 alter vinp dc = 0
 alter vinn dc = vrail
-tran 0.1n 1010n
+tran $&tran_step 1010n
 meas tran rail_charge integ i(vdd) from=508n to=1008n
 meas tran clock_charge integ i(vclk) from=758n to=1008n
 meas tran idle_loser max v(outp) from=762n to=1005n
@@ -130,7 +141,7 @@ echo "energy_idle_pj = $&energy_idle_pj"
 * balanced: both inputs at the common mode
 alter vinp dc = vcm
 alter vinn dc = vcm
-tran 0.1n 1010n
+tran $&tran_step 1010n
 meas tran rail_charge integ i(vdd) from=508n to=1008n
 set rail_value = "$&rail_charge"
 setplot const

@@ -6,6 +6,12 @@
 .csparam vcm = {min(1.6, vrail)}
 .csparam vrail = {vrail}
 
+* The rectifier model's run sets model_code > 0. It bisects only the codes model_code - 2 and
+* model_code, at reltol=1e-4 with a 20 ns step as the trim and decision benches do, which is
+* about 15 times faster and moves each trip point by about 0.05 mV.
+.param model_code=0
+.csparam model_code = {model_code}
+
 * supply
 Vdd vdd 0 {vrail}
 
@@ -53,8 +59,18 @@ let codes[2] = 16
 let codes[3] = 17
 let codes[4] = 31
 
+let count = 5
+let tran_step = 0.1e-9
+if model_code > 0
+  option reltol=1e-4
+  let tran_step = 20e-9
+  let count = 2
+  let codes[0] = model_code - 2
+  let codes[1] = model_code
+end
+
 let index = 0
-while index < 5
+while index < count
   setplot const
   let code = codes[index]
   let rest = code
@@ -76,7 +92,7 @@ while index < 5
     setplot const
     let middle = (low + high)/2
     alter vdiff dc = middle
-    tran 0.1n 460n
+    tran $&tran_step 460n
     meas tran p_end find v(outp) at=455n
     meas tran n_end find v(outn) at=455n
     set p_level = "$&p_end"
@@ -99,35 +115,43 @@ while index < 5
   let index = index + 1
 end
 
-let trip16_mv = trips[2]
-let lsb_mv = (trips[3] - trips[1])/2
-let reach_mv = trips[2] - trips[0]
-if trips[4] - trips[2] < reach_mv
-  let reach_mv = trips[4] - trips[2]
-end
-let monotonic = 0
-if trips[1] > trips[0]
-  if trips[2] > trips[1]
-    if trips[3] > trips[2]
-      if trips[4] > trips[3]
-        let monotonic = 1
+if model_code > 0
+  let model_trip_mv = trips[1]
+  let model_lsb_mv = (trips[1] - trips[0])/2
+  echo "model_trip_mv = $&model_trip_mv"
+  echo "model_lsb_mv = $&model_lsb_mv"
+  echo "undecided = $&undecided"
+else
+  let trip16_mv = trips[2]
+  let lsb_mv = (trips[3] - trips[1])/2
+  let reach_mv = trips[2] - trips[0]
+  if trips[4] - trips[2] < reach_mv
+    let reach_mv = trips[4] - trips[2]
+  end
+  let monotonic = 0
+  if trips[1] > trips[0]
+    if trips[2] > trips[1]
+      if trips[3] > trips[2]
+        if trips[4] > trips[3]
+          let monotonic = 1
+        end
       end
     end
   end
+  let trip0_mv = trips[0]
+  let trip15_mv = trips[1]
+  let trip17_mv = trips[3]
+  let trip31_mv = trips[4]
+  echo "trip0_mv = $&trip0_mv"
+  echo "trip15_mv = $&trip15_mv"
+  echo "trip16_mv = $&trip16_mv"
+  echo "trip17_mv = $&trip17_mv"
+  echo "trip31_mv = $&trip31_mv"
+  echo "lsb_mv = $&lsb_mv"
+  echo "reach_mv = $&reach_mv"
+  echo "monotonic = $&monotonic"
+  echo "undecided = $&undecided"
 end
-let trip0_mv = trips[0]
-let trip15_mv = trips[1]
-let trip17_mv = trips[3]
-let trip31_mv = trips[4]
-echo "trip0_mv = $&trip0_mv"
-echo "trip15_mv = $&trip15_mv"
-echo "trip16_mv = $&trip16_mv"
-echo "trip17_mv = $&trip17_mv"
-echo "trip31_mv = $&trip31_mv"
-echo "lsb_mv = $&lsb_mv"
-echo "reach_mv = $&reach_mv"
-echo "monotonic = $&monotonic"
-echo "undecided = $&undecided"
 .endc
 
 .end

@@ -24,10 +24,20 @@ Vinn inn 0 {vrail}
 Xnvc inp inn 0 spirec_nvc
 In inp 0 1m
 
+* Active diode held open (drv_en low) with its terminal at 0 V, as on the idle half-cycle
+Vvout_off vout_off 0 {vrail}
+Vinx_off inx_off 0 0
+Xad_off inx_off vout_off 0 0 0 0 0 q_off spirec_adiode
+Cq_off q_off 0 5f
+
 .tran 0.1n 300n
 .meas tran vinx avg v(inx) from=250n to=300n
 .meas tran vn avg v(inp) from=250n to=300n
 .meas tran rp_ohm param='(vinx-vrail)/1e-3'
 .meas tran rn_ohm param='-vn/1e-3'
+.meas tran i_leak avg i(vinx_off) from=250n to=300n
+.meas tran i_rail avg i(vvout_off) from=250n to=300n
+.meas tran leak_ua param='1e6*i_leak'
+.meas tran static_ua param='-1e6*i_rail - 1e6*i_leak'
 
 .end
