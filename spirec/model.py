@@ -19,7 +19,7 @@ class Blocks:
     rails_v: tuple            # the two rails of switch_ron
     rp_ohm: tuple             # PMOS switch, at those rails
     rn_ohm: tuple             # NVC NMOS, at those rails
-    leak_a: tuple             # open PMOS switch with its terminal at 0 V, at those rails
+    leak_a: tuple             # open PMOS switch, terminal at 0 V and vout at those rails
     threshold_v: float        # comparator trip point at the operating code
     delay_1mv_s: float        # clk to decision at 1 mV of overdrive
     delay_800mv_s: float      # and at 800 mV
@@ -39,9 +39,19 @@ class Blocks:
     def clamp_ohm(self, rail):
         return 1 / self.interpolate([1 / r for r in self.rn_ohm], rail)
 
-    def open_siemens(self, rail):
-        """Open switch as a conductance, through its measured leakage at the full rail."""
-        return self.interpolate([i / v for i, v in zip(self.leak_a, self.rails_v)], rail)
+    def leakage(self, drop):
+        """Current of an open switch from vout into its terminal, with vout - v_x = drop.
+
+        The gate and the well sit on vout, so the two leakage points differ only in the
+        drain voltage. Between them and below them the current follows the drain-induced
+        barrier lowering as an exponential, and it vanishes with the drop.
+        """
+        low, high = self.leak_a
+        if drop <= 0 or low <= 0 or high <= 0:
+            return 0.0
+        growth = math.log(high / low) / (self.rails_v[1] - self.rails_v[0])
+        return high * math.exp(growth * (drop - self.rails_v[1])) \
+            * (1 - math.exp(-drop / THERMAL_V))
 
     def decision_delay(self, overdrive):
         """Regenerative delay, linear in log overdrive through the two measured points."""
@@ -73,6 +83,9 @@ class Condition:
     enable_edges: int = 4
 
 
+# kT/q at room temperature, for the leakage's fall at small drain voltage
+THERMAL_V = 0.0259
+
 # Sub-step inside a clock period, and the gap that keeps the table's time increasing
 # across an event
 STEP_S = 5e-9
@@ -83,34 +96,49 @@ def source(condition, time):
     return condition.peak_v * np.sin(2 * math.pi * condition.frequency_hz * time)
 
 
-def network(blocks, condition, rail, closed_a, closed_b, positive):
-    """Terminal voltages and currents, each linear in (v_s, v_out), for one switch state.
+def network(blocks, condition, rail, closed_a, closed_b, positive, leak_a=0.0, leak_b=0.0):
+    """Terminal voltages and currents, each affine in (v_s, v_out), for one switch state.
 
     The NVC clamps the lower terminal to vss through R_n, the source with its 10 ohm sits
-    between the terminals, and a closed switch joins its terminal to vout through R_p (an
-    open one through its leakage).
-    Returns coefficient pairs on (v_s, v_out) for v_inp, v_inn, the source current into
-    inp and the current into vout.
+    between the terminals, a closed switch joins its terminal to vout through R_p, and an
+    open one passes its leakage from vout into the terminal. Returns coefficient rows on
+    (v_s, v_out, 1) for v_inp, v_inn, the source current into inp and the current into vout.
     """
     g_s = 1 / condition.source_ohm
     g_p = 1 / blocks.switch_ohm(rail)
     g_n = 1 / blocks.clamp_ohm(rail)
-    g_open = blocks.open_siemens(rail)
-    g_a = g_p if closed_a else g_open
-    g_b = g_p if closed_b else g_open
+    g_a = g_p if closed_a else 0.0
+    g_b = g_p if closed_b else 0.0
+    leak_a = 0.0 if closed_a else leak_a
+    leak_b = 0.0 if closed_b else leak_b
     clamp_p = 0.0 if positive else g_n
     clamp_n = g_n if positive else 0.0
 
-    # nodal equations in (v_inp, v_inn)
-    matrix = np.array([[g_s + g_a + clamp_p, -g_s],
-                       [-g_s, g_s + g_b + clamp_n]])
-    drive = np.array([[g_s, g_a],
-                      [-g_s, g_b]])
-    v_inp, v_inn = np.linalg.solve(matrix, drive)
-    unit_source, unit_rail = np.array([1.0, 0.0]), np.array([0.0, 1.0])
-    current_in = g_s * (v_inn + unit_source - v_inp)
-    current_out = g_a * (v_inp - unit_rail) + g_b * (v_inn - unit_rail)
+    # nodal equations in (v_inp, v_inn), solved by hand for speed
+    own_p, own_n = g_s + g_a + clamp_p, g_s + g_b + clamp_n
+    determinant = own_p * own_n - g_s * g_s
+    drive_p = (g_s, g_a, leak_a)
+    drive_n = (-g_s, g_b, leak_b)
+    v_inp = tuple((own_n * p + g_s * n) / determinant for p, n in zip(drive_p, drive_n))
+    v_inn = tuple((g_s * p + own_p * n) / determinant for p, n in zip(drive_p, drive_n))
+    current_in = (g_s * (v_inn[0] + 1 - v_inp[0]), g_s * (v_inn[1] - v_inp[1]),
+                  g_s * (v_inn[2] - v_inp[2]))
+    current_out = (g_a * v_inp[0] + g_b * v_inn[0],
+                   g_a * (v_inp[1] - 1) + g_b * (v_inn[1] - 1),
+                   g_a * v_inp[2] + g_b * v_inn[2] - leak_a - leak_b)
     return v_inp, v_inn, current_in, current_out
+
+
+def operating_network(blocks, condition, rail, closed, v_s, positive):
+    """The network with each open switch's leakage taken at its present drop."""
+    plain = network(blocks, condition, rail, closed["a"], closed["b"], positive)
+    drops = [rail - (row[0] * v_s + row[1] * rail) for row in plain[:2]]
+    return network(blocks, condition, rail, closed["a"], closed["b"], positive,
+                   blocks.leakage(drops[0]), blocks.leakage(drops[1]))
+
+
+def value(row, v_s, v_out):
+    return row[0] * v_s + row[1] * v_out + row[2]
 
 
 def clock_edges(condition, stop):
@@ -122,12 +150,13 @@ def clock_edges(condition, stop):
 
 def store_step(rows, condition, blocks, grid, v_s, start):
     """Store voltage over a segment: C dv/dt = i_out - v/R_L - G_q v, trapezoidal."""
-    coupling, own = rows[3]
+    coupling, own, constant = rows[3]
     decay = (own - 1 / condition.load_ohm - blocks.quiescent_s) / condition.store_f
     gain = coupling / condition.store_f
     h = grid[1] - grid[0]
     ratio = (1 + 0.5 * h * decay) / (1 - 0.5 * h * decay)
-    forcing = 0.5 * h * gain * (v_s[1:] + v_s[:-1]) / (1 - 0.5 * h * decay)
+    forcing = (0.5 * h * gain * (v_s[1:] + v_s[:-1]) + h * constant / condition.store_f) \
+        / (1 - 0.5 * h * decay)
     powers = ratio ** np.arange(1, len(grid))
     v_out = np.empty(len(grid))
     v_out[0] = start
@@ -159,9 +188,9 @@ def simulate(blocks, condition=Condition(), noise_seed=None):
     def decide(time, rail):
         """Each comparator decides on its terminal against vout at the rising edge."""
         v_now = float(source(condition, time))
-        rows = network(blocks, condition, rail, closed["a"], closed["b"], v_now >= 0)
+        rows = operating_network(blocks, condition, rail, closed, v_now, v_now >= 0)
         for side, row in (("a", rows[0]), ("b", rows[1])):
-            overdrive = row[0] * v_now + row[1] * rail - rail - threshold
+            overdrive = value(row, v_now, rail) - rail - threshold
             if noise:
                 overdrive -= noise * rng.standard_normal()
             decision = bool(overdrive > 0)
@@ -193,7 +222,8 @@ def simulate(blocks, condition=Condition(), noise_seed=None):
 
         until = min(queue[0], pending[0][0]) if pending else queue[0]
         positive = source(condition, 0.5 * (now + until)) >= 0
-        rows = network(blocks, condition, rail, closed["a"], closed["b"], positive)
+        rows = operating_network(blocks, condition, rail, closed, float(source(condition, now)),
+                                 positive)
 
         # store over the segment
         count = max(1, math.ceil((until - now) / STEP_S))
@@ -208,7 +238,7 @@ def simulate(blocks, condition=Condition(), noise_seed=None):
         parts["time"].append(stamps)
         parts["vsrc"].append(v_s)
         for name, row in zip(("vinp", "vinn", "iin"), rows[:3]):
-            parts[name].append(row[0] * v_s + row[1] * v_out)
+            parts[name].append(value(row, v_s, v_out))
         parts["vout"].append(v_out)
         parts["gate_a"].append(np.zeros_like(v_out) if closed["a"] else v_out)
         parts["gate_b"].append(np.zeros_like(v_out) if closed["b"] else v_out)

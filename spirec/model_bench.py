@@ -95,10 +95,12 @@ def measure_blocks(folder, header, netlist, code, noise_v_rms, echo=sys.stdout):
         values = np.atleast_1d(value)
         if not np.all(np.isfinite(values)) or (name != "threshold_v" and np.any(values < 0)):
             raise ModelError(f"model parameter {name} = {value}")
+    if min(blocks.leak_a) <= 0:
+        raise ModelError(f"open switch leakage {blocks.leak_a} A is not positive")
     figures = {
         "rp_ohm": blocks.switch_ohm(bench_rail),
         "rn_ohm": blocks.clamp_ohm(bench_rail),
-        "leak_na": 1e9 * blocks.open_siemens(bench_rail) * bench_rail,
+        "leak_na": 1e9 * blocks.leakage(bench_rail),
         "threshold_mv": trips["model_trip_mv"],
         "lsb_mv": trips["model_lsb_mv"],
         "delay_1mv_ns": delay["delay_1mv_ns"],

@@ -94,6 +94,15 @@ def test_resistances_interpolate_as_conductance():
     assert blocks.switch_ohm(1.65) == pytest.approx(1 / 0.375)
 
 
+def test_leakage_through_measured_points():
+    blocks = replace(IDEAL, leak_a=(10e-6, 20e-6))
+    assert blocks.leakage(1.8) == pytest.approx(20e-6, rel=1e-6)
+    assert blocks.leakage(1.5) == pytest.approx(10e-6, rel=1e-6)
+    assert blocks.leakage(1.2) == pytest.approx(5e-6, rel=1e-6)
+    assert blocks.leakage(0.0) == blocks.leakage(-0.1) == 0.0
+    assert blocks.leakage(0.01) < 0.4 * blocks.leakage(0.1)
+
+
 def test_decision_delay_through_measured_points():
     blocks = replace(IDEAL, delay_1mv_s=2e-9, delay_800mv_s=1e-9)
     assert blocks.decision_delay(1e-3) == pytest.approx(2e-9)
@@ -104,10 +113,10 @@ def test_decision_delay_through_measured_points():
 
 
 def test_leakage_drains_the_rail():
-    tight = replace(STIFF, store_f=1e-6)
-    quiet = model.figures(IDEAL, tight)
-    leaky = model.figures(replace(IDEAL, leak_a=(30e-6, 30e-6)), tight)
-    assert leaky["pce_pct"] < quiet["pce_pct"] - 0.5
+    # about 50 uW lost from a 1.7 mW load
+    quiet = model.figures(IDEAL)
+    leaky = model.figures(replace(IDEAL, leak_a=(20e-6, 30e-6)))
+    assert 1.0 < quiet["pce_pct"] - leaky["pce_pct"] < 5.0
 
 
 def test_noise_is_seeded():
