@@ -46,9 +46,11 @@ specification and the locked limits.
      - At the rail's common mode the preamp gain into the latch is about 1, so a minimum latch
        sets an untrimmed offset of 15 to 37 mV and its kT/C exceeds the noise budget.
      - Latch pairs sized for matching (gate areas at or above 0.75 um2 NMOS and 2.3 um2 PMOS).
-     - row offset_untrimmed (sigma over 40 samples, reported); noise estimate from .noise
-       (not built)
-     - partly done: the noise estimate is pending
+     - row offset_untrimmed (sigma over 40 samples, reported); ``cmp_noise`` block bench, an
+       estimate from .noise on the extracted core with the latch's kT/C through the preamp
+       gain: 0.589, 0.464 and 0.755 mV rms at tt, ss_cold and ff_hot against 0.7 mV;
+       ``tests/test_cmp_noise.py``
+     - partly done: the estimate is over budget at ff_hot (pending ``noise``)
    * - R4
      - serious
      - Both comparator outputs rise together before regeneration, so an SR latch with q = 1
@@ -122,8 +124,13 @@ specification and the locked limits.
        crossing with a stale latch set: no stale closure at any corner, ``active`` 3.0 us
        after exit, peak switch current 14.4 mA at tt (schematic comparator), 8.84 mA at
        ss_cold and 19.93 mA at ff_hot (extracted comparator, exit at the zero crossing, where
-       the rail has sagged most), under the 20 mA limit; logic bench row (not built)
-     - partly done: the logic bench row is pending
+       the rail has sagged most), under the 20 mA limit; ``logic`` bench: test_en pulses of
+       1 to 130 slots raised and dropped at each of 20 clock phases, test_sel toggled at every
+       phase in and out of test mode, and four seeds of random traffic, with the RTL and the
+       gate netlist checked against the logic's model and at the pins (drv_en only after two
+       fresh decisions on each side): 0 failures, row logic_bench. The planted logic fault
+       (raw test_en no longer clears the count) gave 16026 failures
+     - done
 
 Second review of the plan
 -------------------------
@@ -164,8 +171,8 @@ with the shortest run that shows it, on one block at one corner where that serve
        synchroniser, so a switch stays closed and the store discharges into the NVC.
      - Raw test_en forces drv_en low without a clock, as raw rail_ok and rst_n do; only the
        release is synchronised.
-     - ``tests/test_ctrl.py`` runs the control logic in Icarus and stops clk right after
-       test_en rises
+     - the ``logic`` bench, with a test request and a reset each made with clk stopped high
+       and low (row logic_bench)
      - done
    * - S4
      - minor
@@ -241,10 +248,11 @@ bench was run for this review.
      - The search uses a fixed half-LSB of 1.65 mV. With an extracted LSB of 2.8 mV the
        residual spans -1.1 to +1.65 mV, so about 5% of comparators lie above 1.5 mV and the
        99% trim-yield stretch is out of reach.
-     - Not fixed yet. The half-LSB will be taken from the extracted LSB once the comparator
-       is drawn (in ``spirec/trim.py`` and the decision bench alike).
-     - model's trim yield (not built); layout stage
-     - open
+     - The half-LSB follows the extracted LSB (2.849 mV) in ``spirec/trim.py`` and the
+       decision bench, so the residual spans -1.42 to +1.42 mV.
+     - ``spirec/trim_yield.py`` without noise at tt (sigma 10 mV, 10 000 samples): every
+       comparator within 1.5 mV, largest 1.425 mV
+     - done
    * - C5
      - minor
      - A part trimmed at code 31 has no operating code above it. Adding one in five bits
@@ -331,10 +339,16 @@ arrangement only.
      - medium
      - With a rounding residual up to LSB/2 and a three-read majority, about 10% of trims
        exceed the 1.5 mV stretch row.
-     - The search's last two steps read up to 128 times and stop early once the vote is
-       decided; the model gives the stretch yield.
-     - model's trim yield and ``spirec/trim.py`` (the model's stage, not built)
-     - open
+     - Every step of the search votes: six agreeing reads decide, and a split opening reads
+       on, one a cycle up to 128, until one side leads by 12 or holds 65 reads. Voting in the
+       last two steps alone, as first planned, left the model at 94.9%, because code 16 and
+       the multiples of 4 get their close call in an early step.
+     - ``tests/test_trim.py``; ``spirec/trim_yield.py`` at tt (LSB 2.849 mV, reach 42.6 mV,
+       noise estimate 0.589 mV, 10 000 samples): 99.2% of macros with both comparators
+       within 1.5 mV at sigma 7.45 mV and 99.1% at 10 mV, against 83.5% with three reads and
+       94.9% with the last two steps voting; ``tests/test_trim_yield.py``; the ``model``
+       bench prints the yield for the stretch row trim_yield
+     - done
    * - P6
      - high
      - ``eff`` with the default ``trtol`` gave 28 pulses and 12.8% reverse charge at tt, so

@@ -208,6 +208,51 @@ run on the final layout, while 0 V ties ran a 12 us stretch in 19 s. On the fina
 idle bench takes 74 s with 0 V ties and 70 s with 1 kOhm ties. The 0 V ties were restored. We
 did not find out why the resistive ties slow `eff`.
 
+**The noise estimate and its window (cmp_noise, tt).** The preamp integrates for about a
+nanosecond, which `.noise` cannot follow. So we freeze it at its mean level over the evaluation
+window, which opens when the clock crosses half the rail and closes when the winning output
+reaches a tenth of it. The frozen input-referred spectrum is weighted by the sinc² of the window
+T = A·C/gm, where A is the gain measured in two transients at ±2 mV. The latch's kT/C across its
+output pair is added through A. At tt this gives 0.589 mV rms (preamp 0.390, latch 0.442,
+A = 1.10, T = 1.12 ns, 17.4 fF) on the extracted comparator. Closing the window at a twentieth
+or a fifth of the rail gives 0.625 or 0.559 mV. The other choices (frozen level, latch frequency,
+noise below 1 kHz, step and tolerance) move it by under 3%. It stays an estimate.
+
+**ngspice 45 runs no .noise with KLU (cmp_noise).** KLU is its default solver, and the analysis
+stops with "Noise simulation is not (yet) supported with 'option KLU'". Fix: the deck sets
+`.option sparse`, and it exits 1 when the noise analysis is incomplete.
+
+**A stalled transient still printed a noise figure (cmp_noise, tt).** With 1 GH chokes on the
+preamp nodes, the −2 mV transient stopped at 14 ps. ngspice then built the gain from a
+half-empty expression and printed 0.797 mV. Fix: 1 MH chokes, with gm/C read above 1 MHz (at
+1 kHz a choke lifts the node impedance by 7%). Every measure starts from an impossible value and
+is checked, every analysis is checked, and the deck quits with status 1. A pytest runs the deck
+on a stand-in comparator with known answers.
+
+**The kit's poly resistor is noiseless apart from its heads.** A `res_xhigh_po` of 21.2 kΩ gave
+1.63 nV/√Hz in `.noise` against 18.8 nV/√Hz for 4kTR, because its body is a voltage-dependent
+resistor that ngspice leaves without noise. The comparator holds no poly resistor, and a test
+keeps it that way.
+
+**The noise estimate is over budget at ff_hot (cmp_noise).** It reads 0.755 mV against 0.7 mV
+(0.464 mV at ss_cold), because the preamp gain into the latch falls to 0.91 and the latch's
+kT/C gives 0.589 mV of the total. Not fixed: a larger latch capacitance or more preamp gain
+changes the drawn comparator's LSB, energy and lowest rail, which are at their limits too.
+
+**Trim yield of 94.9% with votes in the last two steps (trim yield model, tt).** The first
+voting search read three times in its first three steps and voted (lead 8, up to 128 reads) in
+the last two. A binary search tests the code next to the trip point in the step of that code's
+lowest set bit, so code 16 and the multiples of 4 get their close call in a three-read step,
+and there about 8% of comparators failed. With the LSB (2.849 mV) and reach (42.6 mV) of
+`cmp_lsb` and the noise estimate (0.589 mV) at tt, 10 000 samples gave 83.5% of macros within
+1.5 mV with three reads a step, 94.9% with the last two steps voting, and 98.8% (lead 8) or
+99.4% (lead 12) with all five voting. Fix: every step votes. Six agreeing reads decide at once,
+and a split opening reads on until one side leads by 12 or holds 65 of 128. The model now gives
+99.2% at a sigma of 7.45 mV and 99.1% at 10 mV, 45.6 reads and 25.3 us a comparator on average
+at 2 MHz (78.5 us at most). A noiseless part takes 30 reads against 25 before, so the trim bench
+gains 10 cycles a sample. A unanimous opening lets a wrong close call through now and then, and
+a longer opening buys little (99.1 to 99.5% over two seeds with openings of 6 to 8 reads).
+
 ## Switches and test mux
 
 **Dead band in the test mux (tmux, ss_cold).** Standard-Vt transmission gates at 1.5 V and ss_cold gave
@@ -221,6 +266,23 @@ gate was still moving. Fix: feedback from the PMOS gate through a high-trip inve
 
 **Two ports on one net.** `rst_a` and `rst_b` are the same signal and a subcircuit cannot alias
 ports. Fix: a buffer on `rst_b`.
+
+**The clock tree stopped on a kept clock gate (flow).** With `gate_a` and `gate_b` marked
+dont_touch, the clock tree builder stopped with ODB-0370 when it reconnected their CLK pins.
+Fix: only the comparator clock drivers and the pin driver are kept, and the clock gates are left
+to the flow.
+
+**A constant taken as a power net (flow).** Our netlist carries the reset synchroniser's
+constant 1 as a literal, which OpenROAD read as a net of type POWER, and routing stopped with
+DRT-0305. Fix: the flow's copy of the netlist takes its constants from a `conb_1` tie cell.
+
+**Kept cells left off the power grid (flow).** global_connect skips a dont_touch cell
+(ODB-0383). The drivers were kept from floorplan on, so the routed block had no supply on them
+while the flow reported no violation. Fix: they are marked dont_touch after the power grid
+step, and the final database has them on VDD and VSS.
+
+**No worst slack per corner (flow).** In this OpenROAD, `report_worst_slack` takes no
+`-corner`. Fix: the report hook calls `sta::worst_slack -corner` for each corner.
 
 **drv_en released without a synchronised edge.** A `test_en` pulse too short for the
 synchroniser let drv_en return at once. Fix: raw `test_en` also clears the count and the
