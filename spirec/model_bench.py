@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spirec import measure, model
+from spirec import measure, model, trim_yield
 from spirec.block_runs import (BENCHES, BlockError, corner_files, deck_body, deck_text,
                                read_figures, run_bench, run_deck)
 from spirec.trim_macro import CODE_PIN, kit_library, missing_kit_cells
@@ -21,6 +21,12 @@ SWITCH_RAILS = (1.5, 1.8)
 # Clock phases of the model's sweep, and the seed of its comparator noise
 PHASES = np.arange(20) / 20
 NOISE_SEED = 1
+
+# Trim yield over macro samples. The untrimmed offset's sigma is the budget of the
+# architecture's Budgets table, which the trim bench's 40 mismatch samples stay under.
+SIGMA_OFFSET_V = 10e-3
+TRIM_SAMPLES = 10000
+TRIM_SEED = 1
 
 
 class ModelError(RuntimeError):
@@ -51,7 +57,7 @@ def retie(text, code):
     return text
 
 
-def measure_blocks(folder, header, netlist, code, noise_v_rms, echo=sys.stdout):
+def measure_blocks(folder, header, netlist, code, echo=sys.stdout):
     """Model parameters from the block benches at this corner, and their figures."""
     rails = {}
     for rail in SWITCH_RAILS:
@@ -65,6 +71,7 @@ def measure_blocks(folder, header, netlist, code, noise_v_rms, echo=sys.stdout):
                       header, netlist, {"model_run": 1}, echo=echo)
     trips = run_bench(folder, "cmp_lsb", ["model_trip_mv", "model_lsb_mv", "undecided"], header,
                       netlist, {"model_code": code}, echo=echo)
+    noise = run_bench(folder, "cmp_noise", ["noise_mv_rms"], header, netlist, echo=echo)
     if delay["errors"] or trips["undecided"]:
         raise ModelError(f"comparator: {delay['errors']:g} wrong decisions in cmp_delay, "
                          f"{trips['undecided']:g} undecided in cmp_lsb")
@@ -89,7 +96,7 @@ def measure_blocks(folder, header, netlist, code, noise_v_rms, echo=sys.stdout):
         turnon_s=1e-9 * driver["turnon_ns"],
         turnoff_s=1e-9 * driver["turnoff_ns"],
         quiescent_s=quiescent,
-        noise_v_rms=noise_v_rms,
+        noise_v_rms=1e-3 * noise["noise_mv_rms"],
     )
     for name, value in vars(blocks).items():
         values = np.atleast_1d(value)
@@ -108,6 +115,7 @@ def measure_blocks(folder, header, netlist, code, noise_v_rms, echo=sys.stdout):
         "turnon_ns": driver["turnon_ns"],
         "turnoff_ns": driver["turnoff_ns"],
         "quiescent_ua": 1e6 * quiescent * bench_rail,
+        "noise_estimate_mv_rms": noise["noise_mv_rms"],
     }
     return blocks, figures
 
@@ -154,11 +162,14 @@ def main(argv=None):
                                         harness_code(HARNESS.read_text()))))
         condition = model.Condition(peak_v=float(os.environ["SIGNOFF_VDD"]),
                                     clock_phase=float(os.environ.get("SIGNOFF_CLK_PHASE", 0)))
-        blocks, parameters = measure_blocks(folder, header, netlist, code, 0.0)
+        blocks, parameters = measure_blocks(folder, header, netlist, code)
+        trimmed = trim_yield.simulate(1e-3 * parameters["lsb_mv"], SIGMA_OFFSET_V,
+                                      blocks.noise_v_rms, TRIM_SAMPLES, TRIM_SEED)
         if args.worst_phase:
             phase, _ = worst_phase(blocks, condition)
             condition = replace(condition, clock_phase=phase)
         predicted = model.figures(blocks, condition)
+        noisy = model.figures(blocks, condition, NOISE_SEED)
         measured = run_eff(folder, header, netlist, condition, code)
     except (BlockError, ModelError, measure.MeasureError, KeyError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -168,12 +179,19 @@ def main(argv=None):
     print(f"operating_code = {code}")
     print(f"clk_phase = {condition.clock_phase:g}")
     print_figures({name: predicted[name] for name in measure_names()}, "model_")
+    print_figures({name: noisy[name] for name in ("pce_pct", "reverse_pct")}, "model_noisy_")
     print_figures(measured, "eff_")
     print(f"vce_diff = {predicted['vce'] - measured['vce']:.5f}")
     print(f"reverse_diff_pp = {predicted['reverse_pct'] - measured['reverse_pct']:.4f}")
     difference = predicted["pce_pct"] - measured["pce_pct"]
     print(f"pce_diff_pp = {difference:.4f}")
     print(f"pce_error_pp = {abs(difference):.4f}")
+    print(f"trim_yield_pct = {trimmed['yield_pct']:.2f}")
+    print(f"trim_sigma_mv = {1e3 * SIGMA_OFFSET_V:g}")
+    print(f"trim_samples = {trimmed['samples']}")
+    print(f"trim_mean_reads = {trimmed['mean_reads']:.2f}")
+    print(f"trim_time_us = {trimmed['trim_time_us']:.2f}")
+    print(f"trim_residual_max_mv = {trimmed['residual_max_mv']:.3f}")
     return 0
 
 

@@ -1,4 +1,7 @@
-"""Model-only bench: the block benches at the corner into the model, over 20 clock phases."""
+"""Model-only bench: the block benches at the corner into the model, over 20 clock phases.
+
+The comparators carry the noise estimate, drawn with a fixed seed.
+"""
 
 import os
 import sys
@@ -9,16 +12,17 @@ import numpy as np
 
 from spirec import measure, model
 from spirec.block_runs import BlockError, corner_files
-from spirec.model_bench import (HARNESS, PHASES, ModelError, harness_code, measure_blocks,
-                                print_figures)
+from spirec.model_bench import (HARNESS, NOISE_SEED, PHASES, ModelError, harness_code,
+                                measure_blocks, print_figures)
 
 # One switch pulse a half-cycle over the two measured cycles, as in the function rows
 PULSES = 4
 
 
-def phase_sweep(blocks, condition, phases=PHASES):
+def phase_sweep(blocks, condition, phases=PHASES, noise_seed=None):
     """Model figures at each phase, and the worst of each over the phases."""
-    results = [model.figures(blocks, replace(condition, clock_phase=phase)) for phase in phases]
+    results = [model.figures(blocks, replace(condition, clock_phase=phase), noise_seed)
+               for phase in phases]
     pce = np.array([result["pce_pct"] for result in results])
     vce = np.array([result["vce"] for result in results])
     reverse = np.array([result["reverse_pct"] for result in results])
@@ -43,8 +47,8 @@ def main():
         header, netlist = corner_files()
         code = harness_code(HARNESS.read_text())
         condition = model.Condition(peak_v=float(os.environ["SIGNOFF_VDD"]))
-        blocks, parameters = measure_blocks(folder, header, netlist, code, 0.0)
-        _, worst = phase_sweep(blocks, condition)
+        blocks, parameters = measure_blocks(folder, header, netlist, code)
+        _, worst = phase_sweep(blocks, condition, noise_seed=NOISE_SEED)
     except (BlockError, ModelError, measure.MeasureError, KeyError, ValueError, OSError) as error:
         print(f"model phase bench failed: {error}", file=sys.stderr)
         return 1

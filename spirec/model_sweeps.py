@@ -62,7 +62,7 @@ def main():
         header, netlist = corner_files()
         code = harness_code(HARNESS.read_text())
         condition = model.Condition(peak_v=float(os.environ["SIGNOFF_VDD"]))
-        blocks, parameters = measure_blocks(folder, header, netlist, code, 0.0)
+        blocks, parameters = measure_blocks(folder, header, netlist, code)
         results = run_sweeps(blocks, condition)
         nominal = worst(blocks, condition)
         noisy = model.figures(blocks, replace(condition,
