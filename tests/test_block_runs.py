@@ -1,3 +1,5 @@
+import os
+import re
 import shutil
 from pathlib import Path
 
@@ -80,3 +82,15 @@ def test_harness_code_and_retie():
         assert model_bench.harness_code(tied, "a") == model_bench.harness_code(tied, "b") == code
     with pytest.raises(model_bench.ModelError):
         model_bench.retie("no pins here", 16)
+
+
+@pytest.mark.skipif("PDK_ROOT" not in os.environ, reason="no PDK_ROOT")
+def test_eff_deck_at_phase_and_code():
+    text = model_bench.eff_text("* header", "* cells", 0.35, 16)
+    assert ".param clk_phase=0.35" in text
+    assert "$ROOT" not in text and ".include $ROOT" not in text
+    assert "Vta0 ta0 0 0" in text and "Vta4 ta4 vout 0" in text
+    assert "Vtb0 tb0 0 0" in text and "Vtb4 tb4 vout 0" in text
+    for cell in ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"):
+        assert re.search(rf"^\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE)
+    assert text.rstrip().endswith(".end")
