@@ -158,13 +158,18 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         header, netlist = corner_files()
-        code = int(float(os.environ.get("SIGNOFF_OPERATING_CODE",
-                                        harness_code(HARNESS.read_text()))))
+        operating = harness_code(HARNESS.read_text())
+        code = int(float(os.environ.get("SIGNOFF_OPERATING_CODE", operating)))
         condition = model.Condition(peak_v=float(os.environ["SIGNOFF_VDD"]),
                                     clock_phase=float(os.environ.get("SIGNOFF_CLK_PHASE", 0)))
         blocks, parameters = measure_blocks(folder, header, netlist, code)
-        trimmed = trim_yield.simulate(1e-3 * parameters["lsb_mv"], SIGMA_OFFSET_V,
-                                      blocks.noise_v_rms, TRIM_SAMPLES, TRIM_SEED)
+
+        # cmp_lsb's model run steps from code - 2 to code, so only at the operating code is
+        # its LSB the trim's, about mid-code
+        trimmed = None
+        if code == operating:
+            trimmed = trim_yield.simulate(1e-3 * parameters["lsb_mv"], SIGMA_OFFSET_V,
+                                          blocks.noise_v_rms, TRIM_SAMPLES, TRIM_SEED)
         if args.worst_phase:
             phase, _ = worst_phase(blocks, condition)
             condition = replace(condition, clock_phase=phase)
@@ -186,6 +191,8 @@ def main(argv=None):
     difference = predicted["pce_pct"] - measured["pce_pct"]
     print(f"pce_diff_pp = {difference:.4f}")
     print(f"pce_error_pp = {abs(difference):.4f}")
+    if trimmed is None:
+        return 0
     print(f"trim_yield_pct = {trimmed['yield_pct']:.2f}")
     print(f"trim_sigma_mv = {1e3 * SIGMA_OFFSET_V:g}")
     print(f"trim_samples = {trimmed['samples']}")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from spirec import block_runs, model_bench
+from spirec import block_runs, model_bench, model_phases
 from spirec.block_runs import BlockError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,3 +94,24 @@ def test_eff_deck_at_phase_and_code():
     for cell in ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"):
         assert re.search(rf"^\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE)
     assert text.rstrip().endswith(".end")
+
+
+def test_benches_fail_without_the_corner(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert model_bench.main([]) == 1
+    assert model_phases.main() == 1
+
+
+@needs_ngspice
+def test_bench_fails_on_a_broken_block(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VRAIL", "1.8")
+    assert model_phases.main() == 1
