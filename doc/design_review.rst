@@ -39,8 +39,13 @@ specification and the locked limits.
        V_os/R_p, giving 4.1 to 4.8% reverse charge at 2 to 3 mV late.
      - R_p floor of 3 ohm at tt (3.37 ohm on the schematic); each comparator runs at its trimmed
        code plus one step toward early turn-off (the operating code).
-     - rows reverse_charge and function in ``eff``; model sweep of the threshold (not built)
-     - partly done: the model sweep is pending
+     - rows reverse_charge and function in ``eff``; the model's sweep of the operating
+       threshold over +-6 mV at 20 clock phases a corner (``make model-sweeps``): at the worst
+       phase 1.09, 1.23 and 1.19% reverse charge at the nominal threshold (tt, ss_cold,
+       ff_hot), 3.85 to 4.11% at 6 mV late, 4 switch pulses throughout; ``make
+       eff-worst-phase`` on transistors at the codes 16 and 18: at most 1.14% (code 16,
+       ss_cold), 4 pulses in every run
+     - done
    * - R3
      - serious
      - At the rail's common mode the preamp gain into the latch is about 1, so a minimum latch
@@ -67,10 +72,15 @@ specification and the locked limits.
      - minor
      - 2 MHz over 20 kHz is exactly 100, so four clock phases sample the worst lateness only on
        a 125 ns grid.
-     - Four phases in CI; the model sweeps at least 20 phases and the worst one is run on
+     - Four phases in CI; the model sweeps 20 phases a corner and its worst phase is run on
        transistors outside CI.
-     - model (not built)
-     - open
+     - ``model_phases`` bench in CI, 20 phases a corner (rows model_phases_pce, _vce,
+       _reverse and _function); ``make model-sweeps``: worst phase 0.30, 0.15 and 0.40 at tt,
+       ss_cold and ff_hot; ``make eff-worst-phase`` at those phases on transistors: 0.30,
+       0.52 and 0.55% reverse charge, 4 pulses. The model's reverse charge at its worst phase
+       is 2 to 3 times the transistors' at the operating code (design notes, pending
+       ``model_common_mode``)
+     - done
    * - R6
      - serious
      - A trim bench that restarts per step costs 4 to 6 CPU-minutes a sample and overruns CI on
@@ -510,3 +520,16 @@ arrangement only.
      - ``cmp_lsb`` and ``cmp_delay`` at three corners and ``cmp_delay --at vrail=0.91/0.92``
        at ss_cold, on the unit-array load
      - closed, not adopted
+   * - P25
+     - high
+     - (C1 of the second review) A planted fault on ``model_agreement`` would rerun the model's
+       own transistor ``eff`` at every corner.
+     - The model's fault is aimed at a row of our own printed by ``model_phases``, which runs
+       the block benches into the model with no ``eff`` (about 25 CPU-seconds a corner). The
+       slip: the active diode's PMOS switch written w=16 for w=160
+       (``tests/faults/switch_finger_width.patch``), about 38 ohm at tt.
+     - ``[[fault]]`` on row model_phases_vce; ``signoff sim`` of ``model_phases`` on a patched
+       copy: VCE at the worst phase 0.871 at tt and 0.853 at ff_hot against 0.88 (caught),
+       0.897 at ss_cold; the unpatched design gives 0.927, 0.936 and 0.920; the sign-off
+       run's fault check (README)
+     - done

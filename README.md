@@ -244,6 +244,105 @@ trimmed code plus one step toward early turn-off (`spirec.trim.operating_code`).
 at 31 has no such step, so it keeps 31 and is flagged for rejection, because adding one in five
 bits would wrap to 0 and turn the switch off some 30 LSB late.
 
+## Model
+
+`spirec/model.py` is a sampled-switch model of the rectifier in the efficiency bench's
+condition. At each rising edge of the 2 MHz clock, each comparator compares its terminal with
+`vout` against its trip point at the operating code, with a noise draw added. The decision
+reaches the switch after the comparator's delay at that overdrive and the latch and driver's
+delay. A closed switch joins its terminal to the rail through R_p, the NVC clamps the other
+terminal through R_n, and the source drives the pair through its 10 ohm. An open switch leaks
+from the rail into its terminal. The 1 uF store feeds the 1.6 kOhm load and the comparators'
+and latches' own current. PCE, VCE, reverse charge and switch pulses are taken from the model's
+waveform by `spirec/measure.py`, over the same two cycles as `eff`.
+
+Every parameter comes from a block bench that the model's own bench runs at the same corner on
+the cells that signoff supplies (the comparator extracted, the rest schematic). The model's runs
+of the block decks select a short mode by a `.param` (`model_run = 1`, or `model_code` in
+`cmp_lsb`): `reltol=1e-4` with a 20 ns step, as in `trim` and `decide`, and only the codes 15
+and 17 in `cmp_lsb`. At tt this moved the trip points by 0.044 mV, the delays by under 0.01 ns
+and the turn-off by 0.003 ns, and left the LSB unchanged, at about a fifteenth of the CPU time.
+The block benches themselves run as before. The switch figures are interpolated in the rail, as
+conductances, and the open switch's leakage as an exponential in the voltage across it.
+
+MODEL_PARAMETERS
+
+The `model` bench also runs its own `eff` at phase 0 on transistors, because benches share no
+results, and the trim yield of `spirec/trim_yield.py` over 10 000 macro samples with the LSB
+above, the noise estimate and an untrimmed-offset sigma of 10 mV (the architecture's budget;
+the trim bench's 40 samples gave 7.45 mV). The reach is not limited in these samples. The
+model's comparators are noiseless in the comparison with the transistors, because ngspice's
+devices are silent in transient; with the noise estimate drawn (seed 1) the model's figures at
+phase 0 moved by under 0.001 pp.
+
+MODEL_AGREEMENT
+
+The `model_phases` bench runs the same block benches into the model at 20 clock phases, with
+the noise estimate drawn, and holds the specification's efficiency limits to the worst phase
+(rows of our own, model_phases_*). It takes about 25 CPU-seconds a corner, so the model's
+planted fault (the active diode's switch written `w=16` for `w=160`) reruns it at every corner
+cheaply; that fault drops the model's worst VCE to 0.871 at tt and 0.853 at ff_hot (0.897 at
+ss_cold), under the 0.88 limit.
+
+MODEL_PHASES
+
+### Sweeps
+
+`make model-sweeps` runs the model's sweeps at tt, ss_cold and ff_hot (`benches/targets.toml`,
+`model_sweeps`) and draws the plots below (`spirec/model_plots.py`, which needs matplotlib).
+Every point is the worst of the 20 clock phases, without noise, in the efficiency bench's
+condition: three input cycles from a store pre-charged to 1.58 V, the last two measured. The
+load sweep scales the load resistor from 1.6 kOhm (1 mA at 1.6 V) to 16 kOhm. The sweeps ran
+before the NVC clamp went to six copies (R_n 1.05 ohm at tt then, 0.88 now).
+
+![PCE and VCE against input peak](doc/model_peak.png)
+![PCE and VCE against frequency](doc/model_frequency.png)
+![PCE and VCE against load](doc/model_load.png)
+![PCE and reverse charge against clock phase](doc/model_phase.png)
+![PCE and reverse charge against the operating threshold](doc/model_threshold.png)
+
+| model, worst of 20 phases | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst clock phase for reverse charge, operating code | 0.30 (1.09 %) | 0.15 (1.23 %) | 0.40 (1.19 %) |
+| PCE over peaks of 1.7 to 1.9 V | 97.50 to 97.72 % | 97.39 to 97.59 % | 95.82 to 95.91 % |
+| PCE over loads of 0.1 to 1 mA | 97.60 to 97.97 % | 97.59 to 97.91 % | 94.91 to 95.91 % |
+| PCE at 5 / 20 / 50 / 100 kHz | 97.94 / 97.60 / 96.75 / 92.37 % | 97.70 / 97.59 / 96.84 / 90.87 % | 95.37 / 95.91 / 95.39 / 92.12 % |
+| reverse charge at 5 / 20 / 50 / 100 kHz | 0.00 / 1.09 / 8.4 / 42.5 % | 0.00 / 1.23 / 12.4 / 54.1 % | 0.36 / 1.19 / 7.6 / 27.0 % |
+| reverse charge with the threshold 6 mV late / 6 mV early | 3.85 / 0.03 % | 4.11 / 0.02 % | 3.98 / 0.28 % |
+
+The clock period is a fixed 500 ns, so the reverse charge grows with the square of the input
+frequency. Above about 30 kHz it exceeds the 4% that the specification sets at 20 kHz. At
+ff_hot the open switch's leakage (28 uA across 1.8 V) costs about 1.6 points of PCE, and more at
+light load and low frequency. The operating threshold lies one LSB plus or minus half an LSB
+above the trip point at the trimmed code, which is -0.5 to +2.5 mV about the model's nominal
+point (the sweep's 0), where the worst phase gives at most 1.8% reverse charge.
+
+### Transistors at the model's worst phase and at the operating code plus and minus one
+
+`make eff-worst-phase` runs the `eff` deck on transistors at the phase where the model's
+reverse charge is worst, for the operating code 17 and for 16 and 18 on both comparators
+(`eff_worst_phase` in `benches/targets.toml`). Each was run once, before the NVC clamp went to
+six copies. The four tt runs and the ss_cold code-18 run chose their phase with the model as it
+was before its leakage law changed; at tt the phases are the same with the present model.
+
+| code, corner | model's worst phase | PCE, transistors (model) | VCE, transistors (model) | reverse charge, transistors (model) | pulses |
+|---|---|---|---|---|---|
+| 16, tt | 0.65 | 97.534 % (97.573) | 0.92711 (0.92663) | 0.999 % (2.366) | 4 |
+| 17, tt | 0.30 | 97.552 % (97.612) | 0.92729 (0.92691) | 0.299 % (1.087) | 4 |
+| 18, tt | 0.95 | 97.538 % (97.614) | 0.92717 (0.92687) | 0.032 % (0.290) | 4 |
+| 16, ss_cold | 0.50 | 97.502 % (97.553) | 0.93574 (0.93515) | 1.142 % (2.564) | 4 |
+| 17, ss_cold | 0.15 | 97.530 % (97.620) | 0.93618 (0.93579) | 0.516 % (1.230) | 4 |
+| 18, ss_cold | 0.95 | 97.475 % (97.590) | 0.93567 (0.93544) | 0.015 % (0.475) | 4 |
+| 16, ff_hot | 0.70 | 95.822 % (95.915) | 0.92010 (0.91985) | 1.007 % (2.187) | 4 |
+| 17, ff_hot | 0.40 | 95.810 % (95.913) | 0.92016 (0.91992) | 0.546 % (1.192) | 4 |
+| 18, ff_hot | 0.10 | 95.811 % (95.928) | 0.92028 (0.92010) | 0.185 % (0.573) | 4 |
+
+Every run meets the efficiency rows. The model's PCE stays within 0.12 points of the
+transistors', but its reverse charge at its own worst phase is 2 to 32 times theirs (at most
+1.14% on transistors, code 16 at ss_cold). In the macro the comparator opens the switch at a
+higher input than its static trip point, so on transistors the switch opens one clock earlier
+in some half-cycles (see the design notes).
+
 ## Control logic bench and flow
 
 The `logic` bench (`python3 -m spirec.logic_bench`) runs the RTL and the synthesised gate netlist

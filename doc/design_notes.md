@@ -363,3 +363,66 @@ guard, `rail_ok` reached 0.26 V on the 36 mV/us rise while the rail was still mo
 below V_off. Fix: a 4 x 4 um guard of about 35 fF, which holds it at 0.003 V. The guard also adds
 a few millivolts of hysteresis on the slow ramp.
 
+## Model
+
+**The model read 1.7 points of PCE high at ff_hot (model, ff_hot).** With the switches, the
+comparators and the store alone the model gave 97.6% at ff_hot against 95.8% on transistors,
+while tt and ss_cold agreed within 0.1 point. The open 960 um PMOS switch leaks 28 uA at ff_hot
+from the rail into its grounded terminal (0.1 uA at tt). Fix: `switch_ron` also reads the open
+switch's leakage and the latch and driver's static current, and the model draws both.
+
+**A linear leakage doubled the reverse charge at ff_hot (model, ff_hot, phase 0).** Taken as a
+conductance through the 1.8 V point, the leakage gave 0.74% reverse charge against 0.39% on
+transistors, because it overstated the current into a terminal a few hundred millivolts under
+the rail. The gate and well of the open switch sit on the rail, so its two `switch_ron` points
+(14.4 uA at 1.5 V and 28.3 uA at 1.8 V) differ only in drain voltage. Fix: the leakage follows
+an exponential through both points (drain-induced barrier lowering), falling to zero with the
+voltage across the switch. The model then gave 0.45%.
+
+**A decision with no delay ran time backwards (tests/test_model.py).** The known-answer test of
+an ideal rectifier, with zero delays, counted 12 switch pulses instead of 4. The switch event
+fell on the clock edge itself, the model integrated a segment of zero length and the table's
+time went back by a picosecond. Fix: events within 2 ps of the present one are taken at once.
+
+**A .if in a block deck upset the kit's parameters (adiode_turnoff).** Choosing the step of the
+model's short run with `.if (model_run == 1)` around `.tran` made ngspice report undefined
+kit parameters (rrdl, crdlm2 and others) and stop. Fix: the step is chosen in a `.control`
+block. There the netlist's `.meas ... param=` lines printed `failed`, so the deck now measures
+in the control block and echoes `turnon_ns` and `turnoff_ns`, with the same figures as before
+(0.90828 and 0.78051 ns at tt).
+
+**The block decks were too slow for the model bench.** `cmp_lsb` took 250 CPU-seconds and
+`cmp_delay` 64 at tt, against a bench budget of 8 CPU-minutes that `eff` mostly fills. Fix: a
+`.param` selects the model's short run, with `reltol=1e-4` and a 20 ns step as in `trim` and
+`decide`, and only the two codes that the model needs in `cmp_lsb`. At tt that took 6.5 and
+4.1 CPU-seconds, moved the trip points by 0.044 mV, the delays by under 0.01 ns and the clock
+energy from 0.130 to 0.165 pJ, and left the LSB at 2.849 mV.
+
+**The model's fault was hard to catch with the specification's limits (model_phases).** PCE
+and VCE barely follow the switch's resistance in this bench: three cycles from a store
+pre-charged to 1.58 V, with a 1.6 ms store time constant, leave the rail near its start. With
+the switch's multiplier dropped (m=6 to m=1, about 20 ohm) the model's worst VCE was 0.889 at
+tt and 0.876 at ff_hot, caught only at ff_hot by 0.004, and PCE stayed above 92%. The planted
+slip is therefore a dropped digit in the width (w=16 for w=160, about 38 ohm), which gives 0.871
+at tt and 0.853 at ff_hot against 0.88 (0.897 at ss_cold, where the 1.58 V pre-charge is
+already 0.93 of the 1.7 V peak).
+
+**The model's reverse charge at its worst phase is 2 to 32 times the transistors'
+(eff_worst_phase).** The model's PCE and VCE at its worst phases agree with the transistors
+within 0.12 point and 0.0006, but its reverse charge does not (1.09% against 0.30% at tt, code
+17). At the decision that opened the switch on transistors, the voltage across the switch was
+still 6.1 mV at code 18 (tt), above the 4.8 mV trip point that `cmp_lsb` gives, so on transistors
+the switch opens one clock earlier in some half-cycles. A fixed shift of +1.5 mV on the model's
+threshold brings the four tt runs (codes 16 to 18) to within 0.08 point of the transistors'
+reverse charge. Part of the shift is the common mode: `cmp_lsb` holds the inputs at 1.6 V, while
+in the macro they sit at the rail, and a scratch run of the model's `cmp_lsb` with the common
+mode at the rail put the trip at code 18 at 4.79, 5.40 and 6.23 mV on 1.6, 1.69 and 1.8 V rails
+(tt). Not fixed: the model keeps the block bench's trip point, so its reverse charge errs high,
+and the worst phase that it picks sits just before a step of the phase sawtooth that the
+transistors may reach a few tens of nanoseconds earlier.
+
+**The model bench's CPU time depends on the machine's load (model).** With other runs filling
+the machine it took 612, 563 and 565 CPU-seconds at tt, ss_cold and ff_hot, over the 8
+CPU-minutes a corner of the allocation. With the machine lightly shared it took 423, 482 and
+515. The block benches, the noise estimate and the trim yield add about 45 CPU-seconds to the
+bench's own `eff`. The CI run on an idle machine is in the README's CPU table.
