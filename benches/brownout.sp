@@ -28,6 +28,8 @@ Bload vout 0 i = v(vout) / {rload} * (1 - {load_gated} + {load_gated} * 0.5
 * MCU pins, held low while the rail is under 1.0 V; reset held for the first clock cycles
 .param clk_delay=0
 Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
+Vtest_en test_en_level 0 0
+Vtest_sel test_sel_level 0 0
 .include $ROOT/benches/macro_pins.inc
 .include $ROOT/benches/step_hints.inc
 Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel

@@ -17,6 +17,8 @@ Rload vout 0 {rload}
 * MCU pins, clock delayed by the phase under test; reset held for the first clock cycles
 .param clk_delay={clk_phase*500e-9}
 Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
+Vtest_en test_en_level 0 0
+Vtest_sel test_sel_level 0 0
 .include $ROOT/benches/macro_pins.inc
 
 * analog core; the deck adds the logic between clk, rst_n, q_a, q_b and the control nets

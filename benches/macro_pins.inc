@@ -1,18 +1,20 @@
 * Microcontroller pins and trim ties of the whole-macro benches
-* The deck sets clk_delay and drives rst_n_level (0 or 1). The macro instance is the deck's.
+* The deck sets clk_delay and drives rst_n_level, test_en_level and test_sel_level (0 or 1).
+* The macro instance is the deck's.
 
 * Logic levels of the microcontroller. Its clock and reset source runs from the same rail and is
 * valid from 1.0 V, so every pin is held low until vout passes 1.0 V.
 Vclk clk_level 0 pulse(0 1 {clk_delay} 2n 2n 248n 500n)
-Btest_low test_level 0 v = 0
 Bclk_mcu clk_mcu 0 v = v(clk_level) * v(vout) * u(v(vout) - 1.0)
 Brst_n_mcu rst_n_mcu 0 v = v(rst_n_level) * v(vout) * u(v(vout) - 1.0)
+Btest_en_mcu test_en_mcu 0 v = v(test_en_level) * v(vout) * u(v(vout) - 1.0)
+Btest_sel_mcu test_sel_mcu 0 v = v(test_sel_level) * v(vout) * u(v(vout) - 1.0)
 
 * pin drivers, kit buffers supplied from the rail
 Xclk_pin clk_mcu 0 0 vout vout clk sky130_fd_sc_hd__buf_2
 Xrst_n_pin rst_n_mcu 0 0 vout vout rst_n sky130_fd_sc_hd__buf_2
-Xtest_en_pin test_level 0 0 vout vout test_en sky130_fd_sc_hd__buf_2
-Xtest_sel_pin test_level 0 0 vout vout test_sel sky130_fd_sc_hd__buf_2
+Xtest_en_pin test_en_mcu 0 0 vout vout test_en sky130_fd_sc_hd__buf_2
+Xtest_sel_pin test_sel_mcu 0 0 vout vout test_sel sky130_fd_sc_hd__buf_2
 
 * tester pads, not connected in operation
 Rpad_p pad_p 0 1Meg

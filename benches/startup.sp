@@ -13,6 +13,8 @@ Cstore vout 0 10n
 * MCU pins: clock running, reset released, normal mode
 .param clk_delay=0
 Vrst_n rst_n_level 0 dc 1
+Vtest_en test_en_level 0 0
+Vtest_sel test_sel_level 0 0
 .include $ROOT/benches/macro_pins.inc
 .include $ROOT/benches/step_hints.inc
 Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel

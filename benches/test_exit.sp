@@ -14,27 +14,22 @@ Cstore vout 0 {cstore}
 Rload vout 0 {rload}
 .ic v(vout)=1.58
 
-* MCU pins; reset held for the first clock cycles
+* MCU pins; reset held for the first clock cycles. test_en falls at exit_phase of the first
+* input cycle, where phase 0.25 is the peak of inp and 0.75 the peak of inn.
+.param exit_phase=0.75 select_b=0
+.param exit_time={exit_phase / fin}
 .param clk_delay=0
 Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
+Vtest_en test_en_level 0 pwl(0 1 {exit_time} 1 {exit_time + 2n} 0)
+Vtest_sel test_sel_level 0 dc {select_b}
 .include $ROOT/benches/macro_pins.inc
 .include $ROOT/benches/step_hints.inc
 
-* The harness ties its test_en and test_sel drivers low, so the macro's test pins are on the
-* tester's nets here, driven at the rail's level through 1 kOhm. The pads hold +120 mV, as in
-* the last trip-point trial, so the comparator under test leaves its latch set (switch on)
-* when test mode ends. They stay under the rail, which sags towards 1.55 V in test mode.
-* test_en falls at exit_phase of the first input cycle, where phase 0.25 is
-* the peak of inp and 0.75 the peak of inn.
-Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 tester_en tester_sel
+* The pads hold +120 mV, as in the last trip-point trial, so the comparator under test leaves
+* its latch set (switch on) when test mode ends. They stay under the rail, which sags towards
+* 1.55 V in test mode.
+Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel
 + pad_p pad_n cmp_out rail_ok active spirec
-.param exit_phase=0.75 select_b=0
-.param exit_time={exit_phase / fin}
-Vtest_en test_en_level 0 pwl(0 1 {exit_time} 1 {exit_time + 2n} 0)
-Btest_en test_en_src 0 v = v(test_en_level) * v(vout)
-Rtest_en test_en_src tester_en 1k
-Btest_sel test_sel_src 0 v = {select_b} * v(vout)
-Rtest_sel test_sel_src tester_sel 1k
 Vpad_p pad_p_src 0 dc 1.50
 Rpad_p_drv pad_p_src pad_p 1k
 Vpad_n pad_n_src 0 dc 1.38

@@ -9,18 +9,15 @@ Rinn inn 0 10
 * MCU pins: clock rising at 50 ns + n * 500 ns, reset held for the first clock cycles
 .param clk_delay=50n
 Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
+Vtest_en test_en_level 0 dc 1
+Vtest_sel test_sel_level 0 dc 0
 .include $ROOT/benches/macro_pins.inc
 .include $ROOT/benches/step_hints.inc
 
-* Tester. The harness ties its test_en and test_sel drivers low, so the macro's test pins are
-* on the tester's nets here. The pads' 1 MOhm ties scale the pad differential by 0.999, which
-* is left in. The code pins are the harness's sources, altered by the tester.
-Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 tester_en tester_sel
+* Tester on the pads. The pads' 1 MOhm ties scale the pad differential by 0.999, which is
+* left in. The code pins and the test pins are the harness's, altered by the tester.
+Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel
 + pad_p pad_n cmp_out rail_ok active spirec
-Vtest_en test_en_src 0 dc {vrail}
-Rtest_en test_en_src tester_en 1k
-Vtest_sel test_sel_src 0 dc 0
-Rtest_sel test_sel_src tester_sel 1k
 Vpad_p pad_p_src 0 dc 1.6
 Rpad_p_drv pad_p_src pad_p 1k
 Vpad_n pad_n_src 0 dc 1.6

@@ -108,7 +108,7 @@ class MacroTester:
             raise trim.TrimError(f"no comparator {comparator}")
         if comparator == self.selected:
             return
-        self.session.alter("vtest_sel", self.rail if comparator == "b" else 0.0)
+        self.session.alter("vtest_sel", 1.0 if comparator == "b" else 0.0)
         self.selected = comparator
         self.advance(SELECT_CYCLES)
 

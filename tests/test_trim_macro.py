@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from spirec import trim, trim_macro
@@ -100,13 +102,27 @@ def test_switching_comparator_waits_for_the_select():
     tester.set_code("a", 5)
     assert session.stops == []
     tester.set_code("b", 5)
-    assert ("vtest_sel", RAIL) in session.alters
+    assert ("vtest_sel", 1.0) in session.alters
     assert len(session.stops) == trim_macro.SELECT_CYCLES
     first_code_alter = next(k for k, (source, _) in enumerate(session.alters)
                             if source.startswith("vtb"))
-    assert session.alters.index(("vtest_sel", RAIL)) < first_code_alter
+    assert session.alters.index(("vtest_sel", 1.0)) < first_code_alter
     tester.set_code("a", 5)
     assert session.alters[-6] == ("vtest_sel", 0.0)
+
+
+def test_test_pins_go_through_the_harness():
+    # the tester alters the deck's 0/1 level sources, which the harness buffers onto the pins
+    deck = trim_macro.TESTBENCH.read_text()
+    harness = trim_macro.HARNESS.read_text()
+    assert re.search(r"^Vtest_en test_en_level 0 dc 1$", deck, re.MULTILINE)
+    assert re.search(r"^Vtest_sel test_sel_level 0 dc 0$", deck, re.MULTILINE)
+    assert re.search(r"^Xdut .* test_en test_sel$", deck, re.MULTILINE)
+    for pin in ("test_en", "test_sel"):
+        assert re.search(rf"^B{pin}_mcu {pin}_mcu 0 v = v\({pin}_level\) \* v\(vout\)",
+                         harness, re.MULTILINE)
+        assert re.search(rf"^X{pin}_pin {pin}_mcu 0 0 vout vout {pin} sky130_fd_sc_hd__buf_2$",
+                         harness, re.MULTILINE)
 
 
 class PipelinedComparator(FakeSession):
