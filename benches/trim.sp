@@ -19,10 +19,10 @@ Rrst_b rst_src rst_b 1k
 Rinp inp 0 10
 Rinn inn 0 10
 
-* tester pads through their output resistance
-Vpad_p pad_p_src 0 dc 1.6
+* tester pads through their output resistance, set to the trim common mode before the run
+Vpad_p pad_p_src 0 dc 0
 Rpad_p pad_p_src pad_p 1k
-Vpad_n pad_n_src 0 dc 1.6
+Vpad_n pad_n_src 0 dc 0
 Rpad_n pad_n_src pad_n 1k
 
 * trim pins, driven by the tester

@@ -14,13 +14,14 @@ Vtest_sel test_sel_level 0 dc 0
 .include $ROOT/benches/macro_pins.inc
 .include $ROOT/benches/step_hints.inc
 
-* Tester on the pads. The pads' 1 MOhm ties scale the pad differential by 0.999, which is
-* left in. The code pins and the test pins are the harness's, altered by the tester.
+* Tester on the pads, set to the trim common mode before the run. The pads' 1 MOhm ties scale
+* the pad differential by 0.999, which is left in. The code pins and the test pins are the
+* harness's, altered by the tester.
 Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel
 + pad_p pad_n cmp_out rail_ok active spirec
-Vpad_p pad_p_src 0 dc 1.6
+Vpad_p pad_p_src 0 dc 0
 Rpad_p_drv pad_p_src pad_p 1k
-Vpad_n pad_n_src 0 dc 1.6
+Vpad_n pad_n_src 0 dc 0
 Rpad_n_drv pad_n_src pad_n 1k
 * tester input and probe
 Ccmp_out cmp_out 0 5p

@@ -14,8 +14,12 @@ MAX_CODE = (1 << CODE_BITS) - 1
 # Nominal LSB at the trim common mode, extracted comparator, typical corner (cmp_lsb bench)
 LSB_V = 2.849e-3
 
-# Trim common mode of the pads
+# Trim common mode of the pads: the specification's 1.6 V, or 0.1 V under a lower rail. In
+# operation the comparator works at the rail, so we stay as near it as the pads allow. They must
+# not go above the rail in test mode, because that turns the other comparator's off mux switch
+# on, and the widest search step puts each pad 60 mV off the common mode.
 TRIM_CM_V = 1.6
+CM_BELOW_RAIL_V = 0.1
 
 # Reads per search step, decided by majority
 READS_PER_STEP = 3
@@ -61,6 +65,13 @@ def operating_code(trimmed):
     if code > MAX_CODE:
         return MAX_CODE, True
     return code, False
+
+
+def common_mode(rail):
+    """Pad common mode for the trim on a given rail (volts)."""
+    if not rail > CM_BELOW_RAIL_V:
+        raise TrimError(f"rail of {rail} V is too low for the trim")
+    return min(TRIM_CM_V, rail - CM_BELOW_RAIL_V)
 
 
 def read_bit(tester, cycles):

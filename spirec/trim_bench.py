@@ -78,17 +78,25 @@ def main():
     rail = float(os.environ["SIGNOFF_VRAIL"])
     try:
         session = Session(str(write_deck(folder)))
-        tester = SpiceTester(session, rail)
-        tester.advance(RESET_CYCLES)
-        results = {}
-        for comparator in ("a", "b"):
-            results[comparator] = trim.characterise(tester, comparator)
+        results, cycles = trim_sample(session, rail)
     except (SpiceError, trim.TrimError, KeyError, OSError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
 
-    print_figures(results, tester.cycle)
+    print_figures(results, cycles)
     return 0
+
+
+def trim_sample(session, rail):
+    """Both comparators of one sample, pads at the rail's trim common mode from the start."""
+    common_mode = trim.common_mode(rail)
+    tester = SpiceTester(session, rail)
+    tester.set_pads(common_mode, common_mode)
+    tester.advance(RESET_CYCLES)
+    results = {}
+    for comparator in ("a", "b"):
+        results[comparator] = trim.characterise(tester, comparator, common_mode=common_mode)
+    return results, tester.cycle
 
 
 def print_figures(results, cycles, ends=False):

@@ -144,8 +144,10 @@ def main():
     rail = float(os.environ["SIGNOFF_VRAIL"])
     try:
         sources = code_sources(HARNESS.read_text())
+        common_mode = trim.common_mode(rail)
         session = Session(str(write_deck(folder)))
         tester = MacroTester(session, rail, sources)
+        tester.set_pads(common_mode, common_mode)
         tester.load_code("a", trim.MID_CODE)
         tester.load_code("b", trim.MID_CODE)
         tester.advance(RESET_CYCLES)
@@ -156,7 +158,8 @@ def main():
 
         results = {}
         for comparator in ("a", "b"):
-            results[comparator] = trim.characterise(tester, comparator)
+            results[comparator] = trim.characterise(tester, comparator,
+                                                    common_mode=common_mode)
     except (SpiceError, trim.TrimError, KeyError, OSError) as error:
         print(f"trim through the macro failed: {error}", file=sys.stderr)
         return 1

@@ -194,3 +194,42 @@ def test_operating_code_at_top_code_is_flagged_not_wrapped():
 def test_operating_code_rejects_codes_off_the_bus(code):
     with pytest.raises(trim.TrimError):
         trim.operating_code(code)
+
+
+def test_common_mode_keeps_the_specification_on_a_full_rail():
+    assert trim.common_mode(1.8) == pytest.approx(1.6)
+    assert trim.common_mode(1.7) == pytest.approx(1.6)
+
+
+def test_common_mode_follows_a_lower_rail():
+    assert trim.common_mode(1.5) == pytest.approx(1.4)
+    assert trim.common_mode(1.65) == pytest.approx(1.55)
+
+
+@pytest.mark.parametrize("rail", [0.0, -1.5, float("nan")])
+def test_common_mode_rejects_a_garbled_rail(rail):
+    with pytest.raises(trim.TrimError):
+        trim.common_mode(rail)
+
+
+class PadRecorder(ModelTester):
+    def __init__(self, offset):
+        super().__init__(offset, rail=1.5)
+        self.highest = 0.0
+        self.lowest = 10.0
+
+    def set_pads(self, positive, negative):
+        super().set_pads(positive, negative)
+        self.highest = max(self.highest, positive, negative)
+        self.lowest = min(self.lowest, positive, negative)
+
+
+@pytest.mark.parametrize("offset", [-30e-3, 0.0, 30e-3])
+def test_pads_stay_inside_a_low_rail(offset):
+    tester = PadRecorder(offset)
+    common_mode = trim.common_mode(tester.rail)
+    code, trips = trim.characterise(tester, "a", common_mode=common_mode)
+    assert abs(trips[code]) <= trim.LSB_V / 2 + 0.1e-3
+    # the full bracket's +-60 mV about 1.4 V
+    assert tester.highest == pytest.approx(1.46, abs=1e-6)
+    assert tester.lowest == pytest.approx(1.34, abs=1e-6)

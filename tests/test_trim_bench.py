@@ -1,0 +1,44 @@
+import pytest
+
+from spirec import trim, trim_bench
+
+
+class FakeSession:
+    """The trim deck's sources; q of the selected comparator follows a model trip point."""
+
+    def __init__(self, rail, offsets):
+        self.rail = rail
+        self.offsets = offsets
+        self.values = {}
+        self.pads = []
+        self.started = False
+
+    def alter(self, source, value):
+        self.values[source] = value
+        if source in ("vpad_p", "vpad_n"):
+            self.pads.append((source, value, self.started))
+
+    def run_until(self, time):
+        self.started = True
+
+    def last(self, name):
+        comparator = name[len("v(q_"):-1]
+        code = sum(1 << bit for bit in range(trim.CODE_BITS)
+                   if self.values.get(f"vt{comparator}{bit}", 0.0) > 0.5 * self.rail)
+        trip = self.offsets[comparator] + (code - trim.MID_CODE) * trim.LSB_V
+        differential = self.values["vpad_p"] - self.values["vpad_n"]
+        return self.rail if differential > trip else 0.0
+
+
+@pytest.mark.parametrize("rail, common_mode", [(1.8, 1.6), (1.5, 1.4)])
+def test_pads_at_the_rails_common_mode_from_the_start(rail, common_mode):
+    session = FakeSession(rail, {"a": 10e-3, "b": -4e-3})
+    results, _ = trim_bench.trim_sample(session, rail)
+    before_run = [value for _, value, started in session.pads if not started]
+    assert before_run == pytest.approx([common_mode, common_mode])
+    means = [0.5 * (session.pads[k][1] + session.pads[k + 1][1])
+             for k in range(0, len(session.pads), 2)]
+    assert means == pytest.approx([common_mode] * len(means))
+    assert max(value for _, value, _ in session.pads) < rail
+    assert results["a"][0] == 12
+    assert results["b"][0] == 17
