@@ -89,11 +89,12 @@ blocks: build
 # Runs that fan out are held to two cores.
 TWO_CORES ?= 0,1
 
-# trim bench at the extreme corners, 10 mismatch samples each
+# trim bench at the extreme corners, 10 mismatch samples each; a corner whose figures miss a
+# row still lets the other run, and the target fails at the end
 trim-corners: build
-	for corner in ss_cold ff_hot; do \
+	status=0; for corner in ss_cold ff_hot; do \
 	  taskset -c $(TWO_CORES) signoff sim signoff/spirec.toml trim --corner $$corner \
-	    --samples 10 -j 2 --out build/signoff/trim_$$corner || exit 1; done
+	    --samples 10 -j 2 --out build/signoff/trim_$$corner || status=1; done; exit $$status
 
 # production trim through the whole macro's pins, nominal, beside the trim bench; tt, and
 # ff_hot where the trim reach is least
