@@ -10,6 +10,7 @@ trim bench's, with one part replaced in some variants (--at variant=N):
 3  comparator inputs on 300 Ohm resistors instead of the test mux
 4  as the trim bench, but the pads change 240 ns after the rising edge, before the precharge,
    instead of at the trim bench's strobe 50 ns into it
+5  as the trim bench, with one decision at the centre discarded before the full-bracket steps
 """
 
 import os
@@ -60,8 +61,10 @@ VARIANTS = {
     3: [(r"^Xmuxa .*$", "Rmux_pa pad_p cp_a 300\nRmux_na pad_n cn_a 300"),
         (r"^Xmuxb .*$", "Rmux_pb pad_p cp_b 300\nRmux_nb pad_n cn_b 300")],
     4: [],
+    5: [],
 }
 EARLY_CHANGE = {4}
+CENTRE_READ = {5}
 
 # preceding decisions: pad differential about the trip point
 CONDITIONS = {"after_high_small": 7.5e-3, "after_low_small": -7.5e-3,
@@ -132,11 +135,13 @@ def bisect(tester, low, high, steps, before=None):
     return 0.5 * (low + high), trials
 
 
-def full_bracket(tester, centre):
+def full_bracket(tester, centre, centre_read=False):
     """trim.trip_point's sequence: both bracket ends read, then 12 steps from the centre."""
     low, high = centre - 0.12, centre + 0.12
     if tester.decide(low) or not tester.decide(high):
         raise trim.TrimError(f"trip point outside {low:.4f} .. {high:.4f} V")
+    if centre_read:
+        tester.decide(centre)
     trip, _ = bisect(tester, low, high, 12)
     return trip
 
@@ -185,7 +190,7 @@ def main():
 
         full, _ = bisect(tester, -0.12, 0.12, 12)
         near, _ = bisect(tester, full - 7.5e-3, full + 7.5e-3, 8)
-        shifted = full_bracket(tester, near + FULL_FIRST_STEP_ABOVE_V)
+        shifted = full_bracket(tester, near + FULL_FIRST_STEP_ABOVE_V, variant in CENTRE_READ)
         figures = {"trip_full_mv": full, "trip_near_mv": near, "trip_full_shifted_mv": shifted}
         averages = {}
         for name, before in CONDITIONS.items():

@@ -135,6 +135,12 @@ def test_full_bracket_after_a_high_end_read_is_led_astray():
         pytest.approx(-0.8e-3, abs=0.06e-3)
 
 
+def test_centre_read_before_the_steps_keeps_the_full_bracket_on_track():
+    tester = ResidueTester(-0.8e-3, 0.005)
+    assert trim_history.full_bracket(tester, -0.5e-3, centre_read=True) == \
+        pytest.approx(-0.8e-3, abs=0.06e-3)
+
+
 def test_full_bracket_outside_fails():
     with pytest.raises(trim.TrimError):
         trim_history.full_bracket(HysteresisTester(0.2, 0.0), 0.0)
