@@ -17,8 +17,12 @@ MAX_CODE = (1 << CODE_BITS) - 1
 # Nominal LSB at the trim common mode, extracted comparator, typical corner (cmp_lsb bench)
 LSB_V = 2.849e-3
 
-# Trim common mode of the pads
+# Trim common mode of the pads: the specification's 1.6 V, or 0.1 V under a lower rail. In
+# operation the comparator works at the rail, so we stay as near it as the pads allow. They must
+# not go above the rail in test mode, because that turns the other comparator's off mux switch
+# on, and the widest search step puts each pad 60 mV off the common mode.
 TRIM_CM_V = 1.6
+CM_BELOW_RAIL_V = 0.1
 
 # Reads per search step when the vote is switched off, decided by majority
 READS_PER_STEP = 3
@@ -74,6 +78,13 @@ def operating_code(trimmed):
     if code > MAX_CODE:
         return MAX_CODE, True
     return code, False
+
+
+def common_mode(rail):
+    """Pad common mode for the trim on a given rail (volts)."""
+    if not rail > CM_BELOW_RAIL_V:
+        raise TrimError(f"rail of {rail} V is too low for the trim")
+    return min(TRIM_CM_V, rail - CM_BELOW_RAIL_V)
 
 
 def read_bits(tester, cycles):
@@ -149,8 +160,13 @@ def search(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, reads=READS_PER
 
 
 def trip_point(tester, comparator, code, low=-0.12, high=0.12, steps=12,
-               common_mode=TRIM_CM_V):
-    """Pad differential at which the decision flips, by bisection (volts)."""
+               common_mode=TRIM_CM_V, centre_reads=1):
+    """Pad differential at which the decision flips, by bisection (volts).
+
+    The input pair's sources float in precharge and keep about 0.5% of the previous
+    differential into the next decision, so after the end read of a wide bracket the first
+    decision at the centre is discarded (centre_reads).
+    """
     apply_code(tester, comparator, code)
     apply_pads(tester, low, common_mode)
     if read_bit(tester, 1):
@@ -158,6 +174,9 @@ def trip_point(tester, comparator, code, low=-0.12, high=0.12, steps=12,
     apply_pads(tester, high, common_mode)
     if not read_bit(tester, 1):
         raise OutsideBracket(f"comparator {comparator} code {code}: trip point above {high} V")
+    if centre_reads:
+        apply_pads(tester, 0.5 * (low + high), common_mode)
+        read_bits(tester, centre_reads)
     for _ in range(steps):
         middle = 0.5 * (low + high)
         apply_pads(tester, middle, common_mode)
@@ -172,7 +191,7 @@ def trip_point_near(tester, comparator, code, expected, common_mode=TRIM_CM_V):
     """Trip point bisected about an expected value, over the full bracket if it lies outside."""
     try:
         return trip_point(tester, comparator, code, expected - NEAR_HALF_WIDTH_V,
-                          expected + NEAR_HALF_WIDTH_V, NEAR_STEPS, common_mode)
+                          expected + NEAR_HALF_WIDTH_V, NEAR_STEPS, common_mode, centre_reads=0)
     except OutsideBracket:
         return trip_point(tester, comparator, code, common_mode=common_mode)
 

@@ -108,7 +108,7 @@ class MacroTester:
             raise trim.TrimError(f"no comparator {comparator}")
         if comparator == self.selected:
             return
-        self.session.alter("vtest_sel", self.rail if comparator == "b" else 0.0)
+        self.session.alter("vtest_sel", 1.0 if comparator == "b" else 0.0)
         self.selected = comparator
         self.advance(SELECT_CYCLES)
 
@@ -144,8 +144,10 @@ def main():
     rail = float(os.environ["SIGNOFF_VRAIL"])
     try:
         sources = code_sources(HARNESS.read_text())
+        common_mode = trim.common_mode(rail)
         session = Session(str(write_deck(folder)))
         tester = MacroTester(session, rail, sources)
+        tester.set_pads(common_mode, common_mode)
         tester.load_code("a", trim.MID_CODE)
         tester.load_code("b", trim.MID_CODE)
         tester.advance(RESET_CYCLES)
@@ -156,7 +158,8 @@ def main():
 
         results = {}
         for comparator in ("a", "b"):
-            results[comparator] = trim.characterise(tester, comparator)
+            results[comparator] = trim.characterise(tester, comparator,
+                                                    common_mode=common_mode)
     except (SpiceError, trim.TrimError, KeyError, OSError) as error:
         print(f"trim through the macro failed: {error}", file=sys.stderr)
         return 1

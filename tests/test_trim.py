@@ -330,3 +330,82 @@ def test_missing_vote_read_fails():
         trim.read_vote(ScriptedTester([1, 1, 1]))
     with pytest.raises(trim.TrimError):
         trim.read_vote(ScriptedTester([1, 0, 1, 1, 1, 1, 1]))
+
+
+def test_common_mode_keeps_the_specification_on_a_full_rail():
+    assert trim.common_mode(1.8) == pytest.approx(1.6)
+    assert trim.common_mode(1.7) == pytest.approx(1.6)
+
+
+def test_common_mode_follows_a_lower_rail():
+    assert trim.common_mode(1.5) == pytest.approx(1.4)
+    assert trim.common_mode(1.65) == pytest.approx(1.55)
+
+
+@pytest.mark.parametrize("rail", [0.0, -1.5, float("nan")])
+def test_common_mode_rejects_a_garbled_rail(rail):
+    with pytest.raises(trim.TrimError):
+        trim.common_mode(rail)
+
+
+class PadRecorder(ModelTester):
+    def __init__(self, offset):
+        super().__init__(offset, rail=1.5)
+        self.highest = 0.0
+        self.lowest = 10.0
+
+    def set_pads(self, positive, negative):
+        super().set_pads(positive, negative)
+        self.highest = max(self.highest, positive, negative)
+        self.lowest = min(self.lowest, positive, negative)
+
+
+@pytest.mark.parametrize("offset", [-30e-3, 0.0, 30e-3])
+def test_pads_stay_inside_a_low_rail(offset):
+    tester = PadRecorder(offset)
+    common_mode = trim.common_mode(tester.rail)
+    code, trips = trim.characterise(tester, "a", common_mode=common_mode)
+    assert abs(trips[code]) <= trim.LSB_V / 2 + 0.1e-3
+    # the full bracket's +-60 mV about 1.4 V
+    assert tester.highest == pytest.approx(1.46, abs=1e-6)
+    assert tester.lowest == pytest.approx(1.34, abs=1e-6)
+
+
+class HistoryTester(ModelTester):
+    """Each decision sees 0.5% of the previous decision's differential against it."""
+
+    def __init__(self, offset):
+        super().__init__(offset)
+        self.previous = 0.0
+
+    def read(self, cycles):
+        levels = []
+        for _ in range(cycles):
+            self.reads += 1
+            differential = self.pads[0] - self.pads[1]
+            high = differential - 0.005 * self.previous > self.trip(self.code[self.comparator])
+            self.previous = differential
+            levels.append(self.rail if high else 0.0)
+        return levels
+
+
+def test_centre_read_cancels_the_history_of_the_bracket_end():
+    # trip 0.3 mV below the centre: after the +120 mV end read the first centre decision sees
+    # -0.6 mV and reads low
+    trip = -0.3e-3
+    offset = trip
+    found = trim.trip_point(HistoryTester(offset), "a", trim.MID_CODE)
+    assert found == pytest.approx(trip, abs=0.1e-3)
+    skewed = trim.trip_point(HistoryTester(offset), "a", trim.MID_CODE, centre_reads=0)
+    assert skewed > 0
+
+
+def test_centre_read_costs_one_cycle():
+    plain = ModelTester(0.0)
+    trim.trip_point(plain, "a", trim.MID_CODE, centre_reads=0)
+    tester = ModelTester(0.0)
+    trim.trip_point(tester, "a", trim.MID_CODE)
+    assert tester.reads == plain.reads + 1
+    near = ModelTester(0.0)
+    trim.trip_point_near(near, "a", trim.MID_CODE + 1, trim.LSB_V)
+    assert near.reads == trim.CODE_SETTLE_CYCLES + 2 + trim.NEAR_STEPS
