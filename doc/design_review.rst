@@ -484,9 +484,11 @@ arrangement only.
      - minor
      - The trim bench holds the pads at 1.6 V also at ss_cold on a 1.5 V rail, above the
        rail, against the test-mode interface condition.
-     - None yet. The offset rows run at tt on a 1.8 V rail.
-     - pending ``trim_pads_above_rail``
-     - open
+     - The pads sit at the lower of 1.6 V and 0.1 V under the rail. The offset rows run at tt
+       on a 1.8 V rail and keep 1.6 V.
+     - ``tests/test_trim.py``; ``make trim-corners`` at ss_cold (1.4 V, 10 samples): offset
+       1.32 mV, reach 34.6 mV, pending ``trim_reach_ss_cold``
+     - done, one figure open
    * - P21
      - serious
      - The low-Vt latch supply cut the trim step: LSB 2.76 mV at tt, and the trim bench's

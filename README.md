@@ -85,9 +85,9 @@ squares, with the start-up detector of that time, and have not been rerun since.
 | target | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | `make r4` | latch dips on +1, +1, +0.2 mV decisions from a set latch (extracted comparator) | 0 | 0 | 0 |
-| `make trim-corners` | offset after trim, worst of 10 samples (limit 3 mV), extracted comparator | | 1.96 mV | 1.32 mV |
-| `make trim-corners` | trim reach, least of 10 samples (limit 40 mV, held at tt), extracted comparator | | 52.7 mV | **35.4 mV** |
-| `make trim-corners` | untrimmed offset of comparator A, sigma of 10 samples, extracted comparator | | 9.05 mV | 7.71 mV |
+| `make trim-corners` | offset after trim, worst of 10 samples (limit 3 mV), present extracted comparator, pads at 1.4 V common mode at ss_cold and 1.6 V at ff_hot (commit e7f115b) | | 1.32 mV | 1.33 mV |
+| `make trim-corners` | trim reach, least of 10 samples (limit 40 mV, held at tt), same run | | **34.6 mV** | **34.9 mV** |
+| `make trim-corners` | untrimmed offset of comparator A, sigma of 10 samples, same run | | 7.67 mV | 7.28 mV |
 | `make trim-macro` | code found through the macro's pins, nominal, A and B | 16 and 16 (extracted) | | 16 and 16 |
 | `make trim-macro` | trim reach through the macro's pins, nominal | 40.5 mV (extracted) | | 40.8 mV |
 | `make test-exit` | peak switch current at test-mode exit, 5 exit points (under 20 mA); ss_cold and ff_hot on the extracted comparator | 14.4 mA | 8.84 mA | 19.93 mA |
@@ -113,6 +113,8 @@ block bench at tt.
 | comparator input-referred noise, an estimate (.noise of the frozen preamp plus the latch's kT/C), extracted | cmp_noise | 0.589 mV | 0.464 mV | **0.755 mV** | at most 0.7 mV rms |
 | switch turn-off after the decision | adiode_turnoff | 0.78 ns | 1.39 ns | 0.80 ns | at most 30 ns at ss_cold |
 | latch dips on +1, +1, +0.2 mV decisions | adiode_r4 | 0 | 0 | 0 | none |
+| latch behind the extracted comparator at its lowest working rail: q dips and rises, loser peak over half the rail | adiode_loser --at vrail | 0 and 0, 1.12 (0.74 V) | 0 and 0, 0.90 (0.91 V) | 0 and 0, 1.37 (0.55 V) | none |
+| latch against a stand-in loser of up to 0.75 (ss_cold) or 0.8 (ff_hot) of the rail, q dips and rises | adiode_loser_pulse | | 0 and 0 | 0 and 0 | none |
 | test mux on-resistance, worst over the input range | tmux | 274 ohm | 1393 ohm | 247 ohm | at most 2 kOhm |
 | test mux off leakage, inputs at 0 V and the rail | tmux | 0.37 nA | 0.002 nA | 91.4 nA | at most 100 nA at ff_hot |
 | start-up detector V_on / V_off, 0.2 V/ms ramp | por | 1.000 / 0.889 V | 1.069 / 0.964 V | 0.871 / 0.743 V | V_on at most 1.072 V at ss_cold, V_off at least the comparator's rail plus 0.05 V (met at nominal; 2 of 8 mismatch samples at ss_cold meet both) |
@@ -217,8 +219,10 @@ calls):
   raw `test_en` opens both switches without waiting for a clock edge.
 - `rst_n` is held low for the first clock cycles after the microcontroller starts, so that
   `active` rises only over fresh comparator decisions.
-- In test mode `inp` and `inn` must stay within the rail, because an input above it turns an
-  off mux switch on. At ff_hot on a 1.8 V rail that switch passes 100 nA, the leakage budget,
+- In test mode `inp`, `inn` and the pads must stay within the rail, because an input above it
+  turns an off mux switch on. The trim holds the pads at 1.6 V common mode on a rail of 1.7 V or
+  more, and 0.1 V under a lower rail (1.4 V on a 1.5 V rail); the widest search step, 60 mV on
+  each pad, then stays 40 mV inside the rail. At ff_hot on a 1.8 V rail that switch passes 100 nA, the leakage budget,
   3 mV above the rail and 1 uA at 96 mV (165 and 247 mV at tt, 309 and 383 mV at ss_cold on a
   1.5 V rail). An input at 2.0 V draws 8.1 uA at ff_hot, 0.28 uA at tt and 15.9 uA at ss_cold
   (`tmux` bench, schematic).
@@ -226,13 +230,15 @@ calls):
   levels from a rail of 1.0 V. The detector enables the comparators near 1.1 V at ss_cold,
   while a microcontroller may need 1.5 V to start, and the passive rail alone never gets
   there. That source's own current counts in the 20 uA allowed while `active` is low. The
-  whole-macro benches drive every pin through a kit buffer supplied from `vout` and hold the
-  pins low until `vout` passes 1.0 V.
+  whole-macro benches drive every pin, `test_en` and `test_sel` included, through a kit buffer
+  supplied from `vout`, and hold the pins low until `vout` passes 1.0 V. The test-mode benches
+  set the test pins' levels.
 
 ## Trim
 
 `spirec/trim.py` is the production trim procedure. With `test_en` high, the tester holds
-`pad_p` and `pad_n` at 1.6 V common mode with a differential of half an LSB and runs a 5-step
+`pad_p` and `pad_n` at 1.6 V common mode (0.1 V under the rail when the rail is below 1.7 V)
+with a differential of half an LSB and runs a 5-step
 binary search over the code, MSB first. At each step it reads the comparator six times, and
 six equal reads decide the bit; a split opening is read on, one read a clock cycle, until one
 side leads by 12 reads or holds 65 of 128 (a tie clears the bit). Noise flips single reads only

@@ -148,6 +148,26 @@ the search's half-LSB set for tt, comparator B stopped at code 17 at -2.549 mV, 
 trips at +1.670 mV. That is within the 3 mV row with 0.45 mV to spare (schematic comparator). On the extracted
 comparator the worst of 10 samples at ss_cold is 1.96 mV, with the half LSB of 1.44 mV.
 
+**The test-mode benches bypassed the pin harness (test_exit, trim_macro).** The harness drove
+`test_en` and `test_sel` low through its own buffers. The test-mode decks therefore put the
+macro's test pins on tester nets of their own, driven through 1 kOhm and not held low below a
+1.0 V rail. Fix: the harness buffers `test_en_level` and `test_sel_level` as it does
+`rst_n_level`, and every deck drives them. Runs of `eff` (tt, phase 0), `idle` and `startup` at
+tt gave the same figures as the commit before, to the last printed digit (97.5529 %, 0.927307,
+0.427449 %, 4 pulses; 11.0391 uW; 0.220085 cycles). A run of `test_exit` at tt was stopped
+unfinished after 31 CPU-minutes on a fully loaded machine, and `trim_macro` was not run after
+the change.
+
+**The trim pads sat above the rail at ss_cold (trim, ss_cold).** The trim bench held the pads
+at 1.6 V on the 1.5 V rail. Fix: the tester sets the pads to the lower of 1.6 V and 0.1 V under
+the rail, in the trim bench and through the macro. We chose 0.1 V because the comparator works
+at the rail in operation, so the trim should stay as near it as the pads allow, and the widest
+search step puts each pad 60 mV off the common mode, which leaves 40 mV to the rail. tt and
+ff_hot keep 1.6 V. On the extracted comparator the trim step falls with the common mode at
+ss_cold: over 10 samples the least reach from mid-code is 28.8 mV at 1.3 V and 34.6 mV at
+1.4 V (`make trim-corners`), while `cmp_lsb` at the rail's 1.5 V gives 43.0 mV from code 16.
+We did not find what sets that fall. The trimmed offset is 1.32 mV at worst.
+
 ## Comparator and trim bank
 
 **LSB of 5.3 mV (cmp_lsb, tt).** The clocked NMOS (4/0.5) added to the trim step per code. Fix: 10/0.15
@@ -252,6 +272,33 @@ and a split opening reads on until one side leads by 12 or holds 65 of 128. The 
 at 2 MHz (78.5 us at most). A noiseless part takes 30 reads against 25 before, so the trim bench
 gains 10 cycles a sample. A unanimous opening lets a wrong close call through now and then, and
 a longer opening buys little (99.1 to 99.5% over two seeds with openings of 6 to 8 reads).
+
+**The losing output at the lowest rails (adiode_loser, adiode_loser_pulse).** At the
+comparator's lowest working rails the losing output rises past half the rail before the latch
+resolves. We put the active diode, with its driver on, behind the extracted comparator, set and
+cleared the latch with 800 mV decisions and followed each with decisions of 1, 1 and 0.2 mV.
+The loser reached 0.90, 1.12 and 1.37 times half the rail at ss_cold (0.91 V), tt (0.74 V) and
+ff_hot (0.55 V). q never dipped or rose, and the gate moved by under 1 nV. With stand-in
+outputs whose loser peaks at up to 0.75 of the rail at ss_cold and 0.8 at ff_hot, q did not
+move either. Both outputs rise together, so the valid gates' inverters (0.35 of the rail) block
+the write before the loser reaches the 0.75 gates. `cmp_delay` still counts 2 errors at ff_hot
+0.55 V with its own threshold of half the rail. No fix is needed.
+
+**A trip point depends on the decision before it (trim_history, tt).** The tester changes the
+pads at its strobe, 50 ns into the precharge. During precharge the feet are off and the input
+pair's sources float; they charge up through the input devices and nothing pulls them down, so
+the first 50 ns with the old pads leave a residue. Before the next edge `sa - sb` was +21.7 mV
+after a +120 mV decision and -20.2 mV after -120 mV, and the next trip point moved by about 0.5%
+of the previous differential (1.17 mV between +-120 mV, 0.07 mV between +-7.5 mV). Pads through
+1 Ohm, 5 fF loads in place of the latch and 300 Ohm in place of the mux changed little (0.98,
+1.17 and 1.20 mV). In `trim.trip_point` the first step at the centre follows the +120 mV end
+read, so a trip point up to 0.6 mV below the centre read as lying above it. That was B's
+0.029 mV in the earlier runs. Fix: one decision at the centre is discarded after the ends of a
+full bracket are read (one cycle a full-bracket trip point). In `trim_history` that cut the
+error of a full-bracket search whose first step lay 0.3 mV above the trip point from 0.33 to
+0.02 mV. Changing the pads 240 ns after the edge also worked (0.007 mV), but suits only a bench
+that reads q, not a tester that reads `cmp_out` after the falling edge. The near bracket keeps
+no discarded read, since its ends leave 0.07 mV.
 
 ## Switches and test mux
 
