@@ -30,7 +30,9 @@ specification and the locked limits.
      - The tester holds the pads at a half-LSB differential during the search, so the search
        rounds to the nearest code (residual at most LSB/2).
      - ``tests/test_trim.py`` (model comparator 0.9 LSB either side of four code edges;
-       truncation shown without the half LSB); ``trim`` prints the trip points at c-1, c, c+1;
+       truncation shown without the half LSB); ``make trim-macro`` prints the trip points at c-1, c,
+       c+1 (the sign-off ``trim`` bench measures c alone, to stay inside its CI time; its last run
+       with c-1 and c+1 is in the design notes);
        row offset_trimmed
      - done
    * - R2

@@ -196,11 +196,18 @@ def trip_point_near(tester, comparator, code, expected, common_mode=TRIM_CM_V):
         return trip_point(tester, comparator, code, common_mode=common_mode)
 
 
-def characterise(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V):
-    """Search, then trip points at mid-code, the found code, its neighbours and both ends."""
+def characterise(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, neighbours=False):
+    """Search, then trip points at mid-code, the found code and both ends.
+
+    With neighbours=True the codes either side of the found one are measured too, which shows
+    on a circuit that the search rounded to the nearer code. The sign-off trim bench leaves
+    them out to stay inside its share of the CI time.
+    """
     found = search(tester, comparator, lsb, common_mode)
-    codes = sorted({0, MAX_CODE, found} |
-                   {c for c in (found - 1, found + 1) if 0 <= c <= MAX_CODE})
+    codes = {0, MAX_CODE, found}
+    if neighbours:
+        codes |= {c for c in (found - 1, found + 1) if 0 <= c <= MAX_CODE}
+    codes = sorted(codes)
     middle = trip_point(tester, comparator, MID_CODE, common_mode=common_mode)
     trips = {MID_CODE: middle}
     for code in codes:

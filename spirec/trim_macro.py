@@ -159,7 +159,7 @@ def main():
         results = {}
         for comparator in ("a", "b"):
             results[comparator] = trim.characterise(tester, comparator,
-                                                    common_mode=common_mode)
+                                                    common_mode=common_mode, neighbours=True)
     except (SpiceError, trim.TrimError, KeyError, OSError) as error:
         print(f"trim through the macro failed: {error}", file=sys.stderr)
         return 1

@@ -78,9 +78,19 @@ def test_characterise_known_trip_points():
     tester = ModelTester(12.3e-3)
     code, trips = trim.characterise(tester, "a")
     assert code == 12
+    assert sorted(trips) == [0, 12, 16, 31]
+    for each, trip in trips.items():
+        assert trip == pytest.approx(tester.trip(each), abs=0.06e-3)
+
+
+def test_characterise_with_the_neighbours():
+    tester = ModelTester(12.3e-3)
+    code, trips = trim.characterise(tester, "a", neighbours=True)
+    assert code == 12
     assert sorted(trips) == [0, 11, 12, 13, 16, 31]
     for each, trip in trips.items():
         assert trip == pytest.approx(tester.trip(each), abs=0.06e-3)
+    assert abs(trips[12]) < min(abs(trips[11]), abs(trips[13]))
 
 
 def test_near_bracket_saves_reads():
@@ -88,7 +98,7 @@ def test_near_bracket_saves_reads():
     trim.characterise(near, "a")
     full = ModelTester(12.3e-3)
     trim.search(full, "a")
-    for code in (0, 11, 12, 13, 16, 31):
+    for code in (0, 12, 16, 31):
         trim.trip_point(full, "a", code)
     assert near.reads < full.reads - 12
 

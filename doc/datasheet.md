@@ -92,7 +92,18 @@ to zero offset. In operation each comparator is programmed with its operating co
 trimmed code plus one, which puts its threshold one LSB (plus or minus half an LSB) on the early
 turn-off side. A part trimmed at code 31 has no operating code above it and is rejected.
 
-TRIM_TABLE
+| trim figure | value | source |
+|---|---|---|
+| LSB at 1.6 V common mode, tt / ss_cold / ff_hot | 2.849 / 2.878 / 2.413 mV | extracted core, `cmp_lsb` |
+| reach from mid-code, tt / ss_cold / ff_hot | 42.6 / 43.0 / 36.1 mV | extracted core, `cmp_lsb` |
+| macros with both comparators within 1.5 mV after trim, tt | 99.13 % (sigma 10 mV), 99.23 % (sigma 7.45 mV) | model, 10 000 macros, `model` bench and `spirec.trim_yield` |
+| reads per comparator trim, mean, tt | 45.6 | model, same run |
+| trim time per comparator at 2 MHz, mean / longest, tt | 25.3 / 78.5 us | model, same run |
+| reads of a noiseless part | 30 (35 clock cycles with the discarded first decision after each code change) | `tests/test_trim.py` |
+
+The model draws the untrimmed offset from a normal distribution with the architecture's 10 mV
+budget (the trim bench's 40 transistor samples at tt gave 7.45 mV), steps the trip point by the
+extracted LSB per code, and adds the noise estimate (0.589 mV rms at tt) to every read.
 
 ## Curves
 

@@ -300,6 +300,15 @@ error of a full-bracket search whose first step lay 0.3 mV above the trip point 
 that reads q, not a tester that reads `cmp_out` after the falling edge. The near bracket keeps
 no discarded read, since its ends leave 0.07 mV.
 
+**The trim bench's neighbour trip points cost a fifth of its time (trim, CI).** The clean-clone
+CI run of commit e77efa0 took 206.5 CPU-minutes against 200, and the trim bench was 77 of them.
+Its trip points at the found code plus and minus one (44 of about 210 clock cycles a sample)
+feed no row: they showed that the search rounded to the nearer code, and in that run it did on
+79 of the 80 comparators, the 80th (sample 30, A) lying 1.458 mV off at its code against
+1.449 mV at the next, a tie within the bisection's 59 uV. Fix: the sign-off bench measures the
+found code, mid-code and both ends only, and `make trim-macro` still measures the neighbours
+(`characterise(..., neighbours=True)`).
+
 ## Switches and test mux
 
 **Dead band in the test mux (tmux, ss_cold).** Standard-Vt transmission gates at 1.5 V and ss_cold gave
