@@ -31,34 +31,52 @@ comparator core, or the extracted core alone.
 
 ## Results
 
-These figures come from the sign-off run of `.ci/run` on a clean clone of commit e725d03 (the run on 7d2c966 gave the same); the
-circuits and benches of the rows have not changed since. The limits are the specification's. "Schematic and extracted core" means the whole
-macro on the schematic with the comparators' extracted netlist in place of their schematic.
-The control logic runs at gate level (Icarus inside ngspice, with kit cells on transistors on
-each side of every bridge) in `eff`, and as the kit cells' transistors in every other bench.
+These figures come from the sign-off run of `.ci/run` on a clean clone of commit 11268e1 (empty
+HOME, machine otherwise idle). The limits are the specification's, except the rows marked "own
+row", which are the project's. "Schematic and extracted core" means the whole macro on the
+schematic with the comparators' extracted netlist in place of their schematic. The control logic
+runs at gate level (Icarus inside ngspice, with kit cells on transistors on each side of every
+bridge) in `eff`, and as the kit cells' transistors in every other bench. The logic rows have no
+process corner and run once.
 
 | figure | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| power conversion efficiency, worst of four clock phases | at least 75 % | 97.54 % | 97.47 % | 95.81 % | schematic and extracted core |
-| voltage conversion efficiency, worst phase | at least 0.88 | 0.927 | 0.936 | 0.920 | schematic and extracted core |
-| reverse charge per input cycle, worst cycle and phase | at most 4 % | 0.43 % | 0.79 % | 0.39 % | schematic and extracted core |
+| power conversion efficiency, worst of four clock phases | at least 75 % | 97.61 % | 97.52 % | 95.89 % | schematic and extracted core |
+| voltage conversion efficiency, worst phase | at least 0.88 | 0.928 | 0.936 | 0.921 | schematic and extracted core |
+| reverse charge per input cycle, worst cycle and phase | at most 4 % | 0.48 % | 0.85 % | 0.43 % | schematic and extracted core |
 | switch pulses over two input cycles, every phase | exactly 4 | 4 | 4 | 4 | schematic and extracted core |
 | offset after trim, worse comparator, worst of 40 mismatch samples | at most 3 mV | 1.49 mV | not set | not set | test path, extracted core |
-| trim reach from mid-code, least direction and sample | at least 40 mV | 40.8 mV | not set | not set | test path, extracted core |
-| untrimmed offset, comparator A, sigma of 40 samples | reported | 7.45 mV | not set | not set | test path, extracted core |
-| wrong decisions in the step sequence | 0 | 0 | 0 | 0 | extracted core (`spirec_cmp` configuration) and its copy in the macro's configuration |
+| trim reach from mid-code, least direction and sample | at least 40 mV | 40.7 mV | not set | not set | test path, extracted core |
+| untrimmed offset, comparator A, sigma of 40 samples | reported | 7.46 mV | not set | not set | test path, extracted core |
+| wrong decisions in the step sequence | 0 | 0 | 0 | 0 | extracted core |
 | input cycles from an empty 10 nF store to `active` | at most 3 | 0.22 | 0.27 | 0.18 | schematic and extracted core |
 | idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.0 uW | not set | not set | schematic and extracted core |
+| model PCE less transistors' PCE at phase 0, magnitude | at most 3 pp | 0.074 pp | 0.115 pp | 0.119 pp | model against schematic and extracted core |
+| model: macros trimmed within 1.5 mV, sigma 10 mV (stretch) | at least 99 % | 99.13 % | not set | not set | model |
+| model: PCE, worst of 20 clock phases (own row) | at least 75 % | 97.68 % | 97.65 % | 96.00 % | model |
+| model: VCE, worst of 20 clock phases (own row) | at least 0.88 | 0.927 | 0.936 | 0.921 | model |
+| model: reverse charge, worst of 20 clock phases (own row) | at most 4 % | 0.89 % | 1.14 % | 1.03 % | model |
+| model: phases with other than 4 pulses (own row) | 0 | 0 | 0 | 0 | model |
+| logic: failures against its model, RTL and gate netlist | 0 | 0 | one run | one run | logic, Icarus |
+| logic: outputs unknown after reset | 0 | 0 | one run | one run | logic, Icarus |
+| logic: worst setup slack, ss 1.28 V, -40 C, 5% derate | at least 0 ns | 87.99 ns | one run | one run | logic, OpenROAD flow |
+| logic: worst hold slack, ss 1.28 V, -40 C, 5% derate | at least 0 ns | 1.468 ns | one run | one run | logic, OpenROAD flow |
+| logic: worst setup slack, ff 1.95 V, -40 C, 5% derate | at least 0 ns | 98.72 ns | one run | one run | logic, OpenROAD flow |
+| logic: worst hold slack, ff 1.95 V, -40 C, 5% derate | at least 0 ns | 0.206 ns | one run | one run | logic, OpenROAD flow |
+| logic: route DRC and antenna violations | 0 | 0 | one run | one run | logic, OpenROAD flow |
 
 The table is left in `build/signoff/spirec/spec/table.md`. `signoff run signoff/spirec.toml`
-ends `SIGNOFF OPEN`, because the rows of the model, the logic bench and the flow are not built
-yet and stand on the pending list. `signoff run signoff/spirec_cmp.toml` ends `SIGNOFF PASS`:
-the drawn comparator core has no DRC error (the kit's KLayout deck and Magic's full rules), LVS
-matches (142 devices, 12 ports), its area is 5388 um2 (78.8 x 68.3 um), and the planted layout
-fault (a trim unit on the wrong code bit) is caught by LVS. In that configuration the decision
-bench's test mux and active diode are read as schematic fixtures around the drawn comparator.
-The idle figure includes the microcontroller's pin buffers, which the bench supplies from the
-rail.
+ends `SIGNOFF PASS`: every row of the specification is built and met in this run, and the three
+planted faults (the trim bus reversed, the model's switch width, the logic's count clear) are
+caught. The project's own items that stay open (below the specification's rows: block budgets,
+crossings, make targets) are on `signoff/pending`, which CI prints. `signoff run
+signoff/spirec_cmp.toml` ends `SIGNOFF PASS`: the drawn comparator core has no DRC error (the
+kit's KLayout deck and Magic's full rules), LVS matches (142 devices, 12 ports), its area is
+5388 um2 (78.8 x 68.3 um), and the planted layout fault (a trim unit on the wrong code bit) is
+caught by LVS. In that configuration the decision bench's test mux and active diode are read as
+schematic fixtures around the drawn comparator. The idle figure includes the microcontroller's
+pin buffers, which the bench supplies from the rail. The datasheet (`doc/datasheet.md`) gives
+the same figures with their conditions.
 
 The efficiency figures depend on the step control, so two cross-checks were run at phase 0. A
 run at ss_cold with `reltol=1e-4` on top of the bench's `trtol=1` gave PCE 97.528 %, VCE
@@ -271,7 +289,20 @@ and the turn-off by 0.003 ns, and left the LSB unchanged, at about a fifteenth o
 The block benches themselves run as before. The switch figures are interpolated in the rail, as
 conductances, and the open switch's leakage as an exponential in the voltage across it.
 
-MODEL_PARAMETERS
+The parameters below are those that the `model` bench printed in the clean-clone CI run of
+commit 11268e1 (the comparator extracted, the rest schematic, the NVC clamp with six copies).
+
+| parameter | block bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| R_p at the corner's rail | switch_ron | 3.37 ohm | 4.94 ohm | 3.11 ohm |
+| R_n at the corner's rail | switch_ron | 0.88 ohm | 1.00 ohm | 1.01 ohm |
+| open switch leakage, terminal at 0 V | switch_ron | 0.107 uA | 0.03 nA | 28.3 uA |
+| trip point at the operating code 17, 1.6 V common mode | cmp_lsb | 1.930 mV | 2.150 mV | 1.732 mV |
+| LSB, (trip at 17 less trip at 15) / 2 | cmp_lsb | 2.849 mV | 2.889 mV | 2.421 mV |
+| decision delay at 1 / 800 mV | cmp_delay | 1.90 / 1.20 ns | 2.94 / 1.77 ns | 1.70 / 1.08 ns |
+| latch and driver, closing / opening | adiode_turnoff | 0.90 / 0.78 ns | 1.60 / 1.38 ns | 0.92 / 0.80 ns |
+| rail current of both comparators, clocks and latches | cmp_delay, switch_ron | 5.06 uA | 4.38 uA | 6.51 uA |
+| input-referred noise (estimate from .noise) | cmp_noise | 0.589 mV | 0.464 mV | 0.755 mV |
 
 The `model` bench also runs its own `eff` at phase 0 on transistors, because benches share no
 results, and the trim yield of `spirec/trim_yield.py` over 10 000 macro samples with the LSB
@@ -281,7 +312,18 @@ model's comparators are noiseless in the comparison with the transistors, becaus
 devices are silent in transient; with the noise estimate drawn (seed 1) the model's figures at
 phase 0 moved by under 0.001 pp.
 
-MODEL_AGREEMENT
+| figure, phase 0, same CI run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PCE, model / transistors | 97.695 / 97.621 % | 97.638 / 97.523 % | 96.018 / 95.899 % |
+| model less transistors (row model_agreement, at most 3 pp) | +0.074 pp | +0.115 pp | +0.119 pp |
+| VCE, model / transistors | 0.92756 / 0.92787 | 0.93591 / 0.93617 | 0.92095 / 0.92115 |
+| reverse charge, model / transistors | 0.437 / 0.483 % | 0.790 / 0.850 % | 0.491 / 0.426 % |
+| switch pulses, model / transistors | 4 / 4 | 4 / 4 | 4 / 4 |
+| trim yield within 1.5 mV, sigma 10 mV (model; stretch row at tt, at least 99 %) | 99.13 % | 99.17 % | 99.06 % |
+| mean reads and time of one comparator's trim at 2 MHz (model) | 45.6, 25.3 us | 42.1, 23.5 us | 53.8, 29.4 us |
+
+"Transistors" is the whole macro with the extracted comparator core and the logic at gate
+level, as in `eff`.
 
 The `model_phases` bench runs the same block benches into the model at 20 clock phases, with
 the noise estimate drawn, and holds the specification's efficiency limits to the worst phase
@@ -290,7 +332,12 @@ planted fault (the active diode's switch written `w=16` for `w=160`) reruns it a
 cheaply; that fault drops the model's worst VCE to 0.871 at tt and 0.853 at ff_hot (0.897 at
 ss_cold), under the 0.88 limit.
 
-MODEL_PHASES
+| model, worst of 20 phases, noise estimate drawn, same CI run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PCE (at least 75 %) | 97.68 % | 97.65 % | 96.00 % |
+| VCE (at least 0.88) | 0.9273 | 0.9359 | 0.9206 |
+| reverse charge (at most 4 %) | 0.89 % | 1.14 % | 1.03 % |
+| phases with other than 4 switch pulses | 0 | 0 | 0 |
 
 ### Sweeps
 
@@ -389,15 +436,23 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 | the same on commit 2f80fde (low-Vt latch supply), with a long make target and block benches sharing the machine (25.2 minutes) | 164.0 min (9765 s user, 75 s system), over | at most 160 CPU-minutes |
 | the same on commit 7d2c966 (trip points in a near bracket), machine otherwise idle (22.3 minutes) | 154.1 min (9185 s user, 62 s system) | at most 160 CPU-minutes |
 | the same on commit e725d03 (a garbled trim read no longer falls back), machine otherwise idle (22.6 minutes) | 159.3 min (9486 s user, 71 s system) | at most 160 CPU-minutes |
+| the same on commit e77efa0 (model, logic bench, flow and their faults added; trim bench still with the neighbour codes), machine otherwise idle (29.4 minutes) | 206.5 min (12285 s user, 107 s system), over | at most 200 CPU-minutes |
+| the same on commit 11268e1 (the trim bench without the neighbour codes), machine otherwise idle (28.0 minutes) | 196.9 min (11716 s user, 100 s system) | at most 200 CPU-minutes |
 | one `eff` run, tt, phase 0, extracted core, on an idle core | 4.4 min | at most 6 |
 | one `eff` run with the logic on transistors (`make eff-transistor`), extracted comparator | 12.9 min at tt, 43.5 min at ss_cold, 12.2 min at ff_hot | outside CI |
 | one `startup` run, tt, extracted core | 2.9 min | at most 5 |
 | one `trim` sample, tt, extracted core (two samples in 2.9 min, near bracket) | 1.47 min | 1.0 |
 | one `idle` run, tt, extracted core | 1.6 min | `decide` and `idle` 8 in all |
+| one `model` run (its own `eff` at phase 0, the block decks in their short mode, the noise estimate, the trim yield), inside the CI run of 11268e1 with 8 runs in parallel | about 7.8, 7.4 and 7.6 min at tt, ss_cold and ff_hot (wall time of each run, eight at once on eight cores) | at most 8 a corner |
+| one `model_phases` run | 0.4 min a corner (about 25 s) | with the model's fault, at most 4 |
+| one `logic` run (RTL and gate netlist) | 0.26 min (15.3 s user) | logic bench and flow 10 |
+| one `flow` run | 2.06 min (108.6 s user, 15.1 s system) | logic bench and flow 10 |
+| the logic fault (`make ctrl` and the logic bench on a patched copy) | 0.24 min | 2 |
 
-The trim sample is over its share, and the total holds with little margin: two runs of the same
-work on an otherwise idle machine took 154.1 and 159.3 CPU-minutes, and one with other jobs
-sharing the machine took 164.0. The efficiency bench keeps
+The total holds with little margin (3.1 CPU-minutes). Runs of the same work vary by about 5
+CPU-minutes, and every run takes more CPU time when runs share the machine: inside the CI run a
+plain `eff` took 6.6 to 14.9 minutes of wall time with eight runs at once, against 4.4 CPU-minutes
+on an idle core. The trim sample (1.57 minutes on average in that run, 63 in all) is over its share of 1.0. The efficiency bench keeps
 `trtol=1`, because with the default the comparators decide wrongly near the current's zero
 crossing and the switches chatter. The time-step hints (`benches/step_hints.inc`) stay in
 `startup` and `idle`, where the logic runs on transistors, because the kit flops race at a
