@@ -470,4 +470,4 @@ coarse step even with junction areas (see the design notes).
 | signoff/ | sign-off configurations (the macro, and the drawn comparator core), the locked limits and the pending list |
 | flow/ | OpenROAD flow configuration, timing constraints and hooks of the control logic |
 | tests/ | pytest, test cases and the planted faults |
-| doc/ | design notes, the design review and a picture of the drawn core |
+| doc/ | the datasheet, design notes, the design review, the plots (drawn by make targets from `doc/plots/` and `spirec/model_plots.py`) and a picture of the drawn core |

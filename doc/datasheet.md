@@ -49,7 +49,7 @@ capacitors low).
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | input peak, floating sine | 1.7 | 1.8 | 1.9 | V |
-| input frequency (sign-off at 20 kHz; model sweep) | 5 | 20 | 100 | kHz |
+| input frequency (20 kHz on transistors; 5 to 100 kHz in the model only, reverse charge over 4 % above about 30 kHz) | 5 | 20 | 100 | kHz |
 | storage rail | 1.5 | | 1.8 | V |
 | load current from the rail while `active` is high | | | 1 | mA |
 | storage capacitor | | 1 | | uF |
@@ -77,7 +77,40 @@ simulation (see the design review).
 
 ## Results
 
-RESULTS_TABLE
+Typical is tt; min and max are taken over tt, ss_cold and ff_hot (and over the four clock
+phases where the bench has them). Unless a row names another run, each figure comes from the
+sign-off run of `.ci/run` on a clean clone of commit 11268e1.
+
+| parameter | condition | min | typ | max | limit | view, run |
+|---|---|---|---|---|---|---|
+| power conversion efficiency | 20 kHz, 1.6 kOhm, 1 uF from 1.58 V, four clock phases | 95.89 % | 97.61 % | 97.63 % | at least 75 % | schematic and extracted core, `eff` |
+| voltage conversion efficiency (mean rail over peak) | same | 0.921 | 0.928 | 0.937 | at least 0.88 | schematic and extracted core, `eff` |
+| reverse charge per input cycle | same | 0.02 % | 0.48 % (worst phase) | 0.85 % | at most 4 % | schematic and extracted core, `eff` |
+| switch pulses over two input cycles | same | 4 | 4 | 4 | exactly 4 | schematic and extracted core, `eff` |
+| cycles from an empty 10 nF store to `active` | unloaded, clock running | 0.18 | 0.22 | 0.27 | at most 3 | schematic and extracted core, `startup` |
+| idle power | input idle, 1.8 V rail, clock running | | 11.0 uW | | at most 20 uW at tt | schematic and extracted core, `idle` |
+| offset after trim | 40 mismatch samples at tt, worse comparator | 0.03 mV | | 1.49 mV | at most 3 mV | test path with extracted core, `trim` |
+| trim reach from mid-code | 40 samples at tt, least direction | 40.7 mV | | 41.5 mV | at least 40 mV | test path with extracted core, `trim` |
+| untrimmed offset, sigma | 40 samples at tt, comparator A | | 7.46 mV | | reported | test path with extracted core, `trim` |
+| wrong decisions, +-800 mV and +-1 mV steps | 1.6 V common mode, code found at tt | 0 | 0 | 0 | 0 | extracted core, `decide` |
+| comparator decision delay, 1 mV / 800 mV | 1.6 V common mode | 1.70 / 1.08 ns | 1.90 / 1.20 ns | 2.94 / 1.77 ns | at most 10 / 3 ns (budget) | extracted core, `cmp_delay` in the `model` bench |
+| comparator input-referred noise (estimate) | .noise of the frozen preamp plus latch kT/C | 0.464 mV | 0.589 mV | **0.755 mV** | at most 0.7 mV (budget) | extracted core, `cmp_noise` in the `model` bench |
+| comparator energy, idle / balanced decision | 1.8 V (1.5 V at ss_cold) | 1.53 / 2.83 pJ | **2.10 / 3.81 pJ** | **2.12 / 3.81 pJ** | at most 2.0 / 3.5 pJ (budget) | extracted core, `cmp_delay` block bench (README) |
+| PMOS switch on-resistance | 1 mA | 3.11 ohm | 3.37 ohm | 4.94 ohm | 3 to 6 ohm (budget) | schematic, `switch_ron` in the `model` bench |
+| NMOS clamp on-resistance | 1 mA | 0.88 ohm | 0.88 ohm | 1.01 ohm | at most 1.5 ohm (budget) | schematic, `switch_ron` in the `model` bench |
+| start-up detector V_on / V_off | 0.2 V/ms ramp | 0.871 / 0.743 V | 1.000 / 0.889 V | 1.069 / 0.964 V | | schematic, `por` block bench (README) |
+| model PCE less transistors' PCE | phase 0 | 0.074 pp | 0.074 pp | 0.119 pp | at most 3 pp | model against schematic and extracted core, `model` |
+| model PCE, worst of 20 clock phases | as `eff` | 96.00 % | 97.68 % | 97.68 % | at least 75 % (own row) | model, `model_phases` |
+| model reverse charge, worst of 20 clock phases | as `eff` | 0.89 % | 0.89 % | 1.14 % | at most 4 % (own row) | model, `model_phases` |
+| macros trimmed within 1.5 mV | tt, sigma 10 mV, 10 000 macros | | 99.13 % | | at least 99 % (stretch) | model, `model` |
+| control logic failures against its model, unknown outputs after reset | RTL and gate netlist | | 0, 0 | | 0 | logic, Icarus, `logic` |
+| control logic worst setup / hold slack | ss 1.28 V and ff 1.95 V Liberty, -40 C, 5% derate | 0.206 ns (hold, ff) | | 98.72 ns (setup, ff) | at least 0 | logic, OpenROAD flow, `flow` |
+| control logic route violations | after detailed route | | 0 | | 0 | logic, OpenROAD flow, `flow` |
+| comparator core area | drawn with its trim bank | | 5388 um2 (78.8 x 68.3 um) | | | extracted core, `spirec_cmp` configuration |
+
+Figures in bold miss an architecture budget; they are not rows of the specification and are
+listed as open items in the project. The slack at the slow corner is 87.99 ns (setup) and
+1.468 ns (hold).
 
 ## Trim procedure
 
