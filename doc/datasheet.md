@@ -4,7 +4,7 @@ Spirec is a full-wave active rectifier hard macro for an energy harvester on SKY
 1.8 V devices). A floating AC source of 1.7 to 1.9 V peak charges a storage rail of 1.5 to
 1.8 V, and the macro runs from that rail. A cross-coupled NMOS pair clamps the lower input
 terminal to ground, and a PMOS switch connects the higher terminal to the rail. Each PMOS is
-driven by an SR latch that a clocked comparator sets and resets on every edge of a 2 MHz clock,
+driven by an SR latch that a clocked comparator sets and resets on every rising edge of a 2 MHz clock,
 so the switch conducts only while the terminal is above the rail and no bias current flows
 between edges. Each comparator has a 5-bit offset trim that the production test sets through a
 test mux. Until the rail is up, a start-up detector keeps the switches open and the PMOS
@@ -49,7 +49,7 @@ capacitors low).
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | input peak, floating sine | 1.7 | 1.8 | 1.9 | V |
-| input frequency (20 kHz on transistors; 5 to 100 kHz in the model only, reverse charge over 4 % above about 30 kHz) | 5 | 20 | 100 | kHz |
+| input frequency (20 kHz on transistors; the model's sweep over 5 to 100 kHz puts the reverse charge over 4 % above about 30 kHz) | 5 | 20 | 30 | kHz |
 | storage rail | 1.5 | | 1.8 | V |
 | load current from the rail while `active` is high | | | 1 | mA |
 | storage capacitor | | 1 | | uF |
@@ -70,7 +70,7 @@ simulation (see the design review).
 - `clk` runs whenever `rail_ok` and `rst_n` are high and `test_en` is low. A clock that stops
   while a switch conducts leaves its latch set, and reverse current then drains the store
   (about 0.3 to 0.4 V of rail in 15 us). No missing-clock monitor is built.
-- In test mode `inp` and `inn` stay within the rail. An input above it turns an off mux switch
+- In test mode `inp`, `inn` and the pads stay within the rail. An input above it turns an off mux switch
   on (100 nA at 3 mV above a 1.8 V rail at ff_hot).
 - `rst_n` is held low for the first clock cycles after the clock starts, so that `active`
   rises only over fresh comparator decisions.
@@ -116,7 +116,8 @@ listed as open items in the project. The slack at the slow corner is 87.99 ns (s
 
 The trim is done once in production with `spirec/trim.py`, comparator by comparator. The tester
 raises `test_en`, selects the comparator with `test_sel`, and holds `pad_p` and `pad_n` at
-1.6 V common mode with a differential of half an LSB (1.42 mV). It then runs a binary search
+1.6 V common mode (0.1 V under the rail when the rail is below 1.7 V) with a differential of
+half an LSB (1.42 mV). It then runs a binary search
 over the 5-bit code, MSB first. After each code change the first decision is discarded. At each
 step the tester reads `cmp_out` six times; six equal reads decide the bit, and a split opening
 is read on, one read a clock cycle, until one side leads by 12 reads or holds 65 of 128 (a
