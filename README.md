@@ -98,7 +98,8 @@ for VCE) that the gate-level bench must hold.
 Make targets outside CI, each run once. Unless a row says otherwise they ran on the schematic
 comparator before it was drawn, and the first-cut start-up detector for the brown-out. The rows
 on the extracted comparator ran before its latch supply became low-Vt and its fixed load 9.45 um
-squares, with the start-up detector of that time, and have not been rerun since.
+squares, with the start-up detector of that time, and have not been rerun since, except the
+`make trim-corners` rows, which ran on the present comparator.
 
 | target | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -111,7 +112,7 @@ squares, with the start-up detector of that time, and have not been rerun since.
 | `make test-exit` | peak switch current at test-mode exit, 5 exit points (under 20 mA); ss_cold and ff_hot on the extracted comparator | 14.4 mA | 8.84 mA | 19.93 mA |
 | `make test-exit` | switch closures on a stale latch | 0 | 0 | 0 |
 | `make clock-stop` | gate A below the rail 2 us after a stopped clock, low and high | | 1.59 V (fails) | 1.66 V (fails) |
-| `make brownout` | `active` back within 3 cycles of the restore, load gated | | no (fails) | |
+| `make brownout` | `active` back within 3 cycles of the restore, load gated (first-cut detector; a run on the present detector was stopped unfinished after 2 h 49 min) | | no (fails) | |
 | `make brownout-ungated` | the same, load not gated (listed miss) | | no (fails) | |
 
 Block benches, outside CI. Each figure comes from `signoff sim benches/blocks.toml BENCH
