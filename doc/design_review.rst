@@ -47,7 +47,7 @@ specification and the locked limits.
        ff_hot), 3.85 to 4.11% at 6 mV late, 4 switch pulses throughout; ``make
        eff-worst-phase`` on transistors at the codes 16 and 18: at most 1.14% (code 16,
        ss_cold), 4 pulses in every run
-     - done
+     - partly done: the reverse-charge distribution over the yield samples is not built (Q3)
    * - R3
      - serious
      - At the rail's common mode the preamp gain into the latch is about 1, so a minimum latch
@@ -82,7 +82,7 @@ specification and the locked limits.
        0.52 and 0.55% reverse charge, 4 pulses. The model's reverse charge at its worst phase
        is 2 to 3 times the transistors' at the operating code (design notes, pending
        ``model_common_mode``)
-     - done
+     - partly done: the model's trip point ignores the common mode (Q3)
    * - R6
      - serious
      - A trim bench that restarts per step costs 4 to 6 CPU-minutes a sample and overruns CI on
@@ -536,4 +536,106 @@ arrangement only.
        copy: VCE at the worst phase 0.871 at tt and 0.853 at ff_hot against 0.88 (caught),
        0.897 at ss_cold; the unpatched design gives 0.927, 0.936 and 0.920; the sign-off
        run's fault check (README)
+     - done
+
+Review of the model, logic and trim changes
+-------------------------------------------
+
+The changes of the model and logic stage (every trim step voting, the trim common mode on a low
+rail, the trim bench's discarded centre read and dropped neighbour codes, six NVC clamp
+copies, the model and its own rows and fault, the logic bench, the flow and its fault, the CI
+time) were read once by one reader who had no part in them. The reader read the plan, its
+review and the specification in full, the diffs of the trim, bench, clamp, review, pending and
+configuration files, and the trim-yield, logic-bench and flow code in full; the model's phase,
+sweep and plot code, the logic's reference model and most tests were not read. No simulation
+was run for this reading; two small calculations were (a Monte Carlo of the search on a bank
+with unit mismatch, and a standard error).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - Q1
+     - serious
+     - The trim-yield model steps every code by exactly one LSB, with no bank mismatch. The
+       1 x 1 um MIM units have about 2.8% sigma each in the kit, so the middle step has a sigma
+       of about 16% of an LSB, and a step 2.6% wide of 2.849 mV already leaves a residual past
+       1.5 mV. The reader's noiseless search over 200 000 comparators with that unit mismatch put
+       about 2.4% of macros past 1.5 mV at sigma 10 mV, so the yield with noise is nearer 96.8%
+       than the 99.13% printed.
+     - Not fixed in this stage. Draw each unit of the model comparator with the kit's mismatch,
+       or feed it the 32 trip points of the trim bench's samples, and rerun the yield.
+     - pending ``trim_yield_bank_mismatch``; the ``model`` bench's trim_yield figure
+     - open
+   * - Q2
+     - serious
+     - CI took 196.9 CPU-minutes against 200, a margin of 3.1, while runs of the same work
+       vary by about 5. The trim bench takes 63 CPU-minutes against an allocation of 40; on a
+       noiseless bench every vote ends at its six-read opening, 35 cycles a comparator where
+       three reads a step took 20.
+     - Not taken as proposed: the reader suggested a two-read opening in the sign-off bench
+       alone, but the bench must run the production procedure. Open: a cheaper trim deck or a
+       revised allocation.
+     - README CPU table from each clean-clone ``.ci/run``
+     - open
+   * - Q3
+     - medium
+     - R2 and R5 rest on the model's worst phase and threshold sweep, but the model takes its
+       trip point at 1.6 V common mode, and its reverse charge at its worst phase is 2 to 32
+       times the transistors', so the transistors' own worst phase was never searched. The
+       plan's reverse-charge distribution over the yield samples is not built.
+     - R2 and R5 are marked partly done. The model's trip point should come from ``cmp_lsb`` at
+       the rail's common mode (the plan's S(CM)).
+     - pending ``model_common_mode``; ``make model-sweeps`` and ``make eff-worst-phase``
+     - open
+   * - Q4
+     - minor
+     - With 10 000 samples the yield's standard error is 0.09 points, so 99.13% is 1.4
+       standard errors above 99%. The comment in ``spirec/trim.py`` quoted 99.2% (the 7.45 mV
+       sigma figure) while the row reads 99.13% at 10 mV.
+     - The comment now quotes 99.13% at 10 mV with its standard error.
+     - ``spirec/trim.py``; README and datasheet trim tables
+     - done for the wording; the margin stays
+   * - Q5
+     - minor
+     - Without the neighbour codes the sign-off trim bench no longer checks on transistors that
+       the search rounds to the nearer code (R1); ``make trim-macro`` still does, but its trim
+       step differs from the bench's (pending ``trim_macro_step``). The plan's bench table still
+       lists c plus and minus one.
+     - None in this stage: the CI time has no room for them (Q2). The last CI run with them
+       (commit e77efa0) found the nearer code on 79 of 80 comparators and a tie on the 80th.
+     - design notes; ``make trim-macro``
+     - open
+   * - Q6
+     - minor
+     - The trim comment said the pads stay as near the rail as they may, but on a 1.8 V rail
+       they stay at 1.6 V. The datasheet did not say at which rail production trims. At
+       ss_cold the fixed half-LSB of 1.42 mV is about 0.62 of the local LSB at 1.4 V common
+       mode, and the plan's S(CM) likely explains the reach's fall there.
+     - The comment now says 1.6 V is kept on rails of 1.7 V and above so that the offset rows
+       hold at the specification's common mode; the datasheet states the production trim rail;
+       the pending row names S(CM) as the likely cause.
+     - ``tests/test_trim.py`` common-mode cases; ``make trim-corners``; pending
+       ``trim_reach_ss_cold``
+     - done for the wording; the reach stays open
+   * - Q7
+     - minor
+     - The model sweeps and their plots ran before the clamp went to six copies (R_n 1.05 ohm at
+       tt then, 0.88 now); the README and the datasheet say so.
+     - Rerun ``make model-sweeps`` and redraw the plots.
+     - ``make model-sweeps``
+     - open
+   * - Q8
+     - minor
+     - The flow's comment said its 1.28 V slow corner covers a rail that falls to about 1 V;
+       the kit has no lower library, and below 1.28 V the logic's timing rests on the
+       transistor ``startup`` bench.
+     - The comment in ``flow/config.mk`` now says so.
+     - row startup at ss_cold
      - done

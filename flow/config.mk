@@ -9,8 +9,9 @@ export SYNTH_NETLIST_FILES = $(SPIREC_ROOT)/build/ctrl/spirec_ctrl_flow.v
 export SDC_FILE = $(SPIREC_ROOT)/flow/spirec_ctrl.sdc
 
 # Slow and fast corners, both repaired. The slow one is the kit's lowest supply (1.28 V at
-# -40 C), because the logic keeps running on a rail that falls to about 1 V; the fast one is
-# 1.95 V at -40 C, for hold.
+# -40 C); the logic keeps running on a rail down to the detector's V_off (about 0.96 V at
+# ss_cold), and below 1.28 V its timing is shown only by the transistor startup bench. The
+# fast one is 1.95 V at -40 C, for hold.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v28.lib

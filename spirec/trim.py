@@ -17,10 +17,10 @@ MAX_CODE = (1 << CODE_BITS) - 1
 # Nominal LSB at the trim common mode, extracted comparator, typical corner (cmp_lsb bench)
 LSB_V = 2.849e-3
 
-# Trim common mode of the pads: the specification's 1.6 V, or 0.1 V under a lower rail. In
-# operation the comparator works at the rail, so we stay as near it as the pads allow. They must
-# not go above the rail in test mode, because that turns the other comparator's off mux switch
-# on, and the widest search step puts each pad 60 mV off the common mode.
+# Trim common mode of the pads: the specification's 1.6 V on a rail of 1.7 V or more, so that
+# the offset rows hold at the specification's common mode, or 0.1 V under a lower rail. The pads
+# must not go above the rail in test mode, because that turns the other comparator's off mux
+# switch on, and the widest search step puts each pad 60 mV off the common mode.
 TRIM_CM_V = 1.6
 CM_BELOW_RAIL_V = 0.1
 
@@ -29,9 +29,10 @@ READS_PER_STEP = 3
 
 # Every step opens with 6 reads, which decide if they agree. A split opening keeps reading one
 # cycle at a time until one side leads by 12 or holds a majority of 128, and a 64-64 tie drops
-# the bit. With the noise estimate at typical the model trims 99.2% of macros within 1.5 mV
-# this way, against 94.9% when only the last two steps voted (lead 8) and 83.5% with three
-# reads a step, and a noiseless part takes 30 reads.
+# the bit. With the noise estimate at typical and an untrimmed sigma of 10 mV the model trims
+# 99.13% of 10 000 macros within 1.5 mV this way (standard error 0.09 points), against 94.9%
+# when only the last two steps voted (lead 8) and 83.5% with three reads a step. The model
+# steps every code by exactly one LSB. A noiseless part takes 30 reads.
 VOTING_STEPS = 5
 OPENING_READS = 6
 VOTE_LIMIT = 128

@@ -125,12 +125,15 @@ is read on, one read a clock cycle, until one side leads by 12 reads or holds 65
 to zero offset. In operation each comparator is programmed with its operating code, the
 trimmed code plus one, which puts its threshold one LSB (plus or minus half an LSB) on the early
 turn-off side. A part trimmed at code 31 has no operating code above it and is rejected.
+Production trims on a rail of 1.7 V or more, where the pads sit at 1.6 V as in the offset
+figures below; on a lower rail the pads sit 0.1 V under it and the reach falls (34.6 mV least
+of 10 samples at ss_cold, `make trim-corners`).
 
 | trim figure | value | source |
 |---|---|---|
 | LSB at 1.6 V common mode, tt / ss_cold / ff_hot | 2.849 / 2.878 / 2.413 mV | extracted core, `cmp_lsb` |
 | reach from mid-code, tt / ss_cold / ff_hot | 42.6 / 43.0 / 36.1 mV | extracted core, `cmp_lsb` |
-| macros with both comparators within 1.5 mV after trim, tt | 99.13 % (sigma 10 mV), 99.23 % (sigma 7.45 mV) | model, 10 000 macros, `model` bench and `spirec.trim_yield` |
+| macros with both comparators within 1.5 mV after trim, tt | 99.13 % (sigma 10 mV), 99.23 % (sigma 7.45 mV), standard error 0.09 points; without the trim bank's mismatch, which a calculation puts at about 2.4 % of macros more past 1.5 mV | model, 10 000 macros, `model` bench and `spirec.trim_yield` |
 | reads per comparator trim, mean, tt | 45.6 | model, same run |
 | trim time per comparator at 2 MHz, mean / longest, tt | 25.3 / 78.5 us | model, same run |
 | reads of a noiseless part | 30 (35 clock cycles with the discarded first decision after each code change) | `tests/test_trim.py` |
