@@ -324,7 +324,10 @@ phase 0 moved by under 0.001 pp.
 | mean reads and time of one comparator's trim at 2 MHz (model) | 45.6, 25.3 us | 42.1, 23.5 us | 53.8, 29.4 us |
 
 "Transistors" is the whole macro with the extracted comparator core and the logic at gate
-level, as in `eff`.
+level, as in `eff`. The trim yield steps every code by exactly one LSB; the trim bank's unit
+mismatch is not in it yet, and a calculation made for the review of this stage puts about 2.4%
+of macros more past 1.5 mV with it (pending `trim_yield_bank_mismatch`). With 10 000 samples the
+yield's standard error is 0.09 points.
 
 The `model_phases` bench runs the same block benches into the model at 20 clock phases, with
 the noise estimate drawn, and holds the specification's efficiency limits to the worst phase
