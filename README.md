@@ -52,7 +52,7 @@ process corner and run once.
 | input cycles from an empty 10 nF store to `active` | at most 3 | 0.22 | 0.27 | 0.18 | schematic and extracted core |
 | idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.0 uW | not set | not set | schematic and extracted core |
 | model PCE less transistors' PCE at phase 0, magnitude | at most 3 pp | 0.074 pp | 0.115 pp | 0.119 pp | model against schematic and extracted core |
-| model: macros trimmed within 1.5 mV, sigma 10 mV (stretch) | at least 99 % | 99.13 % | not set | not set | model |
+| model: macros trimmed within 1.5 mV, sigma 10 mV (stretch) | at least 99 % | 99.13 % | not set | not set | model, without the trim bank's mismatch (pending `trim_yield_bank_mismatch`) |
 | model: PCE, worst of 20 clock phases (own row) | at least 75 % | 97.68 % | 97.65 % | 96.00 % | model |
 | model: VCE, worst of 20 clock phases (own row) | at least 0.88 | 0.927 | 0.936 | 0.921 | model |
 | model: reverse charge, worst of 20 clock phases (own row) | at most 4 % | 0.89 % | 1.14 % | 1.03 % | model |
@@ -116,8 +116,9 @@ squares, with the start-up detector of that time, and have not been rerun since,
 | `make brownout-ungated` | the same, load not gated (listed miss) | | no (fails) | |
 
 Block benches, outside CI. Each figure comes from `signoff sim benches/blocks.toml BENCH
---corner C`. The comparator rows are on its extracted netlist. The switch, latch and driver rows
-were run on the first cut, and those cells have not changed since. `make blocks` runs every
+--corner C`. The comparator rows are on its extracted netlist. The PMOS switch, latch and driver rows
+were run on the first cut, and those cells have not changed since. The NMOS row was run after
+the NVC clamp went to six copies (`switch_ron` at tt, ss_cold and ff_hot, schematic). `make blocks` runs every
 block bench at tt.
 
 | block figure | bench | tt | ss_cold | ff_hot | budget |
