@@ -582,7 +582,8 @@ with unit mismatch, and a standard error).
      - Not taken as proposed: the reader suggested a two-read opening in the sign-off bench
        alone, but the bench must run the production procedure. Open: a cheaper trim deck or a
        revised allocation.
-     - README CPU table from each clean-clone ``.ci/run``
+     - README CPU table from each clean-clone ``.ci/run``: a second run of the same checks
+       (commit dbad00c) took 204.5 CPU-minutes, over the budget; pending ``ci_cpu_budget``
      - open
    * - Q3
      - medium

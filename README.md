@@ -443,6 +443,7 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 | the same on commit e725d03 (a garbled trim read no longer falls back), machine otherwise idle (22.6 minutes) | 159.3 min (9486 s user, 71 s system) | at most 160 CPU-minutes |
 | the same on commit e77efa0 (model, logic bench, flow and their faults added; trim bench still with the neighbour codes), machine otherwise idle (29.4 minutes) | 206.5 min (12285 s user, 107 s system), over | at most 200 CPU-minutes |
 | the same on commit 11268e1 (the trim bench without the neighbour codes), machine otherwise idle (28.0 minutes) | 196.9 min (11716 s user, 100 s system) | at most 200 CPU-minutes |
+| the same on commit dbad00c (documents and comments only since 11268e1), machine otherwise idle (30.0 minutes) | 204.5 min (12160 s user, 109 s system), over | at most 200 CPU-minutes |
 | one `eff` run, tt, phase 0, extracted core, on an idle core | 4.4 min | at most 6 |
 | one `eff` run with the logic on transistors (`make eff-transistor`), extracted comparator | 12.9 min at tt, 43.5 min at ss_cold, 12.2 min at ff_hot | outside CI |
 | one `startup` run, tt, extracted core | 2.9 min | at most 5 |
@@ -454,8 +455,8 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 | one `flow` run | 2.06 min (108.6 s user, 15.1 s system) | logic bench and flow 10 |
 | the logic fault (`make ctrl` and the logic bench on a patched copy) | 0.24 min | 2 |
 
-The total holds with little margin (3.1 CPU-minutes). Runs of the same work vary by about 5
-CPU-minutes, and every run takes more CPU time when runs share the machine: inside the CI run a
+The total does not hold reliably: two runs of the same checks took 196.9 and 204.5
+CPU-minutes (pending `ci_cpu_budget`). Runs of the same work vary by 5 to 8 CPU-minutes, and every run takes more CPU time when runs share the machine: inside the CI run a
 plain `eff` took 6.6 to 14.9 minutes of wall time with eight runs at once, against 4.4 CPU-minutes
 on an idle core. The trim sample (1.57 minutes on average in that run, 63 in all) is over its share of 1.0. The efficiency bench keeps
 `trtol=1`, because with the default the comparators decide wrongly near the current's zero
