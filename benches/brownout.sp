@@ -1,7 +1,6 @@
-brownout: whole macro at a loaded rail, source removed for 1 ms and restored
+brownout: whole macro at a loaded rail, source removed for 1 ms and restored, logic at gate level
 .param fin=20k cstore=1u rload=1.6k
 .include $ROOT/cells/spirec_core.spice
-.include $ROOT/cells/spirec.spice
 
 * floating harvester source, kept off a singular DC path by two 1 GOhm leaks. It is
 * disconnected at the zero crossing at 50 us and connected again at the one at 1050 us.
@@ -31,9 +30,13 @@ Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
 Vtest_en test_en_level 0 0
 Vtest_sel test_sel_level 0 0
 .include $ROOT/benches/macro_pins.inc
-.include $ROOT/benches/step_hints.inc
-Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel
-+ pad_p pad_n cmp_out rail_ok active spirec
+
+* analog core, with the logic at gate level as in eff
+Xdut inp inn vout 0 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 pad_p pad_n
++ rail_ok active clk_a clk_b rst_a rst_b tsel_a tsel_b q_a q_b spirec_core
+.include $ROOT/benches/ctrl_gates.inc
+Xlogic clk rst_n rail_ok test_en test_sel q_a q_b clk_a clk_b rst_a rst_b active tsel_a tsel_b
++ cmp_out vout 0 spirec_ctrl_gates
 
 * as in eff, so that decisions near the zero crossing do not make the switches chatter
 .options trtol=1 klu
@@ -42,22 +45,53 @@ Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en te
 .csparam restore = {on_time}
 .csparam removal = {off_time}
 
-.param stop_time={on_time + 3.5 / fin}
+* The passive rail takes about 1 ms after the restore to reach the detector's rising threshold
+* at ss_cold, so the run may last 2.5 ms past it; it stops 25 us after active has risen and
+* stayed high.
+.param stop_time={on_time + 2.5m}
+.csparam limit = {on_time + 2.5m}
 .save v(vout) v(active) v(rail_ok)
 .tran 20n {stop_time}
 
 .control
+let settle = 25u
+let returned = 0
+let checks = 0
+let watch_from = restore + 1u
+stop when time > $&watch_from
 run
-let last = time[length(time) - 1] - 10n
+delete all
+stop when v(active) > 0.6
+resume
+while checks lt 8
+  let now = time[length(time) - 1]
+  if now ge (limit - 1n)
+    break
+  end
+  let active_now = v(active)[length(time) - 1]
+  let rail_now = v(vout)[length(time) - 1]
+  delete all
+  if active_now gt (0.5 * rail_now)
+    meas tran back_s when v(active)=0.6 rise=last
+    if now ge (back_s + settle - 1n)
+      let returned = 1
+      break
+    end
+    let resume_at = back_s + settle
+    stop when time > $&resume_at
+  else
+    stop when v(active) > 0.6
+  end
+  resume
+  let checks = checks + 1
+end
 
 meas tran rail_at_restore find v(vout) at=$&restore
 meas tran rail_min min v(vout)
-meas tran active_end find v(active) at=$&last
-meas tran rail_end find v(vout) at=$&last
 echo "rail_at_restore_v = $&rail_at_restore"
 echo "rail_min_v = $&rail_min"
 
-* when the drivers dropped during the brown-out, and at what rail
+* when the drivers dropped during the gap, and at what rail
 meas tran active_gap_min min v(active) from=$&removal to=$&restore
 if active_gap_min lt 0.5
   meas tran active_off when v(active)=0.5 fall=1
@@ -69,18 +103,28 @@ else
   echo "brownout: active stayed high through the gap"
 end
 
-* back in active mode: the last rise of active after the restore, provided it is still high
-if active_end gt (0.5 * rail_end)
-  meas tran active_back when v(active)=0.5 rise=last
-  echo "rail_at_end_v = $&rail_end"
-  if active_back gt restore
-    let restore_cycles = (active_back - restore) * input_frequency
-    echo "restore_cycles = $&restore_cycles"
-  else
+* back in active mode: the last rise of active after the restore, held for 25 us
+if returned
+  if back_s lt restore
+    let returned = 0
     echo "brownout: active never fell, so there is no return to time"
   end
+end
+if returned
+  meas tran rail_at_return find v(vout) at=$&back_s
+  meas tran rail_ok_back when v(rail_ok)=0.5 rise=last
+  let recovery_us = (back_s - restore) * 1e6
+  let recovery_cycles = (back_s - restore) * input_frequency
+  let rail_ok_back_us = (rail_ok_back - restore) * 1e6
+  echo "recovery_us = $&recovery_us"
+  echo "recovery_cycles = $&recovery_cycles"
+  echo "rail_ok_back_us = $&rail_ok_back_us"
+  echo "rail_at_return_v = $&rail_at_return"
 else
-  echo "brownout: active is low at the end of the run, so the rail did not return to active mode"
+  let rail_end = v(vout)[length(time) - 1]
+  let end_us = (time[length(time) - 1] - restore) * 1e6
+  echo "brownout: active did not return and stay high within $&end_us us of the restore (rail $&rail_end V)"
+  echo "recovery_us = 1e9"
 end
 .endc
 .end
