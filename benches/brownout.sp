@@ -33,10 +33,10 @@ Vtest_sel test_sel_level 0 0
 
 * analog core, with the logic at gate level as in eff
 Xdut inp inn vout 0 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 pad_p pad_n
-+ rail_ok active clk_a clk_b rst_a rst_b tsel_a tsel_b q_a q_b spirec_core
++ rail_ok active clk_a clk_b rst_a rst_b tsel_a tsel_b q_a q_b clk alive spirec_core
 .include $ROOT/benches/ctrl_gates.inc
-Xlogic clk rst_n rail_ok test_en test_sel q_a q_b clk_a clk_b rst_a rst_b active tsel_a tsel_b
-+ cmp_out vout 0 spirec_ctrl_gates
+Xlogic clk rst_n rail_ok alive test_en test_sel q_a q_b clk_a clk_b rst_a rst_b active tsel_a
++ tsel_b cmp_out vout 0 spirec_ctrl_gates
 
 * as in eff, so that decisions near the zero crossing do not make the switches chatter
 .options trtol=1 klu

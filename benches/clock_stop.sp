@@ -35,7 +35,7 @@ Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en te
 Vstop stop_mark 0 dc {12.25u + 0.25u * clk_stop_high}
 Rstop stop_mark 0 1k
 
-.save v(vout) v(clk) v(xdut.xcore.xada.gate) v(xdut.xcore.xadb.gate) v(stop_mark)
+.save v(vout) v(clk) v(xdut.xcore.xada.gate) v(xdut.xcore.xadb.gate) v(stop_mark) v(active)
 .tran 20n 27.5u
 
 .control
@@ -49,7 +49,7 @@ run
 * the last edge must fall inside the on-window, with the gate low, and clk must then hold
 * its level (ground, or the rail that its pin driver runs from)
 let stop = v(stop_mark)[0]
-let check = stop + 2u
+let check = stop + 2.5u
 let settled = stop + 10n
 let tend = time[length(time) - 1]
 let clk_from_level = v(clk) - stop_high * v(vout)
@@ -57,15 +57,35 @@ meas tran clk_after min clk_from_level from=$&settled to=$&tend
 meas tran clk_after_max max clk_from_level from=$&settled to=$&tend
 meas tran rail_at_stop find v(vout) at=$&stop
 meas tran gate_a_at_stop find v(xdut.xcore.xada.gate) at=$&stop
-meas tran rail_at_check find v(vout) at=$&check
-meas tran gate_a_at_check find v(xdut.xcore.xada.gate) at=$&check
-meas tran gate_b_at_check find v(xdut.xcore.xadb.gate) at=$&check
 meas tran rail_min min v(vout) from=$&stop to=$&tend
 let clk_swing = max(abs(clk_after), abs(clk_after_max))
+
+* Each gate counts as back at the rail once it stays within 0.1 V of vout to the end of the
+* run. The time is that of its last crossing after the stop, or 0 when it never left.
+let gap_a = v(vout) - v(xdut.xcore.xada.gate)
+let gap_b = v(vout) - v(xdut.xcore.xadb.gate)
+meas tran gap_a_late max gap_a from=$&check to=$&tend
+meas tran gap_b_late max gap_b from=$&check to=$&tend
+meas tran gap_a_after max gap_a from=$&stop to=$&tend
+meas tran gap_b_after max gap_b from=$&stop to=$&tend
 if (gate_a_at_stop lt (0.5 * rail_at_stop)) and (clk_swing lt 0.1)
-  let gate_a_below_rail_v = rail_at_check - gate_a_at_check
-  let gate_b_below_rail_v = rail_at_check - gate_b_at_check
+  let gates_back_us = 0
+  if gap_a_after gt 0.1
+    meas tran back_a when gap_a=0.1 fall=last
+    let gates_back_us = max(gates_back_us, 1e6 * (back_a - stop))
+  end
+  if gap_b_after gt 0.1
+    meas tran back_b when gap_b=0.1 fall=last
+    let gates_back_us = max(gates_back_us, 1e6 * (back_b - stop))
+  end
+  if max(gap_a_late, gap_b_late) gt 0.1
+    echo "clock_stop: a gate is still more than 0.1 V under the rail 2.5 us after the stop"
+    let gates_back_us = 1e6 * (tend - stop)
+  end
+  let gate_a_below_rail_v = gap_a_late
+  let gate_b_below_rail_v = gap_b_late
   let rail_loss_mv = 1e3 * (rail_at_stop - rail_min)
+  echo "gates_back_us = $&gates_back_us"
   echo "gate_a_below_rail_v = $&gate_a_below_rail_v"
   echo "gate_b_below_rail_v = $&gate_b_below_rail_v"
   echo "rail_loss_mv = $&rail_loss_mv"

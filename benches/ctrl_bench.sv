@@ -12,7 +12,7 @@ module ctrl_bench;
     localparam int OUTPUTS = 8;
 
     logic clk = 0;
-    logic rst_n = 1, rail_ok = 1, test_en = 0, test_sel = 0;
+    logic rst_n = 1, rail_ok = 1, alive = 1, test_en = 0, test_sel = 0;
     logic q_a = 0, q_b = 0;
     wire vdd = 1'b1, vss = 1'b0;
 
@@ -21,15 +21,15 @@ module ctrl_bench;
     wire model_tsel_a, model_tsel_b, model_cmp_out;
 
     spirec_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .rail_ok(rail_ok), .test_en(test_en), .test_sel(test_sel),
-        .q_a(q_a), .q_b(q_b), .clk_a(clk_a), .clk_b(clk_b), .rst_a(rst_a), .rst_b(rst_b),
+        .clk(clk), .rst_n(rst_n), .rail_ok(rail_ok), .alive(alive), .test_en(test_en),
+        .test_sel(test_sel), .q_a(q_a), .q_b(q_b), .clk_a(clk_a), .clk_b(clk_b), .rst_a(rst_a), .rst_b(rst_b),
         .drv_en(drv_en), .tsel_a(tsel_a), .tsel_b(tsel_b), .cmp_out(cmp_out),
         .vdd(vdd), .vss(vss)
     );
 
     ctrl_model model (
-        .clk(clk), .rst_n(rst_n), .rail_ok(rail_ok), .test_en(test_en), .test_sel(test_sel),
-        .q_a(q_a), .q_b(q_b), .clk_a(model_clk_a), .clk_b(model_clk_b), .rst_a(model_rst_a),
+        .clk(clk), .rst_n(rst_n), .rail_ok(rail_ok), .alive(alive), .test_en(test_en),
+        .test_sel(test_sel), .q_a(q_a), .q_b(q_b), .clk_a(model_clk_a), .clk_b(model_clk_b), .rst_a(model_rst_a),
         .rst_b(model_rst_b), .drv_en(model_drv_en), .tsel_a(model_tsel_a),
         .tsel_b(model_tsel_b), .cmp_out(model_cmp_out)
     );
@@ -82,8 +82,8 @@ module ctrl_bench;
 
     // Fresh decisions seen at the pins
     // A rising comparator clock with both test muxes off and test_en low before it counts as a
-    // decision. A test mux on, test_en, a reset, or a rising clk that the comparator does not
-    // see starts the count again. drv_en may rise only just after a rising clk, with two
+    // decision. A test mux on, test_en, a reset, alive low, or a rising clk that the comparator
+    // does not see starts the count again. drv_en may rise only just after a rising clk, with two
     // finished decisions on each side before that edge.
     int decisions_a = 0, decisions_b = 0;
     logic [OUTPUTS-1:0] last_outputs = 0;
@@ -105,7 +105,7 @@ module ctrl_bench;
             decisions_a = (normal_before && !last_outputs[7] && clk_a) ? decisions_a + 1 : 0;
             decisions_b = (normal_before && !last_outputs[6] && clk_b) ? decisions_b + 1 : 0;
         end
-        if (test_en || !rst_n || !rail_ok || tsel_a !== 1'b0 || tsel_b !== 1'b0) begin
+        if (test_en || !rst_n || !rail_ok || !alive || tsel_a !== 1'b0 || tsel_b !== 1'b0) begin
             decisions_a = 0;
             decisions_b = 0;
         end
@@ -213,6 +213,7 @@ module ctrl_bench;
             if (chance(8)) test_sel = !test_sel;
             if (chance(rst_n ? 2 : 150)) rst_n = !rst_n;
             if (chance(rail_ok ? 2 : 150)) rail_ok = !rail_ok;
+            if (chance(alive ? 3 : 100)) alive = !alive;
             if (chance(clock_running ? 2 : 30)) clock_running = !clock_running;
         end
     endtask
@@ -305,6 +306,17 @@ module ctrl_bench;
                                             pin ? "rail_ok" : "rst_n", reset_lengths[length], phase));
             end
 
+        // alive dropped and restored at every phase, with the clock running
+        for (int length = 0; length < 4; length++) for (int phase = 0; phase < SLOTS; phase++) begin
+            go_to_phase(phase);
+            alive = 0;
+            #5 check(drv_en === 1'b0, $sformatf("drv_en high with alive low at phase %0d", phase));
+            wait_slots(reset_lengths[length]);
+            alive = 1;
+            expect_drv_en(10, $sformatf("alive low for %0d slots at phase %0d",
+                                        reset_lengths[length], phase));
+        end
+
         // Requests with the clock stopped high and low
         for (int stop_high = 1; stop_high >= 0; stop_high--) begin
             go_to_phase(stop_high ? 2 : 12);
@@ -335,6 +347,22 @@ module ctrl_bench;
             check(drv_en === 1'b0, "drv_en high after a reset with clk stopped");
             clock_running = 1;
             expect_drv_en(10, "after a reset with clk stopped");
+
+            // The monitor drops alive some time after the clock stops, and raises it once the
+            // clock has run again for a period or two.
+            go_to_phase(stop_high ? 3 : 13);
+            clock_running = 0;
+            wait_slots(60);
+            check(drv_en === 1'b1, "drv_en low with clk stopped before alive fell");
+            alive = 0;
+            #5 check(drv_en === 1'b0, "drv_en high with alive low and clk stopped");
+            wait_slots(40);
+            check(drv_en === 1'b0, "drv_en high with alive low and clk stopped");
+            clock_running = 1;
+            wait_slots(30);
+            check(drv_en === 1'b0, "drv_en high with alive low after the clock restarted");
+            alive = 1;
+            expect_drv_en(10, "after alive returned");
         end
 
         // Seeded random traffic
@@ -345,6 +373,7 @@ module ctrl_bench;
             test_sel = 0;
             rst_n = 1;
             rail_ok = 1;
+            alive = 1;
             clock_running = 1;
             expect_drv_en(10, $sformatf("after random traffic with seed %0d", seeds[index]));
         end

@@ -1,13 +1,14 @@
 // Reference model of spirec_ctrl, written from the intended behaviour rather than the RTL.
 // It keeps the comparators' fresh decisions as plain counts and lets drv_en rise on the rising
 // clock edge that follows the second counted decision on each side. Any raw reset or test
-// request drops drv_en at once and clears the counts.
+// request, and alive low, drops drv_en at once and clears the counts.
 `timescale 1ns/1ps
 
 module ctrl_model (
     input  logic clk,
     input  logic rst_n,
     input  logic rail_ok,
+    input  logic alive,
     input  logic test_en,
     input  logic test_sel,
     input  logic q_a,
@@ -54,8 +55,8 @@ module ctrl_model (
     assign clk_b = clk && open_b && running;
 
     // Rising edge
-    // A decision is fresh when its comparator fired with both muxes on the normal path and no
-    // test request, synchronised or raw. Anything else starts the count again.
+    // A decision is fresh when its comparator fired with both muxes on the normal path, no
+    // test request, synchronised or raw, and alive high. Anything else starts the count again.
     logic normal, fired_a, fired_b;
 
     always @(posedge clk or posedge in_reset) begin
@@ -70,7 +71,7 @@ module ctrl_model (
             fresh_a = 0;
             fresh_b = 0;
         end else begin
-            normal = running && !test_mode && !test_a && !test_b && !test_en;
+            normal = running && !test_mode && !test_a && !test_b && !test_en && alive;
             fired_a = open_a && running;
             fired_b = open_b && running;
 
@@ -90,14 +91,14 @@ module ctrl_model (
         end
     end
 
-    // A raw test request clears the counts without a clock
-    always @(posedge test_en) begin
+    // A raw test request or a missing clock clears the counts without a clock
+    always @(posedge test_en or negedge alive) begin
         ready = 0;
         fresh_a = 0;
         fresh_b = 0;
     end
 
-    assign drv_en = ready && !test_en && !in_reset;
+    assign drv_en = ready && !test_en && !in_reset && alive;
     assign rst_a = !running;
     assign rst_b = !running;
     assign tsel_a = test_a;

@@ -18,12 +18,15 @@ Vrelease release 0 PWL(0 0 1.25u 0 1.252u 1)
 Brail_ok rail_ok_source 0 V = v(vdd) * v(release)
 Rrail_ok rail_ok_source rail_ok 1k
 
+* the clock monitor sees the running clock
+Balive alive 0 V = v(vdd)
+
 * Latch states held by the active diodes
 Bq_a q_a 0 V = v(vdd)
 Bq_b q_b 0 V = 0
 
-Xctrl clk rst_n rail_ok test_en test_sel q_a q_b clk_a clk_b rst_a rst_b drv_en tsel_a tsel_b
-+ cmp_out vdd 0 spirec_ctrl
+Xctrl clk rst_n rail_ok alive test_en test_sel q_a q_b clk_a clk_b rst_a rst_b drv_en tsel_a
++ tsel_b cmp_out vdd 0 spirec_ctrl
 
 * Stand-ins for the next stages' inputs: comparator clock, SR latch reset, driver gating,
 * test mux select and the cmp_out pin

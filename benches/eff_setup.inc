@@ -23,7 +23,7 @@ Vtest_sel test_sel_level 0 0
 
 * analog core; the deck adds the logic between clk, rst_n, q_a, q_b and the control nets
 Xdut inp inn vout 0 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 pad_p pad_n
-+ rail_ok active clk_a clk_b rst_a rst_b tsel_a tsel_b q_a q_b spirec_core
++ rail_ok active clk_a clk_b rst_a rst_b tsel_a tsel_b q_a q_b clk alive spirec_core
 
 .save v(sp) v(inp) v(inn) i(vmeas) v(vout) v(xdut.xada.gate) v(xdut.xadb.gate)
 .tran 20n 150u

@@ -5,6 +5,7 @@ module spirec_ctrl_cosim (
     input  wire clk,
     input  wire rst_n,
     input  wire rail_ok,
+    input  wire alive,
     input  wire test_en,
     input  wire test_sel,
     input  wire q_a,
@@ -23,7 +24,7 @@ module spirec_ctrl_cosim (
     wire vss = 1'b0;
 
     spirec_ctrl logic_core (
-        .clk(clk), .rst_n(rst_n), .rail_ok(rail_ok), .test_en(test_en), .test_sel(test_sel),
+        .clk(clk), .rst_n(rst_n), .rail_ok(rail_ok), .alive(alive), .test_en(test_en), .test_sel(test_sel),
         .q_a(q_a), .q_b(q_b), .clk_a(clk_a), .clk_b(clk_b), .rst_a(rst_a), .rst_b(rst_b),
         .drv_en(drv_en), .tsel_a(tsel_a), .tsel_b(tsel_b), .cmp_out(cmp_out),
         .vdd(vdd), .vss(vss)

@@ -1,6 +1,6 @@
 * spirec_core: the macro's analog blocks and their wiring, without the control logic
 .subckt spirec_core inp inn vout vss ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 pad_p pad_n
-+ rail_ok active clk_a clk_b rst_a rst_b tsel_a tsel_b q_a q_b
++ rail_ok active clk_a clk_b rst_a rst_b tsel_a tsel_b q_a q_b clk alive
 
 * power stage
 Xnvc inp inn vss spirec_nvc
@@ -15,6 +15,9 @@ Xcmpb cp_b cn_b clk_b tb0 tb1 tb2 tb3 tb4 outp_b outn_b vout vss spirec_cmp
 
 * start-up detector
 Xpor vout vss rail_ok spirec_por
+
+* missing-clock monitor
+Xclkmon clk vout vss alive spirec_clkmon
 
 * estimated wire loads, to be replaced by extraction
 * comparator clocks run from the logic to each comparator, about 150 um
@@ -39,4 +42,6 @@ Cw_tsel_b tsel_b vss 10f
 Cw_q_a q_a vss 10f
 Cw_q_b q_b vss 10f
 Cw_rail_ok rail_ok vss 10f
+* monitor beside the logic, about 100 um
+Cw_alive alive vss 10f
 .ends spirec_core

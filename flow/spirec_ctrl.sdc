@@ -12,8 +12,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.05 [all_outputs]
 
 # The reset, rail and test requests are asynchronous and each passes a two-flop synchroniser.
-# Their direct paths to drv_en and to the count's clear act without a clock.
-set asynchronous [get_ports {rst_n rail_ok test_en test_sel}]
+# Their direct paths to drv_en and to the count's clear act without a clock, as do those of
+# alive, the clock monitor's output, which has no synchroniser because it only clears.
+set asynchronous [get_ports {rst_n rail_ok alive test_en test_sel}]
 set_false_path -from $asynchronous
 
 # q_a and q_b are the SR latches, written a few ns after the comparator clock rises and read

@@ -3,12 +3,13 @@
 // synchroniser, test_en and test_sel are synchronised the same way, and two latch-based clock
 // gates derive clk_a and clk_b from clk. drv_en lets the switches close only after each
 // comparator has made two fresh decisions on its normal input, and any raw reset or test
-// request drops it without waiting for a clock.
+// request, or the clock monitor's alive going low, drops it without waiting for a clock.
 
 module spirec_ctrl (
     input  logic clk,
     input  logic rst_n,
     input  logic rail_ok,
+    input  logic alive,
     input  logic test_en,
     input  logic test_sel,
     input  logic q_a,
@@ -125,8 +126,11 @@ module spirec_ctrl (
     // the synchroniser ends in a synchronous release. If such a pulse ends at a clock edge, a
     // count bit can go metastable, which at worst lets drv_en rise one edge early after a
     // pulse that never reached the muxes or the clock gates.
+    // alive from the clock monitor clears them the same way. It falls only after the clock
+    // has stopped and rises after the clock has restarted, so its release meets a running
+    // clock, and the count then starts again from the next edge.
     logic count_clear_n;
-    assign count_clear_n = run & ~test_en;
+    assign count_clear_n = run & ~test_en & alive;
 
     always_ff @(posedge clk or negedge count_clear_n)
         if (!count_clear_n) begin
@@ -140,9 +144,9 @@ module spirec_ctrl (
         end
 
     // Driver enable
-    // Raw test_en, rail_ok and rst_n drop drv_en without a clock, so the switches open even
-    // when the user stops clk together with the request.
-    assign drv_en = driver_ready & ~test_en & rail_ok & rst_n;
+    // Raw test_en, rail_ok, rst_n and alive drop drv_en without a clock, so the switches open
+    // even when clk stops with a switch closed.
+    assign drv_en = driver_ready & ~test_en & rail_ok & rst_n & alive;
 
     assign rst_a = ~run;
     assign rst_b = ~run;

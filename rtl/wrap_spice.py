@@ -8,7 +8,7 @@ from pathlib import Path
 from cell_areas import copy_name, copy_with_areas, kit_cells
 from kit_stubs import spice_ports
 
-PORTS = ("clk rst_n rail_ok test_en test_sel q_a q_b clk_a clk_b rst_a rst_b "
+PORTS = ("clk rst_n rail_ok alive test_en test_sel q_a q_b clk_a clk_b rst_a rst_b "
          "drv_en tsel_a tsel_b cmp_out vdd vss").split()
 POWER = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 
