@@ -169,7 +169,8 @@ def main(argv=None):
         trimmed = None
         if code == operating:
             trimmed = trim_yield.simulate(1e-3 * parameters["lsb_mv"], SIGMA_OFFSET_V,
-                                          blocks.noise_v_rms, TRIM_SAMPLES, TRIM_SEED)
+                                          blocks.noise_v_rms, TRIM_SAMPLES, TRIM_SEED,
+                                          unit_sigma=trim_yield.UNIT_SIGMA)
         if args.worst_phase:
             phase, _ = worst_phase(blocks, condition)
             condition = replace(condition, clock_phase=phase)
@@ -195,6 +196,7 @@ def main(argv=None):
         return 0
     print(f"trim_yield_pct = {trimmed['yield_pct']:.2f}")
     print(f"trim_sigma_mv = {1e3 * SIGMA_OFFSET_V:g}")
+    print(f"trim_unit_sigma_pct = {trimmed['unit_sigma_pct']:.3f}")
     print(f"trim_samples = {trimmed['samples']}")
     print(f"trim_mean_reads = {trimmed['mean_reads']:.2f}")
     print(f"trim_time_us = {trimmed['trim_time_us']:.2f}")

@@ -31,8 +31,9 @@ READS_PER_STEP = 3
 # cycle at a time until one side leads by 12 or holds a majority of 128, and a 64-64 tie drops
 # the bit. With the noise estimate at typical and an untrimmed sigma of 10 mV the model trims
 # 99.13% of 10 000 macros within 1.5 mV this way (standard error 0.09 points), against 94.9%
-# when only the last two steps voted (lead 8) and 83.5% with three reads a step. The model
-# steps every code by exactly one LSB. A noiseless part takes 30 reads.
+# when only the last two steps voted (lead 8) and 83.5% with three reads a step, all on an
+# ideal bank. With the kit's unit mismatch in the bank it trims 99.12%. A noiseless part takes
+# 30 reads.
 VOTING_STEPS = 5
 OPENING_READS = 6
 VOTE_LIMIT = 128
@@ -161,12 +162,13 @@ def search(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, reads=READS_PER
 
 
 def trip_point(tester, comparator, code, low=-0.12, high=0.12, steps=12,
-               common_mode=TRIM_CM_V, centre_reads=1):
+               common_mode=TRIM_CM_V, centre_reads=1, reads=1):
     """Pad differential at which the decision flips, by bisection (volts).
 
     The input pair's sources float in precharge and keep about 0.5% of the previous
     differential into the next decision, so after the end read of a wide bracket the first
-    decision at the centre is discarded (centre_reads).
+    decision at the centre is discarded (centre_reads). Each bisection step takes the
+    majority of reads.
     """
     apply_code(tester, comparator, code)
     apply_pads(tester, low, common_mode)
@@ -181,20 +183,38 @@ def trip_point(tester, comparator, code, low=-0.12, high=0.12, steps=12,
     for _ in range(steps):
         middle = 0.5 * (low + high)
         apply_pads(tester, middle, common_mode)
-        if read_bit(tester, 1):
+        if read_bit(tester, reads):
             high = middle
         else:
             low = middle
     return 0.5 * (low + high)
 
 
-def trip_point_near(tester, comparator, code, expected, common_mode=TRIM_CM_V):
+def trip_point_near(tester, comparator, code, expected, common_mode=TRIM_CM_V, reads=1):
     """Trip point bisected about an expected value, over the full bracket if it lies outside."""
     try:
         return trip_point(tester, comparator, code, expected - NEAR_HALF_WIDTH_V,
-                          expected + NEAR_HALF_WIDTH_V, NEAR_STEPS, common_mode, centre_reads=0)
+                          expected + NEAR_HALF_WIDTH_V, NEAR_STEPS, common_mode, centre_reads=0,
+                          reads=reads)
     except OutsideBracket:
-        return trip_point(tester, comparator, code, common_mode=common_mode)
+        return trip_point(tester, comparator, code, common_mode=common_mode, reads=reads)
+
+
+def nearest_code(tester, comparator, found, lsb=LSB_V, common_mode=TRIM_CM_V, reads=1):
+    """Code nearest to zero offset among the found one and its neighbours; leaves it applied.
+
+    Not part of the production trim unless the tester calls it after search. The trip points
+    are bisected about the found code's, and the code whose trip point lies nearest zero wins.
+    Returns the code and the trip points measured.
+    """
+    trips = {found: trip_point_near(tester, comparator, found, 0.0, common_mode, reads)}
+    for code in (found - 1, found + 1):
+        if 0 <= code <= MAX_CODE:
+            expected = trips[found] + (code - found) * lsb
+            trips[code] = trip_point_near(tester, comparator, code, expected, common_mode, reads)
+    best = min(sorted(trips), key=lambda code: abs(trips[code]))
+    tester.set_code(comparator, best)
+    return best, trips
 
 
 def characterise(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, neighbours=False):

@@ -482,3 +482,45 @@ the machine it took 612, 563 and 565 CPU-seconds at tt, ss_cold and ff_hot, over
 CPU-minutes a corner of the allocation. With the machine lightly shared it took 423, 482 and
 515. The block benches, the noise estimate and the trim yield add about 45 CPU-seconds to the
 bench's own `eff`. The CI run on an idle machine is in the README's CPU table.
+
+**The trim yield stepped every code by exactly one LSB (trim yield model).** Every 1 x 1 um
+unit of the code bank is its own MIM instance with its own mismatch, so the step from one code
+to the next is uneven, most of all at the carry from 15 to 16, where 31 units change. The model
+comparator now draws the 31 code units of each comparator from a seeded stream of their own, in
+the generator's order, and the trip point at a code moves by the errors of the units that it
+switches on. The fixed side's units only add to the offset. The unit's sigma is that of the
+kit's combined models (`sw_mm_cmim`, 0.47% over the square root of the drawn area, with each
+side grown by 0.15 um at the nominal cap corner), which is 0.41%. The kit's older
+`libs.tech/ngspice` set writes 2.8% over a 0.975 um side, which is 2.87% and lies behind the
+earlier estimate of 96.8%. With the model bench's inputs (10 000 samples, seed 1):
+
+| trim yield within 1.5 mV, sigma 10 mV | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ideal bank (the earlier model) | 99.13% | 99.17% | 99.06% |
+| unit sigma 0.41% (combined models, the model bench's) | 99.12% | 99.11% | 99.07% |
+| unit sigma 2.87% (ngspice set) | 96.82% | 96.08% | 99.00% |
+
+At 0.41% the change is inside the standard error of 0.09 points, so the search stays as it is.
+At 2.87% no trim can reach 99% at tt. Keeping the code nearest zero with every trip point known
+exactly gives 98.36%, because a step wider than 3.0 mV leaves some offsets more than 1.5 mV
+from both codes around them (the search alone gives 97.58% without noise). The model also
+leaves out that a step is C_u²/(C_u + C_j), which makes a step's error a little larger than its
+unit's. The draws add about 0.65 CPU-seconds to a 10 000-sample run, which took 1.6 to 2.2.
+
+**Keeping the nearest of the found code and its neighbours lowered the yield (trim yield
+model, tt).** We tried a step after the search (`trim.nearest_code`, which runs only when the
+tester calls it). It bisects the trip points at the found code and both neighbours in the
+15 mV near bracket, 8 steps each, and keeps the code whose trip point lies nearest zero. A
+bisection with noisy reads misplaces a trip point by about the noise (0.589 mV rms at tt), so
+of two codes whose trip points lie near -1.4 and +1.4 mV it often keeps the one beyond 1.5 mV.
+More reads a step help only slowly:
+
+| reads a bisection step | yield, unit sigma 0.41% | yield, unit sigma 2.87% | mean reads | mean and longest time at 2 MHz |
+|---|---|---|---|---|
+| no step (search alone) | 99.12% | 96.82% | 45.5 | 25.2 and 78.5 us |
+| 1 | 87.91% | 87.86% | 75.7 | 41.9 and 95 us |
+| 3 | 93.08% | 92.06% | 124 | 66.0 and 119 us |
+| 9 | 96.81% | 95.95% | 268 | 138 and 191 us |
+| 31 | 99.19% | 97.29% | 796 | 402 and 455 us |
+
+Not used: the production trim is the search alone.
