@@ -3,7 +3,9 @@ brownout: whole macro at a loaded rail, source removed for 1 ms and restored, lo
 .include $ROOT/cells/spirec_core.spice
 
 * floating harvester source, kept off a singular DC path by two 1 GOhm leaks. It is
-* disconnected at the zero crossing at 50 us and connected again at the one at 1050 us.
+* disconnected at the zero crossing at 50 us and connected again at the one at 1050 us. A deep
+* brown-out (vstart = 1.02, off_time = 0.5u, on_time = 2.2m) leaves the rail under the
+* detector's falling threshold before the restore.
 .param off_time=50u on_time=1050u
 Vsrc sp inn sin(0 {vdd} {fin})
 Vconnect connect 0 pwl(0 1 {off_time} 1 {off_time + 1n} 0 {on_time} 0 {on_time + 1n} 1)
@@ -13,9 +15,10 @@ Rsrc sr inp 10
 Rleak_p inp 0 1G
 Rleak_n inn 0 1G
 
-* store, pre-charged
+* store, pre-charged (a deep brown-out starts lower, see below)
+.param vstart=1.58
 Cstore vout 0 {cstore}
-.ic v(vout)=1.58
+.ic v(vout)={vstart}
 
 * System load. With load_gated = 1 it draws the full 1.6 kOhm only while active is high and
 * 20 uA otherwise, the most that the interface conditions allow. With 0 it is never released.
@@ -73,11 +76,12 @@ while checks lt 8
   delete all
   if active_now gt (0.5 * rail_now)
     meas tran back_s when v(active)=0.6 rise=last
-    if now ge (back_s + settle - 1n)
+    if now ge (back_s + settle - 100n)
       let returned = 1
       break
     end
-    let resume_at = back_s + settle
+    * a stop time passes through six printed digits, so it is set 50 ns late
+    let resume_at = back_s + settle + 50n
     stop when time > $&resume_at
   else
     stop when v(active) > 0.6
@@ -93,13 +97,18 @@ echo "rail_min_v = $&rail_min"
 
 * when the drivers dropped during the gap, and at what rail
 meas tran active_gap_min min v(active) from=$&removal to=$&restore
-if active_gap_min lt 0.5
+meas tran active_before max v(active) from=0 to=$&restore
+if active_before lt 0.5
+  echo "brownout: active was never high before the restore"
+end
+if (active_gap_min lt 0.5) and (active_before gt 0.5)
   meas tran active_off when v(active)=0.5 fall=1
   meas tran rail_at_off find v(vout) at=$&active_off
   let active_off_us = active_off * 1e6
   echo "active_off_us = $&active_off_us"
   echo "rail_at_off_v = $&rail_at_off"
-else
+end
+if active_gap_min gt 0.5
   echo "brownout: active stayed high through the gap"
 end
 
@@ -112,14 +121,19 @@ if returned
 end
 if returned
   meas tran rail_at_return find v(vout) at=$&back_s
-  meas tran rail_ok_back when v(rail_ok)=0.5 rise=last
   let recovery_us = (back_s - restore) * 1e6
   let recovery_cycles = (back_s - restore) * input_frequency
-  let rail_ok_back_us = (rail_ok_back - restore) * 1e6
   echo "recovery_us = $&recovery_us"
   echo "recovery_cycles = $&recovery_cycles"
-  echo "rail_ok_back_us = $&rail_ok_back_us"
   echo "rail_at_return_v = $&rail_at_return"
+  meas tran rail_ok_min min v(rail_ok) from=$&removal to=$&restore
+  if rail_ok_min lt 0.5
+    meas tran rail_ok_back when v(rail_ok)=0.5 rise=last
+    let rail_ok_back_us = (rail_ok_back - restore) * 1e6
+    echo "rail_ok_back_us = $&rail_ok_back_us"
+  else
+    echo "brownout: rail_ok stayed high through the gap"
+  end"
 else
   let rail_end = v(vout)[length(time) - 1]
   let end_us = (time[length(time) - 1] - restore) * 1e6
