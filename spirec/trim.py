@@ -56,6 +56,20 @@ OPERATING_STEP = 1
 # A trip point outside it (a bank far from nominal, or wired wrongly) takes the full bracket.
 NEAR_HALF_WIDTH_V = 7.5e-3
 NEAR_STEPS = 8
+FULL_HALF_WIDTH_V = 0.12
+
+# Both brackets end in cells of 58.6 uV. A narrower bracket on the same grid that spans a power
+# of two of cells ends in the same cell, so the sign-off bench bisects about the place that the
+# search predicts and reads no bracket ends (characterise with narrow=True). The found code's
+# trip point lies less than one step below +LSB/2, and mid-code about (16 - found) LSB from it.
+# The drawn bank's steps shrink toward both ends, so the end codes' trip points lie below the
+# line through mid-code, by 2.7 to 3.1 mV at code 0 and 1.1 to 1.7 mV at code 31 over 10
+# comparators at tt, and their brackets are centred there.
+GRID_CELL_V = 2 * NEAR_HALF_WIDTH_V / (1 << NEAR_STEPS)
+FOUND_STEPS = 7
+MID_STEPS = 7
+END_STEPS = 6
+END_BOW_V = {0: -2.9e-3, MAX_CODE: -1.4e-3}
 
 
 class TrimError(RuntimeError):
@@ -160,8 +174,8 @@ def search(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, reads=READS_PER
     return code
 
 
-def trip_point(tester, comparator, code, low=-0.12, high=0.12, steps=12,
-               common_mode=TRIM_CM_V, centre_reads=1):
+def trip_point(tester, comparator, code, low=-FULL_HALF_WIDTH_V, high=FULL_HALF_WIDTH_V,
+               steps=12, common_mode=TRIM_CM_V, centre_reads=1):
     """Pad differential at which the decision flips, by bisection (volts).
 
     The input pair's sources float in precharge and keep about 0.5% of the previous
@@ -197,24 +211,88 @@ def trip_point_near(tester, comparator, code, expected, common_mode=TRIM_CM_V):
         return trip_point(tester, comparator, code, common_mode=common_mode)
 
 
-def characterise(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, neighbours=False):
+def trip_point_on_grid(tester, comparator, code, anchor, expected, steps,
+                       common_mode=TRIM_CM_V):
+    """Trip point bisected over 2**steps grid cells about an expected value (volts).
+
+    The grid runs through anchor in steps of GRID_CELL_V. The code settles with the pads at
+    the bracket's centre, so the first step carries no history from a distant differential.
+    No end is read first. A bisection that ends in an end cell reads that end once, and a trip
+    point beyond it raises OutsideBracket.
+    """
+    cells = 1 << steps
+    first = round((expected - anchor) / GRID_CELL_V) - cells // 2
+    low = anchor + first * GRID_CELL_V
+    high = low + cells * GRID_CELL_V
+    apply_pads(tester, 0.5 * (low + high), common_mode)
+    apply_code(tester, comparator, code)
+
+    bottom, top = low, high
+    for _ in range(steps):
+        middle = 0.5 * (bottom + top)
+        apply_pads(tester, middle, common_mode)
+        if read_bit(tester, 1):
+            top = middle
+        else:
+            bottom = middle
+
+    if bottom == low:
+        apply_pads(tester, low, common_mode)
+        if read_bit(tester, 1):
+            raise OutsideBracket(f"comparator {comparator} code {code}: trip point below {low} V")
+    elif top == high:
+        apply_pads(tester, high, common_mode)
+        if not read_bit(tester, 1):
+            raise OutsideBracket(f"comparator {comparator} code {code}: trip point above {high} V")
+    return 0.5 * (bottom + top)
+
+
+def characterise(tester, comparator, lsb=LSB_V, common_mode=TRIM_CM_V, neighbours=False,
+                 narrow=False):
     """Search, then trip points at mid-code, the found code and both ends.
 
     With neighbours=True the codes either side of the found one are measured too, which shows
     on a circuit that the search rounded to the nearer code. The sign-off trim bench leaves
-    them out to stay inside its share of the CI time.
+    them out to stay inside its share of the CI time, and it sets narrow=True, which bisects
+    each trip point on the same grid about the place that the search predicts
+    (trip_point_on_grid). A trip point outside that bracket is measured as without narrow.
     """
     found = search(tester, comparator, lsb, common_mode)
     codes = {0, MAX_CODE, found}
     if neighbours:
         codes |= {c for c in (found - 1, found + 1) if 0 <= c <= MAX_CODE}
     codes = sorted(codes)
-    middle = trip_point(tester, comparator, MID_CODE, common_mode=common_mode)
+
+    if narrow:
+        try:
+            middle = trip_point_on_grid(tester, comparator, MID_CODE, -FULL_HALF_WIDTH_V,
+                                        (MID_CODE - found) * lsb, MID_STEPS, common_mode)
+        except OutsideBracket:
+            middle = trip_point(tester, comparator, MID_CODE, common_mode=common_mode)
+    else:
+        middle = trip_point(tester, comparator, MID_CODE, common_mode=common_mode)
     trips = {MID_CODE: middle}
+
     for code in codes:
-        if code != MID_CODE:
-            expected = middle + (code - MID_CODE) * lsb
+        if code == MID_CODE:
+            continue
+        expected = middle + (code - MID_CODE) * lsb
+        if not narrow:
             trips[code] = trip_point_near(tester, comparator, code, expected, common_mode)
+            continue
+
+        centre, steps = expected, NEAR_STEPS
+        if code in END_BOW_V:
+            centre, steps = expected + END_BOW_V[code], END_STEPS
+        elif code == found:
+            centre, steps = 0.0, FOUND_STEPS
+        try:
+            trips[code] = trip_point_on_grid(tester, comparator, code,
+                                             expected - NEAR_HALF_WIDTH_V, centre, steps,
+                                             common_mode)
+        except OutsideBracket:
+            trips[code] = trip_point_near(tester, comparator, code, expected, common_mode)
+
     tester.set_code(comparator, found)
     return found, trips
 

@@ -95,7 +95,8 @@ def trim_sample(session, rail):
     tester.advance(RESET_CYCLES)
     results = {}
     for comparator in ("a", "b"):
-        results[comparator] = trim.characterise(tester, comparator, common_mode=common_mode)
+        results[comparator] = trim.characterise(tester, comparator, common_mode=common_mode,
+                                                narrow=True)
     return results, tester.cycle
 
 

@@ -419,3 +419,99 @@ def test_centre_read_costs_one_cycle():
     near = ModelTester(0.0)
     trim.trip_point_near(near, "a", trim.MID_CODE + 1, trim.LSB_V)
     assert near.reads == trim.CODE_SETTLE_CYCLES + 2 + trim.NEAR_STEPS
+
+
+class CurvedTester(ModelTester):
+    """Steps that shrink toward both ends, which lie the given amounts below the line."""
+
+    def __init__(self, offset, bottom=trim.END_BOW_V[0], top=trim.END_BOW_V[trim.MAX_CODE]):
+        super().__init__(offset)
+        self.bottom = bottom
+        self.top = top
+
+    def trip(self, code):
+        distance = code - trim.MID_CODE
+        if distance < 0:
+            bow = self.bottom * (distance / trim.MID_CODE) ** 2
+        else:
+            bow = self.top * (distance / (trim.MAX_CODE - trim.MID_CODE)) ** 2
+        return self.offset + distance * self.step + bow
+
+
+@pytest.mark.parametrize("offset, bottom, top", [(12.3e-3, -2.9e-3, -1.4e-3),
+                                                 (-7.9e-3, -2.6e-3, -1.7e-3),
+                                                 (1.1e-3, -3.2e-3, -1.1e-3),
+                                                 (0.0, -2.9e-3, -1.4e-3),
+                                                 (30e-3, -2.9e-3, -1.4e-3)])
+def test_narrow_brackets_end_in_the_same_cells(offset, bottom, top):
+    plain = CurvedTester(offset, bottom, top)
+    narrow = CurvedTester(offset, bottom, top)
+    code, trips = trim.characterise(plain, "a")
+    narrow_code, narrow_trips = trim.characterise(narrow, "a", narrow=True)
+    assert narrow_code == code
+    assert narrow_trips == pytest.approx(trips, abs=1e-9)
+    assert narrow.reads < plain.reads - 12
+
+
+def test_straight_bank_falls_back_to_the_same_cells():
+    # ends 2.9 and 1.4 mV above the narrow brackets' centres, outside their 64 cells
+    plain = CurvedTester(4e-3, 0.0, 0.0)
+    narrow = CurvedTester(4e-3, 0.0, 0.0)
+    code, trips = trim.characterise(plain, "a")
+    narrow_code, narrow_trips = trim.characterise(narrow, "a", narrow=True)
+    assert narrow_code == code
+    assert narrow_trips == pytest.approx(trips, abs=1e-9)
+
+
+def test_narrow_brackets_read_no_ends():
+    # search, then a settle cycle and the steps at mid-code, both ends and the found code
+    tester = CurvedTester(offset_for(10.2))
+    code, _ = trim.characterise(tester, "a", narrow=True)
+    assert code == 10
+    assert tester.reads == (trim.CODE_BITS * STEP_CYCLES + 4 * trim.CODE_SETTLE_CYCLES
+                            + trim.MID_STEPS + 2 * trim.END_STEPS + trim.FOUND_STEPS)
+
+
+def test_grid_bracket_known_answer():
+    # 8 cells of a grid through 0, about 1 mV: 0.762 to 1.230 mV, and the trip in the cell
+    # from 0.879 to 0.938 mV
+    tester = ModelTester(0.9e-3)
+    found = trim.trip_point_on_grid(tester, "a", 16, 0.0, 1e-3, 3)
+    assert found == pytest.approx(15.5 * trim.GRID_CELL_V, abs=1e-9)
+    assert tester.reads == trim.CODE_SETTLE_CYCLES + 3
+
+
+@pytest.mark.parametrize("outside, inside", [(0.7e-3, 0.78e-3), (1.25e-3, 1.2e-3)])
+def test_grid_bracket_checks_an_end_cell(outside, inside):
+    # the same bracket, 0.762 to 1.230 mV, with the trip beyond an end or in an end cell
+    with pytest.raises(trim.OutsideBracket):
+        trim.trip_point_on_grid(ModelTester(outside), "a", 16, 0.0, 1e-3, 3)
+    tester = ModelTester(inside)
+    found = trim.trip_point_on_grid(tester, "a", 16, 0.0, 1e-3, 3)
+    assert found == pytest.approx(inside, abs=0.5 * trim.GRID_CELL_V)
+    assert tester.reads == trim.CODE_SETTLE_CYCLES + 3 + 1
+
+
+@pytest.mark.parametrize("step", [2 * trim.LSB_V, 0.5 * trim.LSB_V])
+def test_narrow_falls_back_outside_its_brackets(step):
+    tester = ModelTester(-3e-3, step)
+    code, trips = trim.characterise(tester, "a", narrow=True)
+    for each in (0, code, trim.MID_CODE, trim.MAX_CODE):
+        assert trips[each] == pytest.approx(tester.trip(each), abs=0.03e-3)
+
+
+class SwappedPadsTester(ModelTester):
+    def set_pads(self, positive, negative):
+        super().set_pads(negative, positive)
+
+
+def test_narrow_with_swapped_pads_fails():
+    with pytest.raises(trim.TrimError):
+        trim.characterise(SwappedPadsTester(4e-3), "a", narrow=True)
+
+
+def test_garbled_read_in_a_narrow_bracket_fails_rather_than_falling_back():
+    # the search takes 35 cycles, mid-code then settles in cycle 36 and bisects from 37
+    with pytest.raises(trim.TrimError) as error:
+        trim.characterise(OneGarbleTester(offset_for(10.2), 38), "a", narrow=True)
+    assert not isinstance(error.value, trim.OutsideBracket)
