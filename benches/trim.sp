@@ -3,9 +3,15 @@
 Vrail vdd 0 {vrail}
 
 * comparator clocks: rising edges at 50 ns + n * 500 ns
+* Each is gated by its enable (1 or 0), which the tester changes only while the clock is low,
+* as the macro's clock gates do. Both run unless the tester stops one.
 Vclk clk_src 0 pulse(0 {vrail} 50n 2n 2n 248n 500n)
-Rclk_a clk_src clk_a 1k
-Rclk_b clk_src clk_b 1k
+Ven_a en_a 0 dc 1
+Ven_b en_b 0 dc 1
+Bclk_a clk_a_gated 0 v = v(clk_src) * v(en_a)
+Bclk_b clk_b_gated 0 v = v(clk_src) * v(en_b)
+Rclk_a clk_a_gated clk_a 1k
+Rclk_b clk_b_gated clk_b 1k
 
 * test mode: both muxes on the pads, latches cleared for the first cycle, switches held off
 Vtsel tsel_src 0 dc {vrail}

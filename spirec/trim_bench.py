@@ -3,6 +3,7 @@
 The deck holds the test mux, the comparator with its trim bank and the SR latch of each active
 diode, and the tester reads the latch state q. The control logic's readout register (cmp_out)
 is left out to keep the bench inside the CI time, and its function is checked in Icarus.
+Only the comparator under test is clocked, as in test mode.
 """
 
 import os
@@ -50,8 +51,15 @@ class SpiceTester:
     def read(self, cycles):
         return self.advance(cycles)
 
-    def set_code(self, comparator, code):
+    def select(self, comparator):
+        """Clock the selected comparator only, as test mode does."""
+        for each in ("a", "b"):
+            self.session.alter(f"ven_{each}", 1.0 if each == comparator else 0.0)
         self.selected = comparator
+
+    def set_code(self, comparator, code):
+        if comparator != self.selected:
+            self.select(comparator)
         if not 0 <= code <= trim.MAX_CODE:
             raise trim.TrimError(f"code {code} out of range")
         for bit in range(trim.CODE_BITS):
@@ -91,6 +99,7 @@ def trim_sample(session, rail):
     """Both comparators of one sample, pads at the rail's trim common mode from the start."""
     common_mode = trim.common_mode(rail)
     tester = SpiceTester(session, rail)
+    tester.select("a")
     tester.set_pads(common_mode, common_mode)
     tester.advance(RESET_CYCLES)
     results = {}

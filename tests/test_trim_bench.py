@@ -12,6 +12,7 @@ class FakeSession:
         self.values = {}
         self.pads = []
         self.started = False
+        self.clocked = []
 
     def alter(self, source, value):
         self.values[source] = value
@@ -23,6 +24,7 @@ class FakeSession:
 
     def last(self, name):
         comparator = name[len("v(q_"):-1]
+        self.clocked.append(sorted(each for each in "ab" if self.values[f"ven_{each}"]))
         code = sum(1 << bit for bit in range(trim.CODE_BITS)
                    if self.values.get(f"vt{comparator}{bit}", 0.0) > 0.5 * self.rail)
         trip = self.offsets[comparator] + (code - trim.MID_CODE) * trim.LSB_V
@@ -42,3 +44,13 @@ def test_pads_at_the_rails_common_mode_from_the_start(rail, common_mode):
     assert max(value for _, value, _ in session.pads) < rail
     assert results["a"][0] == 12
     assert results["b"][0] == 17
+
+
+def test_only_the_comparator_under_test_is_clocked():
+    session = FakeSession(1.8, {"a": 10e-3, "b": -4e-3})
+    _, cycles = trim_bench.trim_sample(session, 1.8)
+    assert len(session.clocked) == cycles
+    first_b = next(index for index, each in enumerate(session.clocked) if each == ["b"])
+    assert session.clocked[:first_b] == [["a"]] * first_b
+    assert session.clocked[first_b:] == [["b"]] * (cycles - first_b)
+
