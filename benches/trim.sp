@@ -65,4 +65,6 @@ Cw_q_b q_b 0 10f
 * A decision about a trip point needs tight tolerances: with the defaults and a 0.5 ns step
 * the trip point moved by 20 mV, with reltol = 1e-4 it matches a 0.1 ns step.
 .options reltol=1e-4
-.tran 20n 400u
+* Between the clock edges the step is held to 100 ns, because tstep's default limit of 20 ns
+* there added a tenth of the time points.
+.tran 20n 400u 0 100n
