@@ -3,7 +3,8 @@
 The deck holds the test mux, the comparator with its trim bank and the SR latch of each active
 diode, and the tester reads the latch state q. The control logic's readout register (cmp_out)
 is left out to keep the bench inside the CI time, and its function is checked in Icarus.
-Only the comparator under test is clocked, as in test mode.
+Only the comparator under test is clocked, as in test mode. Every trip point measured is left
+in trips.csv beside the log.
 """
 
 import os
@@ -92,6 +93,7 @@ def main():
         return 1
 
     print_figures(results, cycles)
+    write_trips(results, folder / "trips.csv")
     return 0
 
 
@@ -107,6 +109,14 @@ def trim_sample(session, rail):
         results[comparator] = trim.characterise(tester, comparator, common_mode=common_mode,
                                                 narrow=True)
     return results, tester.cycle
+
+
+def write_trips(results, path):
+    lines = ["comparator,code,trip_mv"]
+    for comparator, (_, trips) in sorted(results.items()):
+        for code, trip in sorted(trips.items()):
+            lines.append(f"{comparator},{code},{1e3 * trip:.4f}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def print_figures(results, cycles, ends=False):

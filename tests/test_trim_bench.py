@@ -54,3 +54,17 @@ def test_only_the_comparator_under_test_is_clocked():
     assert session.clocked[:first_b] == [["a"]] * first_b
     assert session.clocked[first_b:] == [["b"]] * (cycles - first_b)
 
+
+def test_trips_file_lists_every_trip_point(tmp_path):
+    session = FakeSession(1.8, {"a": 10e-3, "b": -4e-3})
+    results, _ = trim_bench.trim_sample(session, 1.8)
+    path = tmp_path / "trips.csv"
+    trim_bench.write_trips(results, path)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "comparator,code,trip_mv"
+    rows = {(row.split(",")[0], int(row.split(",")[1])): float(row.split(",")[2])
+            for row in lines[1:]}
+    assert sorted(rows) == [("a", 0), ("a", 12), ("a", 16), ("a", 31),
+                            ("b", 0), ("b", 16), ("b", 17), ("b", 31)]
+    assert rows[("a", 16)] == pytest.approx(10.0, abs=0.03)
+    assert rows[("b", 17)] == pytest.approx(-4.0 + trim.LSB_V * 1e3, abs=0.03)
