@@ -309,6 +309,60 @@ feed no row: they showed that the search rounded to the nearer code, and in that
 found code, mid-code and both ends only, and `make trim-macro` still measures the neighbours
 (`characterise(..., neighbours=True)`).
 
+**The trim bench still over its CPU share (trim, tt).** CI allows the bench 1.0 CPU-minute a
+sample, and it took 1.47 to 1.57 there. On the 8-core development machine, which other runs
+share, `signoff sim` of 2 and of 5 samples at tt on one core took 166 and 165 CPU-seconds a
+sample. A standalone run of sample 1 shows where the time goes. Loading the deck took 4 s and
+the transient 149 s, of which the device loads were 71%. The run had 170 clock cycles of 175
+time points each (22% of them rejected) and 3.9 Newton iterations a point. Of the 140 points
+a cycle keeps, about 75 fall in the 20 ns after the rising edge and 40 after the falling edge,
+and 25 are set between the edges by the 20 ns step limit that `.tran 20n` implies. We tried the
+changes below. Iterations are the Newton iterations over samples 1 to 5 as a share of the
+bench's before, or of a 20-cycle run where marked, and trip points are the 36 of those samples
+in cells of 58.6 uV.
+
+| change | Newton iterations | trip points against the bench before | kept |
+|---|---|---|---|
+| `.options klu` | the same (KLU is ngspice 45's default) | the same | no |
+| `.options sparse`, `bypass=1` or `itl4=20` | the same (20 cycles) | | no |
+| `method=gear` | 29% more time points (20 cycles) | | no |
+| `trtol=15` | 0.86 (20 cycles) | up to 0.59 mV on sample 1, A's code 17 became 16, split votes | no |
+| `reltol=1e-3` from 30 ns after each rising edge to 20 ns before the next | 1.46 on sample 1 (split votes, 283 cycles) | up to 0.29 mV | no |
+| 100 or 250 ns step limit, both comparators clocked | 0.94 (20 cycles) | 4 of 8 moved a cell on sample 1 (250 ns) | no |
+| narrow brackets of 8 steps, 7 at the found code | 0.84 | 24 equal, 11 a cell, 1 two cells | no |
+| narrow brackets of 7 steps at mid-code and the found code, 6 at the ends | 0.78 | 18 equal, 13 a cell, 4 two, 1 three (code 0) | yes |
+| and the idle comparator's clock stopped | 0.74 | code 31 up 0.12 to 0.29 mV, the rest within 0.18 mV | yes |
+| and a 100 ns step limit | 0.69 | 27 as without it, 9 a cell | yes |
+
+The narrow brackets rest on the bisection grid. Both brackets of `trim.trip_point` end in cells
+of 58.6 uV, and a bracket on the same grid that spans a power of two of cells ends in the same
+cell, so the bench places each bracket from what the search already knows and reads no ends.
+The found code's trip point lies less than one step below +LSB/2, mid-code lies about one LSB
+from it for each code between them, and the ends lie below the line through mid-code by 2.7 to
+3.1 mV at code 0 and 1.1 to 1.7 mV at code 31 (the bank's steps shrink toward both ends). A
+trip point outside its bracket is measured as before. For a comparator without memory the
+results are unchanged, but on the circuit a trip point depends on more than the last decision.
+At code 31 of sample 4's B, bisected to 3.7 uV with both clocks running, it read 41.964 to
+41.993 mV in eight bisections with different reads before them, and at code 0, where every
+unit's plate floats, the order of reads moves it by up to three cells. So any change in the
+order of reads moves some trip points by a cell or two, and a match within 0.05 mV is finer
+than the bench repeats.
+
+Stopping the idle comparator's clock is what test mode does in the macro. With both clocked,
+the other comparator's decisions on the shared pads had moved the trip points, most at code 31
+(0.12 to 0.29 mV), where the other one decides with a large overdrive every cycle. The deck
+keeps both clocks running unless its tester stops one, so `trim_history` still runs both, but
+it shares the 100 ns step limit and has not been run again.
+
+On samples 1 to 5 the found codes are unchanged on all 10 comparators. The offset after trim
+moves by 0 to 0.06 mV, the reach by 0.12 to 0.18 mV and the untrimmed offset by at most 0.06
+mV. A sample now takes 124 cycles when one comparator trims to 16 and 132 when neither does.
+Run side by side with the bench before on the two cores, sample 1 took 122.5 against 181.0
+CPU-seconds and, on swapped cores, 103.4 against 139.5, so about 0.7 of before. `signoff sim`
+gave 105 and 99 CPU-seconds a sample for 2 and 5 samples, against 166 and 165 before, but those
+runs came later in the day and the machine's load had changed. Scaled from the CI figures, 0.69
+to 0.74 gives about 1.0 to 1.15 CPU-minutes a sample, so the share is not shown to be met.
+
 ## Switches and test mux
 
 **Dead band in the test mux (tmux, ss_cold).** Standard-Vt transmission gates at 1.5 V and ss_cold gave
