@@ -419,6 +419,120 @@ guard, `rail_ok` reached 0.26 V on the 36 mV/us rise while the rail was still mo
 below V_off. Fix: a 4 x 4 um guard of about 35 fF, which holds it at 0.003 V. The guard also adds
 a few millivolts of hysteresis on the slow ramp.
 
+## Missing-clock monitor
+
+`spirec_clkmon` pulls `alive` low when the clock stops. It has two timing nodes. Node high is
+discharged while `clk` is high and reset to the rail while it is low, and node low does the
+reverse, so whichever phase the clock stops in, one node keeps falling. Each node is read by its
+own Schmitt trigger, an NMOS pair in series with a feedback device from the rail to their
+middle, pulled up by a copy of the reference current. Its rising threshold lies 0.08 to 0.92 V
+above the falling one, and the reset to the rail always clears it. `alive` is high while both
+triggers read high and the reference has started. A running clock resets each node every half
+period, before it reaches the trigger's falling threshold, and the first edge after a stop
+resets the tripped node within a few ns, so `alive` returns on that edge.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the macro's clock pin |
+| vdd, vss | supply | the rail (`vout`) and ground |
+| alive | out | 1 while the clock runs and the reference has started |
+
+Both nodes are discharged by copies of one self-biased current, a beta multiplier whose resistor
+is a stack of 32 low-Vt NMOS devices with their gates on the rail. The start node is coupled to
+the rail by a MIM and pumped by the clock. While it is high it pulls the PMOS mirror on and
+holds `alive` low, and a copy of the reference pulls it low once current flows.
+
+### Trip time
+
+The trip time is the time the node takes to fall from the rail to the trigger's falling
+threshold, plus the trigger's own delay:
+
+    t_trip = C * (V_rail - V_trip) / (2 * I_ref) + t_trigger
+
+with C the node's capacitance, about 23.5 fF (the 0.8/1 gate and the trigger's two 0.42/2 gates,
+measured from the slope), V_trip the trigger's falling threshold and I_ref the reference
+current. Each term moves as follows.
+
+- Rail. I_ref is n * UT * ln 8 over the resistor, and the resistor's conductance goes as (V_rail
+  - V_t) of a low-Vt device, so I_ref grows 3.5 times from the lowest working rail to 1.9 V at
+  tt. The swing V_rail - V_trip grows by the same 3.5 times, because V_trip stays near 0.5 V.
+  The ratio is what sets the trip time, and it moves by under 5 %. A plain long-channel current
+  would instead grow as (V_rail - |V_tp|)^2, ten times or more over the same range.
+- Process and temperature. I_ref goes as mu * Cox * UT. UT * mu falls as T^-0.5, which alone
+  makes 85 C trip 19 % later than -20 C, and the bench shows about 30 % on 1.9 V. At 1.9 V ss
+  and ff differ by about 35 % in I_ref at the same temperature, through the resistor's mobility
+  and threshold. V_trip moves by 0.12 V between ff_hot and ss_cold, 9 % of the swing on 1.9 V.
+- Capacitor. The timing capacitance is gate oxide, like the resistor's, so Cox cancels and the
+  kit's MIM corner (about 12 % on the area term) does not enter. In an earlier cut the same
+  circuit spread 1.43 times over the three lock corners with a 4 x 4 um MIM, and 1.20 times with
+  a gate of about the same capacitance.
+- Mismatch. Most of it is in the reference's PMOS mirror, which runs in weak inversion, so an
+  error r in its ratio moves I_ref by ln(r) / ln(8). Two 4/16 devices a side give 3.2 % (sigma
+  of I_ref, 16 samples at ss_cold on 0.964 V, against 8.7 % with one 4/4). By our estimate the
+  sinks add about 2 %, and the trigger's threshold has a sigma of 3.7 mV, under 1 % of the
+  swing. The bench's samples give a sigma of 4.5 to 6 % on the trip time, so we count on 15 %
+  either way.
+- Trigger delay. The trigger's output rises with about I_ref into 2 fF while the node keeps
+  falling, which adds 0.08 us at ff_cold on 1.9 V and up to 0.58 us at ss_hot on 0.743 V. This
+  is the part that still grows at low rails.
+
+| corner | rail | I_ref | V_trip | ramp by hand | bench trip (worst of two) |
+|---|---|---|---|---|---|
+| tt | 0.889 V | 8.0 nA | 0.51 V | 0.56 us | 0.93 us |
+| tt | 1.9 V | 28.2 nA | 0.57 V | 0.55 us | 0.73 us |
+| ss_cold | 0.964 V | 8.0 nA | 0.57 V | 0.58 us | 0.99 us |
+| ss_cold | 1.9 V | 26.5 nA | 0.62 V | 0.57 us | 0.75 us |
+| ff_hot | 0.743 V | 6.6 nA | 0.42 V | 0.57 us | 0.99 us |
+| ff_hot | 1.9 V | 29.8 nA | 0.50 V | 0.55 us | 0.73 us |
+| ss_hot | 0.744 V | 4.1 nA | 0.44 V | 0.88 us | 1.59 us |
+| ff_cold | 1.9 V | 35.9 nA | 0.60 V | 0.43 us | 0.56 us |
+
+I_ref and V_trip are operating points of the cell (V_trip from a DC sweep of the node). The
+simulated ramp is 15 to 29 % longer than the hand value, most at the lowest rails, and we have
+not traced the difference further. The rest of the bench figure is the trigger's delay. The
+window from the 400 ns hold to the 2 us trip allows a ratio of five. The lock corners span 0.71
+to 0.99 us (1.4 times) and all eight corners 0.54 to 1.59 us (2.9 times), so with 15 % of
+mismatch either way the extremes are 0.46 and 1.83 us.
+
+**The trigger switched only with the node near 0 V (a scratch transient, tt).** The first
+triggers were two 0.42/10 devices with a pull-up of about half the reference current. Their 70
+fF of gate, falling at about 1 V/us, pushed as much charge into the trigger's output as the
+pull-up could supply, and the output rose only when the node had reached 0.05 V (1.9 V rail) or
+0.17 V (0.743 V rail). Fix: 0.42/2 devices, the timing capacitance moved to a separate gate, and
+a pull-up of about the reference current.
+
+**The reference current spread 10 % in mismatch (ss_cold, 0.964 V).** With one 4/4 low-Vt PMOS a
+side the mirror, in weak inversion, set almost all of the spread (1.3 % with an ideal mirror).
+Fix: two 4/16 devices a side and eight written-out ref_2 devices, 3.2 %.
+
+**One node tripped 18 % later than the other in a mismatch sample (clkmon, ss_cold).** Both
+nodes fell at the same rate, but the trigger's output on the slow side rose at half the rate,
+because its pull-up (a 1/2, then a 4/4 low-Vt device) delivered only a few nA into up to 6 fF,
+and that delay varied with the pull-up's mismatch. Fix: a 1/4 low-Vt pull-up, which carries
+about the reference current into a smaller drain. The trigger's delay is now 0.30 us at ss_cold
+on 0.964 V, and the bench's samples spread 4.5 to 6 %.
+
+**The reference did not start from a 0.5 us ramp (a scratch ramp, tt and ss_cold, 0.964 V).** A
+start node pulled up by an off PMOS's leakage reached only 0.3 V, and a long PMOS with its gate
+on the bias line ended the kick while the reference current was still far below its value, after
+which the reference took about 20 us to reach it. The long PMOS also drew 26 nA at 1.8 V. Fix:
+the start node is coupled to the rail by a MIM and pumped by the clock, and `alive` is held low
+until a copy of the reference pulls it low.
+
+**alive rose before the reference ran (a scratch ramp, ff_hot, 0.743 V).** With a 2 x 2 um MIM,
+`alive` rose 0.8 us into a 1 us ramp and the start node fell only at 3.2 us, so the ready
+inverter had read the start node as low before any current flowed. Fix: a 3 x 3 um MIM, a
+0.42/0.5 kick device in place of a 1/0.5 one, and a ready inverter that switches low. From a 1
+us ramp with the clock running, the start node now falls after 0.7 to 4.7 us and `alive` stays
+high from 2.2 to 7.5 us on (tt, ss_cold, ff_hot and ss_hot on their lowest rails, and 1.9 V).
+Before that `alive` falls and rises while the reference overshoots. Not fixed: the reference
+then settles slowly, because each of its bias lines carries 3 to 4 pF of gate, and its current
+dips to 55 % of its final value at 20 us (tt, 0.889 V) and to 73 % at 40 us (ss_hot, 0.744 V).
+For some tens of microseconds after a power-up the trip time is then up to 1.8 times the bench's
+figure. The bench starts from the operating point and does not cover this.
+
+**No model for pfet_01v8 of L = 20 um at ss.** A start-up stack of 0.42/20 devices stopped the
+run at ss_cold and ss_hot (BSIM4: Pclm is not positive). No device here is longer than 16 um.
 ## Model
 
 **The model read 1.7 points of PCE high at ff_hot (model, ff_hot).** With the switches, the
