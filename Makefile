@@ -8,8 +8,8 @@ HD_MODELS := $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
 IVERILOG ?= iverilog
 
 .PHONY: all build ctrl layout layout-png test signoff ci eff-tt logic flow eff-transistor r4 blocks \
-	trim-corners trim-macro test-exit clock-stop brownout brownout-ungated crossings model-sweeps \
-	eff-worst-phase plot-transient plot-trim-yield clean
+	trim-corners trim-macro test-exit clock-stop brownout brownout-deep brownout-ungated crossings \
+	clkmon model-sweeps eff-worst-phase plot-transient plot-trim-yield clean
 
 all: build
 
@@ -124,10 +124,15 @@ clock-stop: build
 	  taskset -c $(TWO_CORES) signoff sim benches/targets.toml clock_stop --corner $$corner -j 2 \
 	    --at clk_stop_high=0,1 --out build/signoff/clock_stop_$$corner || exit 1; done
 
-# source removed for 1 ms at a loaded rail, ss_cold, load gated by active or not; about an
-# hour of CPU a run
+# source removed for 1 ms at a loaded rail, ss_cold, load gated by active or not, logic at
+# gate level; about 70 CPU-minutes a run. The deep brown-out starts from a 1.02 V rail and
+# restores the source after 2.2 ms, once the rail is under the detector's falling threshold.
 brownout: build
 	signoff sim benches/targets.toml brownout --corner ss_cold --out build/signoff/brownout
+
+brownout-deep: build
+	signoff sim benches/targets.toml brownout --corner ss_cold --at vstart=1.02 \
+	  --at off_time=0.5u --at on_time=2.2m --out build/signoff/brownout_deep
 
 brownout-ungated: build
 	signoff sim benches/targets.toml brownout --corner ss_cold --at load_gated=0 \
@@ -142,6 +147,15 @@ crossings: build
 	  signoff sim benches/blocks.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	  grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: failed"; \
 	done; done; exit $$status
+
+# outside CI: the clock monitor's bench at every corner of the lock and of benches/blocks.toml,
+# each on its own lowest rail, the start-up detector's falling threshold there
+CLKMON_CORNERS := tt:0.889 ss_cold:0.964 ff_hot:0.743 ss_hot:0.744 ff_cold:1.013 \
+	ff_hot_low:0.743 ss_cold_rc_low:0.965 ff_hot_rc_high:0.742
+clkmon: build
+	for pair in $(CLKMON_CORNERS); do corner=$${pair%%:*}; vlow=$${pair##*:}; \
+	  signoff sim benches/blocks.toml clkmon --corner $$corner --at vlow=$$vlow \
+	    --out build/signoff/clkmon_$$corner || exit 1; done
 
 # outside CI: the model's sweeps at each corner, drawn into doc/model_*.png. The plots need
 # matplotlib, which CI does not install (pip install matplotlib).
