@@ -1,7 +1,6 @@
-clock_stop: whole macro as in eff, clk stopped inside the on-window of switch A
+clock_stop: whole macro as in eff, clk stopped inside the on-window of switch A, logic at gate level
 .param fin=20k cstore=1u rload=1.6k
 .include $ROOT/cells/spirec_core.spice
-.include $ROOT/cells/spirec.spice
 
 * floating harvester source, kept off a singular DC path by two 1 GOhm leaks
 Vsrc sp inn sin(0 {vdd} {fin})
@@ -20,9 +19,14 @@ Vrst_n rst_n_level 0 pwl(0 0 2u 0 2.002u 1)
 Vtest_en test_en_level 0 0
 Vtest_sel test_sel_level 0 0
 .include $ROOT/benches/macro_pins.inc
-.include $ROOT/benches/step_hints.inc
-Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en test_sel
-+ pad_p pad_n cmp_out rail_ok active spirec
+
+* analog core, with the logic at gate level as in eff. With the logic on transistors the
+* operating point from the charged rail is not found in some cases (see the design notes).
+Xdut inp inn vout 0 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 pad_p pad_n
++ rail_ok active clk_a clk_b rst_a rst_b tsel_a tsel_b q_a q_b clk alive spirec_core
+.include $ROOT/benches/ctrl_gates.inc
+Xlogic clk rst_n rail_ok alive test_en test_sel q_a q_b clk_a clk_b rst_a rst_b active tsel_a
++ tsel_b cmp_out vout 0 spirec_ctrl_gates
 
 * as in eff, so that decisions near the zero crossing do not make the switches chatter
 .options trtol=1 klu
@@ -35,7 +39,7 @@ Xdut inp inn vout 0 clk rst_n ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 test_en te
 Vstop stop_mark 0 dc {12.25u + 0.25u * clk_stop_high}
 Rstop stop_mark 0 1k
 
-.save v(vout) v(clk) v(xdut.xcore.xada.gate) v(xdut.xcore.xadb.gate) v(stop_mark) v(active)
+.save v(vout) v(clk) v(xdut.xada.gate) v(xdut.xadb.gate) v(stop_mark) v(active)
 .tran 20n 27.5u
 
 .control
@@ -56,14 +60,14 @@ let clk_from_level = v(clk) - stop_high * v(vout)
 meas tran clk_after min clk_from_level from=$&settled to=$&tend
 meas tran clk_after_max max clk_from_level from=$&settled to=$&tend
 meas tran rail_at_stop find v(vout) at=$&stop
-meas tran gate_a_at_stop find v(xdut.xcore.xada.gate) at=$&stop
+meas tran gate_a_at_stop find v(xdut.xada.gate) at=$&stop
 meas tran rail_min min v(vout) from=$&stop to=$&tend
 let clk_swing = max(abs(clk_after), abs(clk_after_max))
 
 * Each gate counts as back at the rail once it stays within 0.1 V of vout to the end of the
 * run. The time is that of its last crossing after the stop, or 0 when it never left.
-let gap_a = v(vout) - v(xdut.xcore.xada.gate)
-let gap_b = v(vout) - v(xdut.xcore.xadb.gate)
+let gap_a = v(vout) - v(xdut.xada.gate)
+let gap_b = v(vout) - v(xdut.xadb.gate)
 meas tran gap_a_late max gap_a from=$&check to=$&tend
 meas tran gap_b_late max gap_b from=$&check to=$&tend
 meas tran gap_a_after max gap_a from=$&stop to=$&tend

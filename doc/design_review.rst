@@ -569,10 +569,12 @@ with unit mismatch, and a standard error).
        1.5 mV. The reader's noiseless search over 200 000 comparators with that unit mismatch put
        about 2.4% of macros past 1.5 mV at sigma 10 mV, so the yield with noise is nearer 96.8%
        than the 99.13% printed.
-     - Not fixed in this stage. Draw each unit of the model comparator with the kit's mismatch,
-       or feed it the 32 trip points of the trim bench's samples, and rerun the yield.
-     - pending ``trim_yield_bank_mismatch``; the ``model`` bench's trim_yield figure
-     - open
+     - Not fixed in that stage. In the next one each unit of the model's bank is drawn from the
+       kit's matching as the benches simulate it (0.41 % a unit), and the yield is 99.12 % at
+       tt. The 2.8 % figure is the kit's other model set's; see M2.
+     - ``tests/test_trim_yield.py``; the ``model`` bench's trim_yield figure; pending
+       ``trim_yield_mim_matching``
+     - done in the model; the figure's source stays open (M2)
    * - Q2
      - serious
      - CI took 196.9 CPU-minutes against 200, a margin of 3.1, while runs of the same work
@@ -639,4 +641,122 @@ with unit mismatch, and a standard error).
        transistor ``startup`` bench.
      - The comment in ``flow/config.mk`` now says so.
      - row startup at ss_cold
+     - done
+
+Third review of the plan: the second stage
+------------------------------------------
+
+The plan's second stage (the missing-clock monitor, the power stage drawn, then the whole
+macro and its modes) was read once by one reader who had no part in it, by hand calculation
+against the landed design, and five cases were reported (D1 to D5). This stage built the
+monitor and the repairs of the model, logic and trim stage; the power stage is drawn in the
+next one, so D3 stays open here. The rows after them (M1 to M5) are cases met while building
+this stage. No change in this stage altered the plan's blocks, ports or budgets: the monitor has
+the ports and budgets that the plan gives it, and `alive` enters the logic as the plan says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - D1
+     - high
+     - A monitor charged by a plain long-channel current spreads its trip time ten to twelve
+       times from ss_cold on a 1.0 V rail to ff_hot on 1.9 V, while the window from the 400 ns
+       hold to the 2 us trip allows five.
+     - Both timing nodes are discharged by copies of one beta-multiplier current whose
+       resistor is a stack of low-Vt NMOS devices with their gates on the rail, so the current
+       grows with the rail as the timing swing does; the timing capacitance is gate oxide, so
+       the capacitor corner does not enter. The window was worked by hand first (design
+       notes). The trip is 0.71 to 0.99 us at tt, ss_cold and ff_hot on 1.9 V and on each
+       corner's lowest rail, 0.54 to 1.59 us over all eight corners, with a sigma of 4.5 to 6 %
+       in 10 mismatch samples at ss_cold and at ff_hot; no false trip with 400 ns phases.
+     - rows clkmon_trip_* and clkmon_hold_* at tt, ss_cold and ff_hot; ``make clkmon``; the
+       planted mirror fault
+     - done
+   * - D2
+     - checked, not confirmed
+     - The switch's drain-well junction as a vertical PNP could weaken start-up and brown-out
+       recovery; the 1 uF store recharges passively to V_on in about 1 ms at ss_cold, so
+       "within 3 cycles" could never hold.
+     - The criterion is gone; ``make brownout`` reports the recovery time and rail, with the
+       logic at gate level as in ``eff``. BROWNOUT_REVIEW
+     - ``make brownout``, ``make brownout-deep``; row startup
+     - BROWNOUT_STATUS
+   * - D3
+     - high
+     - C-only extraction never shows the straps, vias and pin wires of the power path.
+     - Not in this stage: the power stage is drawn in the next one, with its strap and via
+       resistance carried as explicit resistors.
+     - the drawn blocks' switch_ron rows (next stage)
+     - open
+   * - D4
+     - medium
+     - The clock-scaled mode outruns the fixed 2 us monitor at fast inputs.
+     - Not in this stage: the mode is not built. At 2 MHz and 20 kHz a stop costs under 10 mV
+       of rail (``make clock-stop``).
+     - the mode's make targets (later stage)
+     - open
+   * - D5
+     - high
+     - The plan added work to a CI that measured 197 to 205 CPU-minutes against 200.
+     - The trim sample was cut to about 0.7 of its CPU time (narrow bisection brackets placed
+       from the search, only the comparator under test clocked, a 100 ns step limit between
+       edges). The monitor's rows run on a 15-second block bench, its fault on the same bench,
+       and the clock-stop and brown-out runs stay make targets. CPU_REVIEW
+     - the README's CPU table from a clean-clone ``.ci/run``
+     - CPU_STATUS
+   * - M1
+     - serious
+     - With the monitor in place the macro found no operating point from a charged rail in
+       ``clock_stop`` at ss_cold (logic on transistors), and the run started silently from a
+       0.33 V rail. The monitor's start node had no DC path while its reference is off.
+     - An off minimum PMOS gives the start node a leakage path to the rail; the monitor's
+       figures did not move. One case (ff_hot, clock high at the start) still fails with the
+       logic on transistors, so ``clock_stop`` runs the logic at gate level, where all four
+       cases converge.
+     - ``make clock-stop``; pending ``transistor_logic_op`` for the make targets that keep the
+       logic on transistors
+     - done for clock_stop; open for test-exit and eff-transistor
+   * - M2
+     - medium
+     - The kit's two model sets give the 1 x 1 um MIM unit a matching sigma of 0.41 % (the
+       combined set, which the benches simulate) and 2.87 % (the other set). With the larger
+       figure the model's trim yield is 96.82 % at tt, and no trim step reaches 99 %.
+     - The model's bank draws each unit from the simulated set's figure (99.12 % at tt). One
+       production step was tried against the larger figure and is not used. A bank of larger or
+       finer units is the fix if the larger figure holds.
+     - ``tests/test_trim_yield.py``; the ``model`` bench's trim_yield figure; pending
+       ``trim_yield_mim_matching``
+     - open
+   * - M3
+     - minor
+     - The plan asked for the cheaper trim bench to give the same codes and trip points within
+       0.05 mV; the bench's trip points move by one to three 58.6 uV bisection steps with the
+       order of reads alone, and clocking one comparator at a time moved the code-31 trip point
+       by up to 0.29 mV.
+     - The codes agree on all 10 comparators checked and the rows' figures moved by under
+       0.2 mV; recorded, not fixed.
+     - five samples at tt against the previous bench (design notes); pending
+       ``trim_bench_check``
+     - open
+   * - M4
+     - minor
+     - After a power-up the monitor's reference settles over 80 to 150 us, and in that time
+       the trip can take up to 1.8 times the bench's figure; the bench starts from its operating
+       point.
+     - None yet; the startup row, with the monitor in the macro, is met.
+     - scratch ramps (design notes); pending ``clkmon_power_up``
+     - open
+   * - M5
+     - minor
+     - The brown-out deck's stop times passed through ngspice's six printed digits, so a stop
+       fell just short of the time checked and the run looped to its end.
+     - Stops are set 50 ns late and checked with 100 ns of slack.
+     - ``make brownout``
      - done

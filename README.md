@@ -7,10 +7,12 @@ negative-voltage converter clamps the lower terminal to ground, and the higher t
 the rail through a PMOS active diode. Each PMOS is switched by an SR latch that a clocked,
 trimmed comparator sets and resets at 2 MHz, so the threshold drop of a diode-connected
 rectifier is gone and no bias current flows between clock edges. A start-up detector keeps the
-switches open (the PMOS then works as a diode) until the rail is up.
+switches open (the PMOS then works as a diode) until the rail is up, and a missing-clock monitor
+opens them within about a microsecond when the clock stops, so that a microcontroller may stop
+its clock while it sleeps.
 
-Every block is a SPICE subcircuit on the kit, hand-written or, for the trim bank and the
-detector's long stacks, typed out by a short script beside it. The control logic is
+Every block is a SPICE subcircuit on the kit, hand-written or, for the trim bank, the
+detector's long stacks and the monitor's resistor stack, typed out by a short script beside it. The control logic is
 SystemVerilog synthesised onto the kit's standard cells. The comparator core with its trim bank
 is drawn (`layout/spirec_cmp.py`, a klayout.db script) and every bench that holds it simulates
 its extracted netlist. The other blocks are not drawn yet and keep estimated wire loads, so each
@@ -26,6 +28,7 @@ comparator core, or the extracted core alone.
        | MN2: inn->vss|                v clk_b, trim_b                       |
  inn --+--------------+--[tmux B]--> cmp B --> adiode B ------------gate--> MPb: inn -> vout
  vout --> por (MOS threshold with hysteresis) -- rail_ok --> ctrl (synchronisers, clock gates, drv_en)
+ clk --> clkmon (two timing nodes on a self-biased current) -- alive --> ctrl
  clk, rst_n, test_en, test_sel ------------------------> ctrl --> clk_a, clk_b, cmp_out, active
 ```
 
@@ -99,7 +102,9 @@ Make targets outside CI, each run once. Unless a row says otherwise they ran on 
 comparator before it was drawn, and the first-cut start-up detector for the brown-out. The rows
 on the extracted comparator ran before its latch supply became low-Vt and its fixed load 9.45 um
 squares, with the start-up detector of that time, and have not been rerun since, except the
-`make trim-corners` rows, which ran on the present comparator.
+`make trim-corners` rows, which ran on the present comparator, and the `make clock-stop` and
+`make brownout` rows, which ran on the present design with the clock monitor and the logic at
+gate level.
 
 | target | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -111,15 +116,19 @@ squares, with the start-up detector of that time, and have not been rerun since,
 | `make trim-macro` | trim reach through the macro's pins, nominal | 40.5 mV (extracted) | | 40.8 mV |
 | `make test-exit` | peak switch current at test-mode exit, 5 exit points (under 20 mA); ss_cold and ff_hot on the extracted comparator | 14.4 mA | 8.84 mA | 19.93 mA |
 | `make test-exit` | switch closures on a stale latch | 0 | 0 | 0 |
-| `make clock-stop` | gate A below the rail 2 us after a stopped clock, low and high | | 1.59 V (fails) | 1.66 V (fails) |
-| `make brownout` | `active` back within 3 cycles of the restore, load gated (first-cut detector; a run on the present detector was stopped unfinished after 2 h 49 min) | | no (fails) | |
-| `make brownout-ungated` | the same, load not gated (listed miss) | | no (fails) | |
+| `make clock-stop` | both gates back within 0.1 V of the rail after the last edge, clock stopped low / high inside switch A's on-window (at most 2.5 us) | | 0.740 / 0.743 us | 0.740 / 0.745 us |
+| `make clock-stop` | rail lost in the 15 us after the stop, 1 uF and 1.6 kOhm (at most 50 mV) | | 9.5 / 9.4 mV | 2.2 / 2.3 mV |
+| `make brownout` | source removed for 1 ms, load gated by `active`: `active` off at, rail then; back after the restore, rail then | | BROWNOUT_STD | |
+| `make brownout-deep` | from a 1.02 V rail, source restored after 2.2 ms: rail at the restore; `active` back after it, rail then | | BROWNOUT_DEEP | |
+| `make brownout-ungated` | the brown-out with the load not gated (listed miss; first-cut detector, logic on transistors, not rerun) | | no (fails) | |
 
 Block benches, outside CI. Each figure comes from `signoff sim benches/blocks.toml BENCH
 --corner C`. The comparator rows are on its extracted netlist. The PMOS switch, latch and driver rows
 were run on the first cut, and those cells have not changed since. The NMOS row was run after
 the NVC clamp went to six copies (`switch_ron` at tt, ss_cold and ff_hot, schematic). `make blocks` runs every
-block bench at tt.
+block bench at tt. The clock monitor's rows come from `make clkmon` (schematic), which runs its
+bench at every corner on that corner's lowest rail, the detector's falling threshold; its trip
+and false-trip rows are also sign-off rows of our own in `signoff/spirec.toml`.
 
 | block figure | bench | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|---|
@@ -141,6 +150,11 @@ block bench at tt.
 | start-up detector hysteresis, 0.2 V/ms ramp | por | 0.110 V | 0.105 V | 0.128 V | at least 0.1 V |
 | start-up detector V_on / V_off, 36 mV/us ramp | por | 0.937 / 0.936 V | 1.014 / 0.983 V | 0.813 / 0.860 V | |
 | start-up detector current at 1.8 V | por_iq | 0.074 uA | 0.075 uA | 0.166 uA | at most 0.5 uA |
+| clock monitor trip after the last edge, stopped high / low, on the corner's lowest rail (0.889, 0.964, 0.743 V) | clkmon | 0.931 / 0.920 us | 0.992 / 0.973 us | 0.986 / 0.976 us | at most 2 us (own rows clkmon_trip_*) |
+| clock monitor trip after the last edge, stopped high / low, 1.9 V rail | clkmon | 0.728 / 0.718 us | 0.748 / 0.738 us | 0.727 / 0.711 us | at most 2 us, and above 0.4 us |
+| clock monitor false trips, 2 MHz and 400 ns phases, both rails | clkmon | 0 | 0 | 0 | none (own rows clkmon_hold_*) |
+| clock monitor return after the clock restarts | clkmon | 0.033 periods | 0.074 periods | 0.038 periods | at most 2 periods |
+| clock monitor current at 1.8 V, 2 MHz clock | clkmon | 0.207 uA | 0.196 uA | 0.246 uA | at most 0.3 uA at tt |
 
 The crossings of the specification's ranges were run again with `make crossings` (every block
 bench at each extra corner of `benches/blocks.toml`, one run at a time) on the present design:
@@ -166,6 +180,8 @@ not part of that run. Misses are in bold and stand on the pending list.
 | detector current at 1.8 V | at most 0.5 uA | 0.059 uA | 0.101 uA | 0.166 uA | 0.075 uA | 0.166 uA |
 | logic: drv_en rise, clock pulses | 4.0 us, 8 and 8 | 4.002 us, 8 / 8 | 4.002 us, 8 / 8 | 4.002 us, 8 / 8 | 4.003 us, 8 / 8 | 4.002 us, 8 / 8 |
 | passive rail after two input cycles | | 1.364 V | 1.448 V | 1.407 V | 1.172 V | 1.585 V |
+| clock monitor trip, worst, on the lowest rail (0.744, 1.013, 0.743, 0.965, 0.742 V; `make clkmon`, present design) | at most 2 us | 1.585 us | 0.635 us | 0.986 us | 0.982 us | 0.986 us |
+| clock monitor trip, shortest, 1.9 V rail, and false trips (same run) | above 0.4 us, none | 0.955 us, 0 | 0.542 us, 0 | 0.711 us, 0 | 0.738 us, 0 | 0.707 us, 0 |
 
 After that run the NVC clamp went from five to six copies of its 18-finger device, which gives
 1.34 ohm at ss_hot (`switch_ron`), and the whole efficiency bench at phase 0 then gave PCE
@@ -233,10 +249,14 @@ calls):
   test mode and the start-up before `rail_ok`. Under the full load the passive rail at ss_cold
   settles near 0.98 V by hand estimate (not simulated here), below the start-up detector's
   rising threshold there (1.07 V), so a loaded rail in reset could never reach active mode.
-- `clk` runs whenever `rail_ok` is high, `rst_n` is high and `test_en` is low. A clock that stops
-  while a switch is closed leaves its latch set, and reverse current then drains the store.
-  A missing-clock monitor is planned and not built. In test mode the clock may stop, because
-  raw `test_en` opens both switches without waiting for a clock edge.
+- While `clk` runs, neither of its phases lasts longer than 400 ns. The clock may stop at any
+  time, high or low. The missing-clock monitor then drops `active` within 2 us of the last edge
+  (0.71 to 0.99 us in its bench at tt, ss_cold and ff_hot, 1.59 us at worst at ss, 85 C on a
+  0.744 V rail), and both switches open. A stop inside a switch's on-window costs the reverse
+  charge of that time plus the driver's delay (`make clock-stop`: about 10 mV of a 1 uF rail
+  under a 1.6 kOhm load). When the clock returns, `active` rises after two fresh decisions on
+  each comparator. In test mode raw `test_en` opens both switches without waiting for a clock
+  edge.
 - `rst_n` is held low for the first clock cycles after the microcontroller starts, so that
   `active` rises only over fresh comparator decisions.
 - In test mode `inp`, `inn` and the pads must stay within the rail, because an input above it
@@ -269,6 +289,15 @@ zero offset rather than the one below. The first read after every code change is
 trimmed code plus one step toward early turn-off (`spirec.trim.operating_code`). A part trimmed
 at 31 has no such step, so it keeps 31 and is flagged for rejection, because adding one in five
 bits would wrap to 0 and turn the switch off some 30 LSB late.
+
+The sign-off `trim` bench runs this search on the test path of both comparators and then
+measures trip points at mid-code, the found code and both ends. To keep it inside its CI time
+it bisects each trip point in a narrow bracket placed from what the search found, on the same
+58.6 uV grid as a full bracket, and falls back to the full bracket when the point lies outside.
+Only the comparator under test is clocked, as in the macro's test mode. On an ideal comparator
+the narrow brackets give the same figures as full ones with 13 to 14 fewer cycles a comparator.
+On the circuit the trip points depend on the order of reads by one to three grid steps, so the
+two benches agree on the codes but not to 0.05 mV (pending `trim_bench_check`).
 
 ## Model
 
@@ -408,8 +437,10 @@ of `spirec_ctrl` in Icarus, with the kit's functional cell models, against a ref
 written from the intended behaviour (`benches/ctrl_model.sv`). The testbench
 (`benches/ctrl_bench.sv`) works on a grid of 25 ns slots, 20 to a clock period. It raises and
 drops `test_en` at every phase in pulses of 1 to 130 slots, and toggles `test_sel` at every phase
-both in and out of test mode. It drops `rst_n` and `rail_ok` at every phase, and stops the clock
-high and low during a test request and a reset. It then runs 8000 slots of seeded random traffic
+both in and out of test mode. It drops `rst_n`, `rail_ok` and the clock monitor's `alive` at
+every phase, and stops the clock high and low during a test request, a reset and a drop of
+`alive`, which must open the switches with the clock stopped and let them close again only after
+two fresh decisions on each comparator. It then runs 8000 slots of seeded random traffic
 on every input, with four fixed seeds. Every output is compared with the model 10 ns after each
 clock edge and each input change, and rising edges of `drv_en`, `clk_a` and `clk_b` are counted
 in between, so that a glitch is seen. Apart from the model, the bench checks at the pins that
@@ -468,10 +499,10 @@ coarse step even with junction areas (see the design notes).
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a block, hand-written except `spirec_trim.spice` (written by `gen_trim.py`) and `spirec_por.spice` (written by `gen_por.py`); `spirec_core.spice` wires the analog blocks and `spirec.spice` adds the logic |
+| cells/ | one subcircuit a block, hand-written except `spirec_trim.spice` (written by `gen_trim.py`), `spirec_por.spice` (written by `gen_por.py`) and `spirec_clkmon.spice` (written by `gen_clkmon.py`); `spirec_core.spice` wires the analog blocks and `spirec.spice` adds the logic |
 | layout/ | klayout.db script of the comparator core with its trim bank |
 | rtl/ | control logic, synthesis script, the netlist wrapper and the junction-area rule for the kit cells |
-| benches/ | ngspice decks; `eff`, `decide`, `startup`, `idle` and `trim` are the sign-off benches; `blocks.toml` holds the block benches and the crossing corners; `ctrl_bench.sv` and `ctrl_model.sv` are the control logic's Icarus bench and reference model |
+| benches/ | ngspice decks; `eff`, `decide`, `startup`, `idle`, `clkmon` and `trim` are the sign-off benches; `blocks.toml` holds the block benches and the crossing corners; `ctrl_bench.sv` and `ctrl_model.sv` are the control logic's Icarus bench and reference model |
 | spirec/ | trim procedure, bench measurements and the libngspice session |
 | signoff/ | sign-off configurations (the macro, and the drawn comparator core), the locked limits and the pending list |
 | flow/ | OpenROAD flow configuration, timing constraints and hooks of the control logic |

@@ -8,7 +8,8 @@ driven by an SR latch that a clocked comparator sets and resets on every rising 
 so the switch conducts only while the terminal is above the rail and no bias current flows
 between edges. Each comparator has a 5-bit offset trim that the production test sets through a
 test mux. Until the rail is up, a start-up detector keeps the switches open and the PMOS
-devices rectify as diodes.
+devices rectify as diodes. When the clock stops, a missing-clock monitor opens both switches
+within about a microsecond, so the clock may stop at any time.
 
 Every figure below comes from simulation. None comes from silicon. Each one names the run that
 made it and the view it was taken on:
@@ -34,7 +35,7 @@ capacitors low).
 | inp, inn | analog | harvester terminals, floating, each swings about -0.05 V to the input peak |
 | vout | supply | storage rail and the macro's own supply |
 | vss | ground | ground and substrate |
-| clk | input | 2 MHz clock, rail swing, any phase to the input |
+| clk | input | 2 MHz clock, rail swing, any phase to the input; may stop high or low |
 | rst_n | input | active-low reset, combined with `rail_ok` |
 | ta0..ta4, tb0..tb4 | input | trim codes of comparators A and B, offset binary (16 is balanced), static |
 | test_en | input | test mode: both switches open, the pads are routed to one comparator |
@@ -67,9 +68,12 @@ simulation (see the design review).
   leave passive mode.
 - The clock and reset source runs from the same rail and gives valid `clk` and `rst_n` levels
   from a rail of 1.0 V. Its own current counts in the 20 uA above.
-- `clk` runs whenever `rail_ok` and `rst_n` are high and `test_en` is low. A clock that stops
-  while a switch conducts leaves its latch set, and reverse current then drains the store
-  (about 0.3 to 0.4 V of rail in 15 us). No missing-clock monitor is built.
+- While `clk` runs, neither of its phases lasts longer than 400 ns. The clock may stop high or
+  low at any time: the monitor then drops `active` within 2 us of the last edge (0.71 to 0.99 us
+  at the three corners, `clkmon`), and `active` rises again after two fresh decisions on each
+  comparator once the clock is back. A stop inside a switch's on-window costs the reverse charge
+  of that time (`make clock-stop`: both gates back at the rail 0.74 us after the last edge, and
+  2 to 10 mV of a 1 uF rail under a 1.6 kOhm load in the 15 us after the stop).
 - In test mode `inp`, `inn` and the pads stay within the rail. An input above it turns an off mux switch
   on (100 nA at 3 mV above a 1.8 V rail at ff_hot).
 - `rst_n` is held low for the first clock cycles after the clock starts, so that `active`
@@ -194,14 +198,14 @@ The drawn comparator core with its trim bank, 78.8 x 68.3 um (`make layout-png`)
 
 ## Not covered
 
-- The NVC, the active diodes, the test muxes, the start-up detector and the logic are not drawn.
+- The NVC, the active diodes, the test muxes, the start-up detector, the clock monitor and the
+  logic are not drawn.
   They are simulated on the schematic with estimated wire loads, so the macro has no area, no
   pin placement and no extracted figure beyond the comparator core.
-- No missing-clock monitor is built (see the interface conditions). A stopped clock inside a
-  switch's on-window leaves it closed (`make clock-stop`).
-- After a brown-out at ss_cold the rail must rise above the detector's rising threshold again
-  before active mode returns. The brown-out run with the load gated by `active` failed on an
-  earlier detector and has not been completed on the present one.
+- The clock monitor's bench starts from its operating point. For some tens of microseconds
+  after a power-up its reference is still settling and the trip time can be up to 1.8 times the
+  figure above (scratch runs, not a bench).
+- BROWNOUT_DATASHEET
 - Noise is an estimate from `.noise` of a frozen preamp plus the latch's kT/C. ngspice has no
   periodic noise analysis, and no transient noise run was made.
 - Trim yield and every sweep come from the model, not from transistors. The model's trim yield

@@ -114,8 +114,11 @@ change, and no bench of the two decides on a millivolt input.
 
 **The stopped clock leaves switch A closed (clock_stop, ss_cold and ff_hot).** We stopped `clk`
 low, and in another run high, at the input's peak. The gate of MPa stayed low, and in the next
-15 us reverse current took 325 mV off the rail at ss_cold and 424 mV at ff_hot. No fix yet.
-The rail is protected only by the interface condition until the missing-clock monitor is built.
+15 us reverse current took 325 mV off the rail at ss_cold and 424 mV at ff_hot. Fix: the
+missing-clock monitor drops `active` without a clock. With it (`make clock-stop`, logic at gate
+level), gate A is back within 0.1 V of the rail 0.74 us after the last edge, stopped low or
+high, at ss_cold and at ff_hot, and the rail loses 9.5 mV at ss_cold and 2.2 mV at ff_hot in the
+15 us after the stop, most of it to the 1.6 kOhm load.
 
 **A clock stopped high moves with the rail (clock_stop).** The pins are driven by kit buffers
 supplied from `vout`, so a `clk` held high falls with the collapsing rail. The first version of
@@ -587,6 +590,21 @@ figure. The bench starts from the operating point and does not cover this.
 
 **No model for pfet_01v8 of L = 20 um at ss.** A start-up stack of 0.42/20 devices stopped the
 run at ss_cold and ss_hot (BSIM4: Pclm is not positive). No device here is longer than 16 um.
+
+**The macro found no operating point from a charged rail with the monitor in place
+(clock_stop, ss_cold, logic on transistors).** The first `make clock-stop` with the monitor
+started from a 0.33 V rail instead of the 1.58 V of its `.ic`: gmin and source stepping
+failed, and ngspice went on from the transient operating point without a word in the figures.
+Without the monitor the same deck converged at once. The monitor's start node has no DC path
+while the reference is off (a MIM, an off pump switch and the reference copy), and a 1 GOhm
+resistor from it to ground made the same deck converge at once. Fix: a minimum PMOS held off
+(`start_hold`) gives the node a leakage path to the rail. It leaks toward a start, and far less
+than `start_sense` sinks, and the bench's figures at all eight corners stayed the same to the
+last printed digit. With the logic on transistors the operating point is still not found in one
+case of four (ff_hot, clock high at the start), so `clock_stop` now runs the logic at gate
+level, as `eff` and `brownout` do, where all four cases converge at once. The make targets that
+keep the logic on transistors with a charged rail (`test-exit`, `eff-transistor`) were not run
+with the monitor (pending `transistor_logic_op`).
 ## Model
 
 **The model read 1.7 points of PCE high at ff_hot (model, ff_hot).** With the switches, the
