@@ -138,7 +138,19 @@ start-up passes easily because its store is a hundred times smaller. No fix yet.
 lower the detector's rising threshold or raise the passive rail. The present detector rises at
 1.069 V at ss_cold, above the 1.053 V that the rail reached. Two reruns on later detectors, with
 the logic on transistors over the whole 1.2 ms, were stopped unfinished after 92 minutes and
-after about 3 hours.
+after about 3 hours. Fix: the bench now runs the logic at gate level, as `eff` does, and goes on
+until `active` has returned and held for 25 us, and it reports the recovery time and rail
+instead of the three-cycle criterion, which a 1 uF store could never meet.
+
+**The brown-out recovers through the pins, not the detector (brownout, ss_cold).** On the
+present detector, before the clock monitor was in (commit 4466c0d, 68 CPU-minutes), `active`
+fell 788 us into the gap at a rail of 1.000 V, where the harness holds the microcontroller's
+pins low and so resets the macro. With the load then gated to 20 uA the rail fell only to
+0.995 V by the restore, above the detector's falling threshold (0.964 V), so `rail_ok` stayed
+high, and `active` came back 16.0 us (0.32 input cycles) after the restore, at a rail of
+1.001 V, as soon as the pins were valid again. The recovery through the detector (D2) needs
+the rail under 0.964 V, which the 1 ms gap does not reach, so `make brownout-deep` starts from a
+1.02 V rail and restores the source after 2.2 ms. BROWNOUT_MON_NOTE
 
 **Through the macro the trim step is 3.5% smaller than in the trim bench (trim_macro, tt and
 ff_hot).** The nominal steps are 3.252 against 3.369 mV at tt, and the reach is 47.0 against
