@@ -133,7 +133,7 @@ if returned
     echo "rail_ok_back_us = $&rail_ok_back_us"
   else
     echo "brownout: rail_ok stayed high through the gap"
-  end"
+  end
 else
   let rail_end = v(vout)[length(time) - 1]
   let end_us = (time[length(time) - 1] - restore) * 1e6
