@@ -685,9 +685,12 @@ the ports and budgets that the plan gives it, and `alive` enters the logic as th
        recovery; the 1 uF store recharges passively to V_on in about 1 ms at ss_cold, so
        "within 3 cycles" could never hold.
      - The criterion is gone; ``make brownout`` reports the recovery time and rail, with the
-       logic at gate level as in ``eff``. BROWNOUT_REVIEW
+       logic at gate level as in ``eff``. In the 1 ms gap at ss_cold the rail stays above the
+       detector's falling threshold (0.995 V at the restore), `active` falls only when the
+       pins go low at 1.0 V, and it returns 16.0 us after the restore. The return from under
+       the threshold (``make brownout-deep``) had not finished at the time of writing.
      - ``make brownout``, ``make brownout-deep``; row startup
-     - BROWNOUT_STATUS
+     - done for the 1 ms gap; open for the deep brown-out
    * - D3
      - high
      - C-only extraction never shows the straps, vias and pin wires of the power path.
@@ -708,9 +711,11 @@ the ports and budgets that the plan gives it, and `alive` enters the logic as th
      - The trim sample was cut to about 0.7 of its CPU time (narrow bisection brackets placed
        from the search, only the comparator under test clocked, a 100 ns step limit between
        edges). The monitor's rows run on a 15-second block bench, its fault on the same bench,
-       and the clock-stop and brown-out runs stay make targets. CPU_REVIEW
+       and the clock-stop and brown-out runs stay make targets. The monitor adds about 12 % to
+       an ``eff`` run (the first 20 us, with and without it, on the same machine). The
+       clean-clone figure of this stage is in the README's CPU table.
      - the README's CPU table from a clean-clone ``.ci/run``
-     - CPU_STATUS
+     - open (pending ``ci_cpu_budget``)
    * - M1
      - serious
      - With the monitor in place the macro found no operating point from a charged rail in

@@ -118,8 +118,8 @@ gate level.
 | `make test-exit` | switch closures on a stale latch | 0 | 0 | 0 |
 | `make clock-stop` | both gates back within 0.1 V of the rail after the last edge, clock stopped low / high inside switch A's on-window (at most 2.5 us) | | 0.740 / 0.743 us | 0.740 / 0.745 us |
 | `make clock-stop` | rail lost in the 15 us after the stop, 1 uF and 1.6 kOhm (at most 50 mV) | | 9.5 / 9.4 mV | 2.2 / 2.3 mV |
-| `make brownout` | source removed for 1 ms, load gated by `active`: `active` off at, rail then; back after the restore, rail then | | BROWNOUT_STD | |
-| `make brownout-deep` | from a 1.02 V rail, source restored after 2.2 ms: rail at the restore; `active` back after it, rail then | | BROWNOUT_DEEP | |
+| `make brownout` | source removed for 1 ms, load gated by `active`: `active` off at, rail then; back after the restore, rail then | | `active` off 788 us into the gap at 1.000 V (the pins held low under 1.0 V reset the macro); rail 0.995 V at the restore, `rail_ok` high throughout; `active` back 16.0 us (0.32 cycles) after the restore | |
+| `make brownout-deep` | from a 1.02 V rail, source restored after 2.2 ms: `active` back after the restore | | not finished (the run passed the restore and was still going at the time of writing) | |
 | `make brownout-ungated` | the brown-out with the load not gated (listed miss; first-cut detector, logic on transistors, not rerun) | | no (fails) | |
 
 Block benches, outside CI. Each figure comes from `signoff sim benches/blocks.toml BENCH

@@ -205,7 +205,10 @@ The drawn comparator core with its trim bank, 78.8 x 68.3 um (`make layout-png`)
 - The clock monitor's bench starts from its operating point. For some tens of microseconds
   after a power-up its reference is still settling and the trip time can be up to 1.8 times the
   figure above (scratch runs, not a bench).
-- BROWNOUT_DATASHEET
+- A brown-out of 1 ms at ss_cold with the load gated by `active` was run once (`make brownout`):
+  `active` fell when the rail reached 1.0 V, where the clock and reset source stops, and came
+  back 16 us after the source returned. The return through the start-up detector, from a rail
+  under its falling threshold, has a bench of its own (`make brownout-deep`), whose first run had not finished at the time of writing.
 - Noise is an estimate from `.noise` of a frozen preamp plus the latch's kT/C. ngspice has no
   periodic noise analysis, and no transient noise run was made.
 - Trim yield and every sweep come from the model, not from transistors. The model's trim yield

@@ -150,7 +150,11 @@ pins low and so resets the macro. With the load then gated to 20 uA the rail fel
 high, and `active` came back 16.0 us (0.32 input cycles) after the restore, at a rail of
 1.001 V, as soon as the pins were valid again. The recovery through the detector (D2) needs
 the rail under 0.964 V, which the 1 ms gap does not reach, so `make brownout-deep` starts from a
-1.02 V rail and restores the source after 2.2 ms. BROWNOUT_MON_NOTE
+1.02 V rail and restores the source after 2.2 ms. The same 1 ms run with the clock monitor in
+(commit fb9110b, before the monitor's start node got its off PMOS, 99 CPU-minutes on a loaded
+machine) gave the same figures: `active` off at 788.3 us at 1.000 V, 0.995 V at the restore,
+and back 16.0 us after it. Its rail at the return was not printed, because a stray quote in the
+deck closed its last block early (fixed since).
 
 **Through the macro the trim step is 3.5% smaller than in the trim bench (trim_macro, tt and
 ff_hot).** The nominal steps are 3.252 against 3.369 mV at tt, and the reach is 47.0 against
