@@ -34,8 +34,10 @@ comparator core, or the extracted core alone.
 
 ## Results
 
-These figures come from the sign-off run of `.ci/run` on a clean clone of commit 11268e1 (empty
-HOME, machine otherwise idle). The limits are the specification's, except the rows marked "own
+The efficiency, trim, decision and idle figures come from the sign-off run of `.ci/run` on a
+clean clone of commit 411c1b9 (empty HOME, pinned to six of eight cores, with one long make
+target on another core), read from its run folders; the other rows come from the clean-clone run
+of commit 11268e1 unless they say otherwise. The limits are the specification's, except the rows marked "own
 row", which are the project's. "Schematic and extracted core" means the whole macro on the
 schematic with the comparators' extracted netlist in place of their schematic. The control logic
 runs at gate level (Icarus inside ngspice, with kit cells on transistors on each side of every
@@ -44,16 +46,16 @@ process corner and run once.
 
 | figure | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| power conversion efficiency, worst of four clock phases | at least 75 % | 97.61 % | 97.52 % | 95.89 % | schematic and extracted core |
-| voltage conversion efficiency, worst phase | at least 0.88 | 0.928 | 0.936 | 0.921 | schematic and extracted core |
-| reverse charge per input cycle, worst cycle and phase | at most 4 % | 0.48 % | 0.85 % | 0.43 % | schematic and extracted core |
-| switch pulses over two input cycles, every phase | exactly 4 | 4 | 4 | 4 | schematic and extracted core |
-| offset after trim, worse comparator, worst of 40 mismatch samples | at most 3 mV | 1.49 mV | not set | not set | test path, extracted core |
-| trim reach from mid-code, least direction and sample | at least 40 mV | 40.7 mV | not set | not set | test path, extracted core |
-| untrimmed offset, comparator A, sigma of 40 samples | reported | 7.46 mV | not set | not set | test path, extracted core |
+| power conversion efficiency, worst of four clock phases | at least 75 % | 97.60 % | 97.51 % | 95.88 % | schematic and extracted core, with the clock monitor |
+| voltage conversion efficiency, worst phase | at least 0.88 | 0.928 | 0.936 | 0.921 | schematic and extracted core, with the clock monitor |
+| reverse charge per input cycle, worst cycle and phase | at most 4 % | 0.48 % | 0.85 % | 0.43 % | schematic and extracted core, with the clock monitor |
+| switch pulses over two input cycles, every phase | exactly 4 | 4 | 4 | 4 | schematic and extracted core, with the clock monitor |
+| offset after trim, worse comparator, worst of 40 mismatch samples | at most 3 mV | 1.61 mV | not set | not set | test path, extracted core |
+| trim reach from mid-code, least direction and sample | at least 40 mV | 41.0 mV | not set | not set | test path, extracted core |
+| untrimmed offset, comparator A, sigma of 40 samples | reported | 7.50 mV | not set | not set | test path, extracted core |
 | wrong decisions in the step sequence | 0 | 0 | 0 | 0 | extracted core |
 | input cycles from an empty 10 nF store to `active` | at most 3 | 0.22 | 0.27 | 0.18 | schematic and extracted core |
-| idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.0 uW | not set | not set | schematic and extracted core |
+| idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.5 uW | not set | not set | schematic and extracted core, with the clock monitor (its bench: 0.207 uA, 0.37 uW) |
 | model PCE less transistors' PCE at phase 0, magnitude | at most 3 pp | 0.074 pp | 0.115 pp | 0.119 pp | model against schematic and extracted core |
 | model: macros trimmed within 1.5 mV, sigma 10 mV (stretch) | at least 99 % | 99.13 % | not set | not set | model, without the trim bank's mismatch (pending `trim_yield_bank_mismatch`) |
 | model: PCE, worst of 20 clock phases (own row) | at least 75 % | 97.68 % | 97.65 % | 96.00 % | model |
