@@ -82,20 +82,21 @@ simulation (see the design review).
 ## Results
 
 Typical is tt; min and max are taken over tt, ss_cold and ff_hot (and over the four clock
-phases where the bench has them). Unless a row names another run, each figure comes from the
-sign-off run of `.ci/run` on a clean clone of commit 11268e1.
+phases where the bench has them). The efficiency, trim and idle rows come from the sign-off run
+of `.ci/run` on a clean clone of commit 411c1b9, with the clock monitor in the macro; unless a
+row names another run, the others come from the same run of commit 11268e1.
 
 | parameter | condition | min | typ | max | limit | view, run |
 |---|---|---|---|---|---|---|
-| power conversion efficiency | 20 kHz, 1.6 kOhm, 1 uF from 1.58 V, four clock phases | 95.89 % | 97.61 % | 97.63 % | at least 75 % | schematic and extracted core, `eff` |
+| power conversion efficiency | 20 kHz, 1.6 kOhm, 1 uF from 1.58 V, four clock phases | 95.88 % | 97.60 % | 97.61 % | at least 75 % | schematic and extracted core, `eff` |
 | voltage conversion efficiency (mean rail over peak) | same | 0.921 | 0.928 | 0.937 | at least 0.88 | schematic and extracted core, `eff` |
 | reverse charge per input cycle | same | 0.02 % | 0.48 % (worst phase) | 0.85 % | at most 4 % | schematic and extracted core, `eff` |
 | switch pulses over two input cycles | same | 4 | 4 | 4 | exactly 4 | schematic and extracted core, `eff` |
 | cycles from an empty 10 nF store to `active` | unloaded, clock running | 0.18 | 0.22 | 0.27 | at most 3 | schematic and extracted core, `startup` |
-| idle power | input idle, 1.8 V rail, clock running | | 11.0 uW | | at most 20 uW at tt | schematic and extracted core, `idle` |
-| offset after trim | 40 mismatch samples at tt, worse comparator | 0.03 mV | | 1.49 mV | at most 3 mV | test path with extracted core, `trim` |
-| trim reach from mid-code | 40 samples at tt, least direction | 40.7 mV | | 41.5 mV | at least 40 mV | test path with extracted core, `trim` |
-| untrimmed offset, sigma | 40 samples at tt, comparator A | | 7.46 mV | | reported | test path with extracted core, `trim` |
+| idle power | input idle, 1.8 V rail, clock running | | 11.5 uW (0.37 uW of it the clock monitor, by its bench) | | at most 20 uW at tt | schematic and extracted core, `idle` |
+| offset after trim | 40 mismatch samples at tt, worse comparator | 0.09 mV | | 1.61 mV | at most 3 mV | test path with extracted core, `trim` |
+| trim reach from mid-code | 40 samples at tt, least direction | 41.0 mV | | 41.7 mV | at least 40 mV | test path with extracted core, `trim` |
+| untrimmed offset, sigma | 40 samples at tt, comparator A | | 7.50 mV | | reported | test path with extracted core, `trim` |
 | wrong decisions, +-800 mV and +-1 mV steps | 1.6 V common mode, code found at tt | 0 | 0 | 0 | 0 | extracted core, `decide` |
 | comparator decision delay, 1 mV / 800 mV | 1.6 V common mode | 1.70 / 1.08 ns | 1.90 / 1.20 ns | 2.94 / 1.77 ns | at most 10 / 3 ns (budget) | extracted core, `cmp_delay` in the `model` bench |
 | comparator input-referred noise (estimate) | .noise of the frozen preamp plus latch kT/C | 0.464 mV | 0.589 mV | **0.755 mV** | at most 0.7 mV (budget) | extracted core, `cmp_noise` in the `model` bench |
