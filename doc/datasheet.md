@@ -104,6 +104,9 @@ row names another run, the others come from the same run of commit 11268e1.
 | PMOS switch on-resistance | 1 mA | 3.11 ohm | 3.37 ohm | 4.94 ohm | 3 to 6 ohm (budget) | schematic, `switch_ron` in the `model` bench |
 | NMOS clamp on-resistance | 1 mA | 0.88 ohm | 0.88 ohm | 1.01 ohm | at most 1.5 ohm (budget) | schematic, `switch_ron` in the `model` bench |
 | start-up detector V_on / V_off | 0.2 V/ms ramp | 0.871 / 0.743 V | 1.000 / 0.889 V | 1.069 / 0.964 V | | schematic, `por` block bench (README) |
+| clock monitor: `active` low after the last clock edge | clock stopped high or low, 1.9 V rail and the corner's lowest rail (0.743 to 0.964 V) | 0.71 us | 0.93 us | 0.99 us | at most 2 us (own row) | schematic, `make clkmon` |
+| clock monitor: false trips | running clock of 250 and 400 ns phases, same rails | 0 | 0 | 0 | none (own row) | schematic, `make clkmon` |
+| clock monitor current | 1.8 V, 2 MHz clock | 0.196 uA | 0.207 uA | 0.246 uA | | schematic, `make clkmon` |
 | model PCE less transistors' PCE | phase 0 | 0.074 pp | 0.074 pp | 0.119 pp | at most 3 pp | model against schematic and extracted core, `model` |
 | model PCE, worst of 20 clock phases | as `eff` | 96.00 % | 97.68 % | 97.68 % | at least 75 % (own row) | model, `model_phases` |
 | model reverse charge, worst of 20 clock phases | as `eff` | 0.89 % | 0.89 % | 1.14 % | at most 4 % (own row) | model, `model_phases` |
