@@ -57,7 +57,7 @@ process corner and run once.
 | input cycles from an empty 10 nF store to `active` | at most 3 | 0.22 | 0.27 | 0.18 | schematic and extracted core |
 | idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.5 uW | not set | not set | schematic and extracted core, with the clock monitor (its bench: 0.207 uA, 0.37 uW) |
 | model PCE less transistors' PCE at phase 0, magnitude | at most 3 pp | 0.074 pp | 0.115 pp | 0.119 pp | model against schematic and extracted core |
-| model: macros trimmed within 1.5 mV, sigma 10 mV (stretch) | at least 99 % | 99.13 % | not set | not set | model, without the trim bank's mismatch (pending `trim_yield_bank_mismatch`) |
+| model: macros trimmed within 1.5 mV, sigma 10 mV (stretch) | at least 99 % | 99.13 % | not set | not set | model, without the trim bank's mismatch; 99.12 % with it (`spirec.trim_yield`, pending `trim_yield_mim_matching`) |
 | model: PCE, worst of 20 clock phases (own row) | at least 75 % | 97.68 % | 97.65 % | 96.00 % | model |
 | model: VCE, worst of 20 clock phases (own row) | at least 0.88 | 0.927 | 0.936 | 0.921 | model |
 | model: reverse charge, worst of 20 clock phases (own row) | at most 4 % | 0.89 % | 1.14 % | 1.03 % | model |
@@ -356,10 +356,13 @@ phase 0 moved by under 0.001 pp.
 | mean reads and time of one comparator's trim at 2 MHz (model) | 45.6, 25.3 us | 42.1, 23.5 us | 53.8, 29.4 us |
 
 "Transistors" is the whole macro with the extracted comparator core and the logic at gate
-level, as in `eff`. The trim yield steps every code by exactly one LSB; the trim bank's unit
-mismatch is not in it yet, and a calculation made for the review of this stage puts about 2.4%
-of macros more past 1.5 mV with it (pending `trim_yield_bank_mismatch`). With 10 000 samples the
-yield's standard error is 0.09 points.
+level, as in `eff`. The trim yield in that table steps every code by exactly one LSB. The model's
+bank now draws each of the 31 switched units from the kit's MIM matching as the benches simulate
+it (0.47 %um in the combined model set, 0.41 % for a 1 x 1 um unit), and with the same inputs
+`python3 -m spirec.trim_yield` then gives 99.12, 99.11 and 99.07 % at tt, ss_cold and ff_hot.
+The kit's other model set gives the unit 2.87 %, and with that figure the yield at tt is
+96.82 %, under the stretch row, and no trim can reach 99 % (pending `trim_yield_mim_matching`).
+With 10 000 samples the yield's standard error is 0.09 points.
 
 The `model_phases` bench runs the same block benches into the model at 20 clock phases, with
 the noise estimate drawn, and holds the specification's efficiency limits to the worst phase

@@ -141,7 +141,7 @@ of 10 samples at ss_cold, `make trim-corners`).
 |---|---|---|
 | LSB at 1.6 V common mode, tt / ss_cold / ff_hot | 2.849 / 2.878 / 2.413 mV | extracted core, `cmp_lsb` |
 | reach from mid-code, tt / ss_cold / ff_hot | 42.6 / 43.0 / 36.1 mV | extracted core, `cmp_lsb` |
-| macros with both comparators within 1.5 mV after trim, tt | 99.13 % (sigma 10 mV), 99.23 % (sigma 7.45 mV), standard error 0.09 points; without the trim bank's mismatch, which a calculation puts at about 2.4 % of macros more past 1.5 mV | model, 10 000 macros, `model` bench and `spirec.trim_yield` |
+| macros with both comparators within 1.5 mV after trim, tt | 99.12 % (sigma 10 mV) with the bank's unit mismatch as simulated (0.41 % a unit), 99.13 % without it, standard error 0.09 points; 96.82 % with the 2.87 % a unit of the kit's other model set | model, 10 000 macros, `spirec.trim_yield` |
 | reads per comparator trim, mean, tt | 45.6 | model, same run |
 | trim time per comparator at 2 MHz, mean / longest, tt | 25.3 / 78.5 us | model, same run |
 | reads of a noiseless part | 30 (35 clock cycles with the discarded first decision after each code change) | `tests/test_trim.py` |
