@@ -480,6 +480,11 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 | the same on commit e77efa0 (model, logic bench, flow and their faults added; trim bench still with the neighbour codes), machine otherwise idle (29.4 minutes) | 206.5 min (12285 s user, 107 s system), over | at most 200 CPU-minutes |
 | the same on commit 11268e1 (the trim bench without the neighbour codes), machine otherwise idle (28.0 minutes) | 196.9 min (11716 s user, 100 s system) | at most 200 CPU-minutes |
 | the same on commit dbad00c (documents and comments only since 11268e1), machine otherwise idle (30.0 minutes) | 204.5 min (12160 s user, 109 s system), over | at most 200 CPU-minutes |
+| the whole `.ci/run` on a clean clone of commit 411c1b9 (clock monitor, cheaper trim bench), empty HOME, pinned to six of eight cores with one long make target on another core, on this stage's machine | CI_TOTAL | at most 200 CPU-minutes |
+| the first 20 us of `eff` at tt, phase 0, with and without the clock monitor, on this stage's machine with three other runs | 147 s and 131 s (without: commit e8de2ee) | |
+| one `trim` sample at tt on this stage's machine, before and after the cut (five samples each, two runs at once) | 2.75 and 1.66 min (Newton iterations 0.69 of before) | 1.0 |
+| one `clkmon` run, ss_cold, on an idle core | 0.24 min (14.6 s) | |
+| `make brownout`, 1 ms gap to the return of `active`, ss_cold, logic at gate level | 68 CPU-min without the monitor, 99 with it on a loaded machine | outside CI |
 | one `eff` run, tt, phase 0, extracted core, on an idle core | 4.4 min | at most 6 |
 | one `eff` run with the logic on transistors (`make eff-transistor`), extracted comparator | 12.9 min at tt, 43.5 min at ss_cold, 12.2 min at ff_hot | outside CI |
 | one `startup` run, tt, extracted core | 2.9 min | at most 5 |
