@@ -34,9 +34,9 @@ comparator core, or the extracted core alone.
 
 ## Results
 
-The efficiency, trim, decision and idle figures come from the sign-off run of `.ci/run` on a
-clean clone of commit 411c1b9 (empty HOME, pinned to six of eight cores, with one long make
-target on another core), read from its run folders; the other rows come from the clean-clone run
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit 411c1b9 (empty
+HOME, pinned to six of eight cores, with one long make target on another core), read from its
+run folders, except the model's agreement and trim yield, which come from the clean-clone run
 of commit 11268e1 unless they say otherwise. The limits are the specification's, except the rows marked "own
 row", which are the project's. "Schematic and extracted core" means the whole macro on the
 schematic with the comparators' extracted netlist in place of their schematic. The control logic
@@ -54,7 +54,7 @@ process corner and run once.
 | trim reach from mid-code, least direction and sample | at least 40 mV | 41.0 mV | not set | not set | test path, extracted core |
 | untrimmed offset, comparator A, sigma of 40 samples | reported | 7.50 mV | not set | not set | test path, extracted core |
 | wrong decisions in the step sequence | 0 | 0 | 0 | 0 | extracted core |
-| input cycles from an empty 10 nF store to `active` | at most 3 | 0.22 | 0.27 | 0.18 | schematic and extracted core |
+| input cycles from an empty 10 nF store to `active` | at most 3 | 0.24 | 0.28 | 0.20 | schematic and extracted core, with the clock monitor |
 | idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.5 uW | not set | not set | schematic and extracted core, with the clock monitor (its bench: 0.207 uA, 0.37 uW) |
 | model PCE less transistors' PCE at phase 0, magnitude | at most 3 pp | 0.074 pp | 0.115 pp | 0.119 pp | model against schematic and extracted core |
 | model: macros trimmed within 1.5 mV, sigma 10 mV (stretch) | at least 99 % | 99.13 % | not set | not set | model, without the trim bank's mismatch; 99.12 % with it (`spirec.trim_yield`, pending `trim_yield_mim_matching`) |
@@ -62,12 +62,14 @@ process corner and run once.
 | model: VCE, worst of 20 clock phases (own row) | at least 0.88 | 0.927 | 0.936 | 0.921 | model |
 | model: reverse charge, worst of 20 clock phases (own row) | at most 4 % | 0.89 % | 1.14 % | 1.03 % | model |
 | model: phases with other than 4 pulses (own row) | 0 | 0 | 0 | 0 | model |
+| clock monitor: `active` low after the last edge, stopped high or low, 1.9 V and the corner's lowest rail (own rows clkmon_trip_*) | at most 2 us | 0.931 us | 0.992 us | 0.986 us | schematic |
+| clock monitor: false trips with 250 and 400 ns clock phases, same rails (own rows clkmon_hold_*) | 0 | 0 | 0 | 0 | schematic |
 | logic: failures against its model, RTL and gate netlist | 0 | 0 | one run | one run | logic, Icarus |
 | logic: outputs unknown after reset | 0 | 0 | one run | one run | logic, Icarus |
-| logic: worst setup slack, ss 1.28 V, -40 C, 5% derate | at least 0 ns | 87.99 ns | one run | one run | logic, OpenROAD flow |
-| logic: worst hold slack, ss 1.28 V, -40 C, 5% derate | at least 0 ns | 1.468 ns | one run | one run | logic, OpenROAD flow |
-| logic: worst setup slack, ff 1.95 V, -40 C, 5% derate | at least 0 ns | 98.72 ns | one run | one run | logic, OpenROAD flow |
-| logic: worst hold slack, ff 1.95 V, -40 C, 5% derate | at least 0 ns | 0.206 ns | one run | one run | logic, OpenROAD flow |
+| logic: worst setup slack, ss 1.28 V, -40 C, 5% derate | at least 0 ns | 87.96 ns | one run | one run | logic, OpenROAD flow |
+| logic: worst hold slack, ss 1.28 V, -40 C, 5% derate | at least 0 ns | 1.971 ns | one run | one run | logic, OpenROAD flow |
+| logic: worst setup slack, ff 1.95 V, -40 C, 5% derate | at least 0 ns | 98.71 ns | one run | one run | logic, OpenROAD flow |
+| logic: worst hold slack, ff 1.95 V, -40 C, 5% derate | at least 0 ns | 0.200 ns | one run | one run | logic, OpenROAD flow |
 | logic: route DRC and antenna violations | 0 | 0 | one run | one run | logic, OpenROAD flow |
 
 The table is left in `build/signoff/spirec/spec/table.md`. `signoff run signoff/spirec.toml`
