@@ -82,9 +82,9 @@ simulation (see the design review).
 ## Results
 
 Typical is tt; min and max are taken over tt, ss_cold and ff_hot (and over the four clock
-phases where the bench has them). The efficiency, trim and idle rows come from the sign-off run
-of `.ci/run` on a clean clone of commit 411c1b9, with the clock monitor in the macro; unless a
-row names another run, the others come from the same run of commit 11268e1.
+phases where the bench has them). The efficiency, trim, start-up, idle and logic rows come from
+the sign-off run of `.ci/run` on a clean clone of commit 411c1b9, with the clock monitor in the
+macro; unless a row names another run, the others come from the same run of commit 11268e1.
 
 | parameter | condition | min | typ | max | limit | view, run |
 |---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ row names another run, the others come from the same run of commit 11268e1.
 | voltage conversion efficiency (mean rail over peak) | same | 0.921 | 0.928 | 0.937 | at least 0.88 | schematic and extracted core, `eff` |
 | reverse charge per input cycle | same | 0.02 % | 0.48 % (worst phase) | 0.85 % | at most 4 % | schematic and extracted core, `eff` |
 | switch pulses over two input cycles | same | 4 | 4 | 4 | exactly 4 | schematic and extracted core, `eff` |
-| cycles from an empty 10 nF store to `active` | unloaded, clock running | 0.18 | 0.22 | 0.27 | at most 3 | schematic and extracted core, `startup` |
+| cycles from an empty 10 nF store to `active` | unloaded, clock running | 0.20 | 0.24 | 0.28 | at most 3 | schematic and extracted core, `startup` |
 | idle power | input idle, 1.8 V rail, clock running | | 11.5 uW (0.37 uW of it the clock monitor, by its bench) | | at most 20 uW at tt | schematic and extracted core, `idle` |
 | offset after trim | 40 mismatch samples at tt, worse comparator | 0.09 mV | | 1.61 mV | at most 3 mV | test path with extracted core, `trim` |
 | trim reach from mid-code | 40 samples at tt, least direction | 41.0 mV | | 41.7 mV | at least 40 mV | test path with extracted core, `trim` |
@@ -112,13 +112,13 @@ row names another run, the others come from the same run of commit 11268e1.
 | model reverse charge, worst of 20 clock phases | as `eff` | 0.89 % | 0.89 % | 1.14 % | at most 4 % (own row) | model, `model_phases` |
 | macros trimmed within 1.5 mV | tt, sigma 10 mV, 10 000 macros | | 99.13 % | | at least 99 % (stretch) | model, `model` |
 | control logic failures against its model, unknown outputs after reset | RTL and gate netlist | | 0, 0 | | 0 | logic, Icarus, `logic` |
-| control logic worst setup / hold slack | ss 1.28 V and ff 1.95 V Liberty, -40 C, 5% derate | 0.206 ns (hold, ff) | | 98.72 ns (setup, ff) | at least 0 | logic, OpenROAD flow, `flow` |
+| control logic worst setup / hold slack | ss 1.28 V and ff 1.95 V Liberty, -40 C, 5% derate | 0.200 ns (hold, ff) | | 98.71 ns (setup, ff) | at least 0 | logic, OpenROAD flow, `flow` |
 | control logic route violations | after detailed route | | 0 | | 0 | logic, OpenROAD flow, `flow` |
 | comparator core area | drawn with its trim bank | | 5388 um2 (78.8 x 68.3 um) | | | extracted core, `spirec_cmp` configuration |
 
 Figures in bold miss an architecture budget; they are not rows of the specification and are
-listed as open items in the project. The slack at the slow corner is 87.99 ns (setup) and
-1.468 ns (hold).
+listed as open items in the project. The slack at the slow corner is 87.96 ns (setup) and
+1.971 ns (hold).
 
 ## Trim procedure
 
