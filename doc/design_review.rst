@@ -713,7 +713,9 @@ the ports and budgets that the plan gives it, and `alive` enters the logic as th
        edges). The monitor's rows run on a 15-second block bench, its fault on the same bench,
        and the clock-stop and brown-out runs stay make targets. The monitor adds about 12 % to
        an ``eff`` run (the first 20 us, with and without it, on the same machine). The
-       clean-clone figure of this stage is in the README's CPU table.
+       clean-clone run of this stage took 420.4 CPU-minutes on its machine, which ran the
+       first 20 us of ``eff`` of the commit before this stage in 131 s, so it is about twice
+       as slow as the machine that measured 157; the budget is not shown.
      - the README's CPU table from a clean-clone ``.ci/run``
      - open (pending ``ci_cpu_budget``)
    * - M1

@@ -36,8 +36,9 @@ comparator core, or the extracted core alone.
 
 The figures come from the sign-off run of `.ci/run` on a clean clone of commit 411c1b9 (empty
 HOME, pinned to six of eight cores, with one long make target on another core), read from its
-run folders, except the model's agreement and trim yield, which come from the clean-clone run
-of commit 11268e1 unless they say otherwise. The limits are the specification's, except the rows marked "own
+run folders and its table. `signoff run signoff/spirec.toml` ended `SIGNOFF PASS` (29 of 29
+items, 4 of 4 planted faults caught), and so did `signoff/spirec_cmp.toml`, with 233 tests
+passed. The limits are the specification's, except the rows marked "own
 row", which are the project's. "Schematic and extracted core" means the whole macro on the
 schematic with the comparators' extracted netlist in place of their schematic. The control logic
 runs at gate level (Icarus inside ngspice, with kit cells on transistors on each side of every
@@ -56,8 +57,8 @@ process corner and run once.
 | wrong decisions in the step sequence | 0 | 0 | 0 | 0 | extracted core |
 | input cycles from an empty 10 nF store to `active` | at most 3 | 0.24 | 0.28 | 0.20 | schematic and extracted core, with the clock monitor |
 | idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.5 uW | not set | not set | schematic and extracted core, with the clock monitor (its bench: 0.207 uA, 0.37 uW) |
-| model PCE less transistors' PCE at phase 0, magnitude | at most 3 pp | 0.074 pp | 0.115 pp | 0.119 pp | model against schematic and extracted core |
-| model: macros trimmed within 1.5 mV, sigma 10 mV (stretch) | at least 99 % | 99.13 % | not set | not set | model, without the trim bank's mismatch; 99.12 % with it (`spirec.trim_yield`, pending `trim_yield_mim_matching`) |
+| model PCE less transistors' PCE at phase 0, magnitude | at most 3 pp | 0.088 pp | 0.132 pp | 0.133 pp | model against schematic and extracted core, with the clock monitor |
+| model: macros trimmed within 1.5 mV, sigma 10 mV (stretch) | at least 99 % | 99.12 % | not set | not set | model, with the trim bank's unit mismatch as the benches simulate it (pending `trim_yield_mim_matching`) |
 | model: PCE, worst of 20 clock phases (own row) | at least 75 % | 97.68 % | 97.65 % | 96.00 % | model |
 | model: VCE, worst of 20 clock phases (own row) | at least 0.88 | 0.927 | 0.936 | 0.921 | model |
 | model: reverse charge, worst of 20 clock phases (own row) | at most 4 % | 0.89 % | 1.14 % | 1.03 % | model |
@@ -73,8 +74,9 @@ process corner and run once.
 | logic: route DRC and antenna violations | 0 | 0 | one run | one run | logic, OpenROAD flow |
 
 The table is left in `build/signoff/spirec/spec/table.md`. `signoff run signoff/spirec.toml`
-ends `SIGNOFF PASS`: every row of the specification is built and met in this run, and the three
-planted faults (the trim bus reversed, the model's switch width, the logic's count clear) are
+ends `SIGNOFF PASS`: every row of the specification is built and met in this run, and the four
+planted faults (the trim bus reversed, the model's switch width, the logic's count clear, the
+clock monitor's mirror length) are
 caught. The project's own items that stay open (below the specification's rows: block budgets,
 crossings, make targets) are on `signoff/pending`, which CI prints. `signoff run
 signoff/spirec_cmp.toml` ends `SIGNOFF PASS`: the drawn comparator core has no DRC error (the
@@ -482,7 +484,7 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 | the same on commit e77efa0 (model, logic bench, flow and their faults added; trim bench still with the neighbour codes), machine otherwise idle (29.4 minutes) | 206.5 min (12285 s user, 107 s system), over | at most 200 CPU-minutes |
 | the same on commit 11268e1 (the trim bench without the neighbour codes), machine otherwise idle (28.0 minutes) | 196.9 min (11716 s user, 100 s system) | at most 200 CPU-minutes |
 | the same on commit dbad00c (documents and comments only since 11268e1), machine otherwise idle (30.0 minutes) | 204.5 min (12160 s user, 109 s system), over | at most 200 CPU-minutes |
-| the whole `.ci/run` on a clean clone of commit 411c1b9 (clock monitor, cheaper trim bench), empty HOME, pinned to six of eight cores with one long make target on another core, on this stage's machine | CI_TOTAL | at most 200 CPU-minutes |
+| the whole `.ci/run` on a clean clone of commit 411c1b9 (clock monitor, cheaper trim bench), empty HOME, pinned to six of eight cores with one long make target on another core, on this stage's machine | 420.4 min (25097 s user, 124 s system; 77 minutes of wall time), over | at most 200 CPU-minutes |
 | the first 20 us of `eff` at tt, phase 0, with and without the clock monitor, on this stage's machine with three other runs | 147 s and 131 s (without: commit e8de2ee) | |
 | one `trim` sample at tt on this stage's machine, before and after the cut (five samples each, two runs at once) | 2.75 and 1.66 min (Newton iterations 0.69 of before) | 1.0 |
 | one `clkmon` run, ss_cold, on an idle core | 0.24 min (14.6 s) | |
