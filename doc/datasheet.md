@@ -82,9 +82,10 @@ simulation (see the design review).
 ## Results
 
 Typical is tt; min and max are taken over tt, ss_cold and ff_hot (and over the four clock
-phases where the bench has them). The efficiency, trim, start-up, idle and logic rows come from
-the sign-off run of `.ci/run` on a clean clone of commit 411c1b9, with the clock monitor in the
-macro; unless a row names another run, the others come from the same run of commit 11268e1.
+phases where the bench has them). The efficiency, trim, start-up, idle, model and logic rows
+come from the sign-off run of `.ci/run` on a clean clone of commit 411c1b9, with the clock
+monitor in the macro; unless a row names another run, the others come from the same run of
+commit 11268e1.
 
 | parameter | condition | min | typ | max | limit | view, run |
 |---|---|---|---|---|---|---|
@@ -107,10 +108,10 @@ macro; unless a row names another run, the others come from the same run of comm
 | clock monitor: `active` low after the last clock edge | clock stopped high or low, 1.9 V rail and the corner's lowest rail (0.743 to 0.964 V) | 0.71 us | 0.93 us | 0.99 us | at most 2 us (own row) | schematic, `make clkmon` |
 | clock monitor: false trips | running clock of 250 and 400 ns phases, same rails | 0 | 0 | 0 | none (own row) | schematic, `make clkmon` |
 | clock monitor current | 1.8 V, 2 MHz clock | 0.196 uA | 0.207 uA | 0.246 uA | | schematic, `make clkmon` |
-| model PCE less transistors' PCE | phase 0 | 0.074 pp | 0.074 pp | 0.119 pp | at most 3 pp | model against schematic and extracted core, `model` |
+| model PCE less transistors' PCE | phase 0 | 0.088 pp | 0.088 pp | 0.133 pp | at most 3 pp | model against schematic and extracted core, `model` |
 | model PCE, worst of 20 clock phases | as `eff` | 96.00 % | 97.68 % | 97.68 % | at least 75 % (own row) | model, `model_phases` |
 | model reverse charge, worst of 20 clock phases | as `eff` | 0.89 % | 0.89 % | 1.14 % | at most 4 % (own row) | model, `model_phases` |
-| macros trimmed within 1.5 mV | tt, sigma 10 mV, 10 000 macros | | 99.13 % | | at least 99 % (stretch) | model, `model` |
+| macros trimmed within 1.5 mV | tt, sigma 10 mV, 10 000 macros, the bank's unit mismatch as simulated | | 99.12 % | | at least 99 % (stretch) | model, `model` |
 | control logic failures against its model, unknown outputs after reset | RTL and gate netlist | | 0, 0 | | 0 | logic, Icarus, `logic` |
 | control logic worst setup / hold slack | ss 1.28 V and ff 1.95 V Liberty, -40 C, 5% derate | 0.200 ns (hold, ff) | | 98.71 ns (setup, ff) | at least 0 | logic, OpenROAD flow, `flow` |
 | control logic route violations | after detailed route | | 0 | | 0 | logic, OpenROAD flow, `flow` |
