@@ -2,14 +2,23 @@
 .subckt spirec_cmp inp inn clk c0 c1 c2 c3 c4 outp outn vdd vss
 
 * preamp precharge
-* 250 ns of precharge needs little drive, so short and narrow keeps clock load down
-XMPpa fa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPpb fb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Short, to keep the clock load down. 2 um wide, because the preamp nodes must also charge
+* the input pair's sources through the equaliser, and at 1 um they reached only 0.66 V in
+* 250 ns on a 0.91 V rail at ss_cold, too low to reset the latch outputs.
+XMPpa fa clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPpb fb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 * 4 um^2 each keeps the pair's share of the offset near 2 mV
 XMNia fa inp sa vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNib fb inn sb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* precharge equaliser between the input pair's sources
+* While the feet are off, sa and sb charge through the input pair and keep the highest level
+* their gates have reached. Tied together they start each evaluation equal, so a large input
+* before the new one leaves no skew. Low-Vt, so that it still conducts at ss_cold, where both
+* nodes sit about 0.85 V above ground.
+XMPeq sa clk sb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1554 as=0.1554 pd=1.58 ps=1.58
 
 * clocked feet, one per branch
 * wide and short so the drop across them adds little to the trim step per code

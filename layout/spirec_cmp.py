@@ -387,10 +387,12 @@ nmos_gaps = [0.9, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.9]
 
 latch_p = Device(["outp", "tp"], ["outn"], 4.6, 0.5, lvt=True)
 supply_a = Device(["tp", "vdd"], ["fa"], 4.6, 0.5, lvt=True)
-precharge_a = Device(["vdd", "fa"], ["clk"], 1.0, 0.15)
-pmos_row = [latch_p, supply_a, precharge_a,
+precharge_a = Device(["vdd", "fa"], ["clk"], 2.0, 0.15)
+# the equaliser sits on the axis, so sa and sb each get one end of it
+equaliser = Device(["sa", "sb"], ["clk"], 0.42, 0.35, lvt=True)
+pmos_row = [latch_p, supply_a, precharge_a, equaliser,
             precharge_a.mirrored(True), supply_a.mirrored(True), latch_p.mirrored(True)]
-pmos_gaps = [0.9, 0.6, 1.2, 0.6, 0.9]
+pmos_gaps = [0.9, 0.6, 0.6, 0.6, 0.6, 0.9]
 
 CORE_TOP = -5.0
 # vertical plan of the core, from the top
