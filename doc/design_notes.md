@@ -234,6 +234,19 @@ decision at ss_cold took 3.02 ns against 3 ns on the standard-Vt supply. We kept
 The reach is now 42.6 mV at tt, 43.0 mV at ss_cold and 36.1 mV at ff_hot. The architecture
 states the 41 mV at tt, where it is met. The case stays on the pending list.
 
+**A large step during the precharge skewed the next decision (decide, extracted).** With the
+sequence's steps 10 or 125 ns after the falling clock edge, the first decision of +1 mV after
++800 mV, and of -1 mV after -800 mV, went the wrong way at every corner. While the clock is low
+the feet are off, and `sa` and `sb` charge through the input pair to the highest level their
+gates reach, so a gate that falls during the precharge leaves its source high. At tt `sa - sb`
+was 322 mV before the next edge. The bench had stepped 9 ns before the falling edge, the one
+phase that hides this. Fix: a low-Vt PMOS (0.42/0.35) between `sa` and `sb`, gated by `clk`,
+ties them together through the precharge, and both now start each evaluation at the same
+level. It also makes the preamp nodes charge `sb`, so at a 0.91 V rail at ss_cold `fa` reached
+only 0.66 V in the precharge and the latch outputs were not reset (no 800 mV decision in
+`cmp_delay`). The precharge PMOS is now 2 um wide instead of 1 um, and ss_cold decides down to
+0.90 V. The idle energy rose by about 1% because `sa` now charges with `sb`.
+
 **Comparator energy (cmp_delay, extracted).** The energy is 2.10 pJ idle and 3.81 pJ for a
 balanced decision at tt and 2.12 and 3.77 pJ at ff_hot, against 2.0 and 3.5 pJ, because the node
 capacitance follows the finer LSB. The low-Vt latch supply added about 0.2 pJ at ff_hot. The
@@ -315,7 +328,8 @@ read, so a trip point up to 0.6 mV below the centre read as lying above it. That
 0.029 mV in the earlier runs. Fix: one decision at the centre is discarded after the ends of a
 full bracket are read (one cycle a full-bracket trip point). In `trim_history` that cut the
 error of a full-bracket search whose first step lay 0.3 mV above the trip point from 0.33 to
-0.02 mV. Changing the pads 240 ns after the edge also worked (0.007 mV), but suits only a bench
+0.02 mV. The precharge equaliser added later ties `sa` and `sb` together through the
+precharge, which removes the residue at its source. The discarded read stays in the tester. Changing the pads 240 ns after the edge also worked (0.007 mV), but suits only a bench
 that reads q, not a tester that reads `cmp_out` after the falling edge. The near bracket keeps
 no discarded read, since its ends leave 0.07 mV.
 
