@@ -15,9 +15,11 @@
 * supply
 Vdd vdd 0 {vrail}
 
-* clock via 1 kOhm, high at t = 0, rising again at 260 ns
-Vclk clk_drive 0 PULSE({vrail} 0 10n 2n 2n 248n 500n)
-Rclk clk_drive clk 1k
+* clock through a kit clkbuf_4 on the rail and the 15 fF wire, as in the macro; high at t = 0,
+* rising again at 260 ns
+Vclk clk_drive 0 PULSE({vrail} 0 10n 1n 1n 249n 500n)
+Xclk_driver clk_drive 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+Cw_clk clk 0 15f
 
 * inputs via the test mux's on-resistance
 * inn is held at the common mode and the differential source rides on inp, as in operation,

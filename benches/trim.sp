@@ -4,14 +4,17 @@ Vrail vdd 0 {vrail}
 
 * comparator clocks: rising edges at 50 ns + n * 500 ns
 * Each is gated by its enable (1 or 0), which the tester changes only while the clock is low,
-* as the macro's clock gates do. Both run unless the tester stops one.
-Vclk clk_src 0 pulse(0 {vrail} 50n 2n 2n 248n 500n)
+* as the macro's clock gates do. Both run unless the tester stops one. Each reaches its
+* comparator through a kit clkbuf_4 on the rail and the 15 fF wire, as in the macro.
+Vclk clk_src 0 pulse(0 {vrail} 50n 1n 1n 249n 500n)
 Ven_a en_a 0 dc 1
 Ven_b en_b 0 dc 1
 Bclk_a clk_a_gated 0 v = v(clk_src) * v(en_a)
 Bclk_b clk_b_gated 0 v = v(clk_src) * v(en_b)
-Rclk_a clk_a_gated clk_a 1k
-Rclk_b clk_b_gated clk_b 1k
+Xclk_driver_a clk_a_gated 0 0 vdd vdd clk_a sky130_fd_sc_hd__clkbuf_4
+Xclk_driver_b clk_b_gated 0 0 vdd vdd clk_b sky130_fd_sc_hd__clkbuf_4
+Cw_clk_a clk_a 0 15f
+Cw_clk_b clk_b 0 15f
 
 * test mode: both muxes on the pads, latches cleared for the first cycle, switches held off
 Vtsel tsel_src 0 dc {vrail}

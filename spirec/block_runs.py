@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from spirec.kit_cells import kit_library, missing_kit_cells
+from spirec.trim import TrimError
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
@@ -109,6 +112,11 @@ def read_figures(lines, names, source="deck"):
 def run_bench(folder, bench, names, header, netlist, params=None, label=None, echo=sys.stdout):
     """One block bench of benches/ at the corner; returns its named figures."""
     label = label or bench
-    text = deck_text(f"{label}, run by the rectifier model", header, netlist,
-                     deck_body(BENCHES / f"{bench}.sp"), params)
+    body = deck_body(BENCHES / f"{bench}.sp")
+    try:
+        drivers = missing_kit_cells(body, netlist, kit_library().read_text())
+    except (TrimError, OSError) as error:
+        raise BlockError(f"{label}: {error}") from error
+    text = deck_text(f"{label}, run by the rectifier model", header, netlist, body, params,
+                     drivers)
     return read_figures(run_deck(folder, label, text, echo), names, label)

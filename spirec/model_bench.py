@@ -11,7 +11,8 @@ import numpy as np
 from spirec import measure, model, trim_yield
 from spirec.block_runs import (BENCHES, BlockError, corner_files, deck_body, deck_text,
                                read_figures, run_bench, run_deck)
-from spirec.trim_macro import CODE_PIN, kit_library, missing_kit_cells
+from spirec.kit_cells import kit_library, missing_kit_cells
+from spirec.trim_macro import CODE_PIN
 
 HARNESS = BENCHES / "macro_pins.inc"
 

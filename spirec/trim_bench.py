@@ -13,6 +13,7 @@ from pathlib import Path
 
 from spirec import trim
 from spirec.ngspice import Session, SpiceError
+from spirec.kit_cells import kit_library, missing_kit_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "benches" / "trim.sp"
@@ -75,10 +76,13 @@ class SpiceTester:
 def write_deck(folder):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    testbench = TESTBENCH.read_text()
     deck = folder / "trim_run.sp"
     cells = "\n".join(path.read_text() for path in PATH_CELLS)
+    # the comparator clock drivers are kit cells, which signoff does not supply to a command
+    drivers = missing_kit_cells(testbench, netlist + cells, kit_library().read_text())
     deck.write_text("* trim bench, one sample\n" + header + "\n" + netlist + "\n" + cells
-                    + "\n" + TESTBENCH.read_text() + "\n.end\n")
+                    + "\n" + drivers + "\n" + testbench + "\n.end\n")
     return deck
 
 

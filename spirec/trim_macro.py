@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from spirec import trim
+from spirec.kit_cells import kit_library, missing_kit_cells
 from spirec.ngspice import Session, SpiceError
 from spirec.trim_bench import print_figures
 
@@ -28,9 +29,6 @@ RESET_CYCLES = 12
 # test_sel passes a two-flop synchroniser, then the mux select register and the clock gate
 SELECT_CYCLES = 6
 
-# A kit cell instance in the harness (the pin drivers), by its last token
-KIT_INSTANCE = re.compile(r"^x\S*\s.*\b(sky130_fd_sc_hd__\w+)\s*$", re.IGNORECASE | re.MULTILINE)
-
 # A code pin of the harness: source name, pin, reference node, value
 CODE_PIN = re.compile(r"^(v\S+)\s+(t[ab][0-4])\s+(\S+)\s+(?:dc\s+)?(\S+)\s*$",
                       re.IGNORECASE | re.MULTILINE)
@@ -49,30 +47,6 @@ def code_sources(text):
     if missing:
         raise trim.TrimError(f"no source for code pins {', '.join(missing)}")
     return sources
-
-
-def kit_library():
-    return (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
-            / "sky130_fd_sc_hd.spice")
-
-
-def missing_kit_cells(harness_text, netlist_text, library_text):
-    """The kit cells' subcircuits that the harness instantiates and the netlist lacks.
-
-    signoff supplies kit cells to a deck, but a command bench gets only those that its listed
-    cells instantiate, so the harness's pin drivers are taken from the kit here.
-    """
-    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist_text,
-                                                  re.IGNORECASE | re.MULTILINE)}
-    wanted = sorted({name.lower() for name in KIT_INSTANCE.findall(harness_text)} - defined)
-    blocks = []
-    for name in wanted:
-        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", library_text,
-                          re.IGNORECASE | re.MULTILINE | re.DOTALL)
-        if not match:
-            raise trim.TrimError(f"kit cell {name} is not in the library")
-        blocks.append(match.group(0))
-    return "\n".join(blocks)
 
 
 def pin_level(reference, high, rail):

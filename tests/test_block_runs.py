@@ -115,3 +115,35 @@ def test_bench_fails_on_a_broken_block(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_VRAIL", "1.8")
     assert model_phases.main() == 1
+
+
+DRIVER_DECK = """* bench with a kit clock driver
+V1 a 0 2
+Xdriver a 0 0 a a b sky130_fd_sc_hd__clkbuf_4
+R2 b 0 3k
+.tran 1n 10n
+.meas tran half avg v(b)
+.end
+"""
+
+STAND_IN_LIBRARY = """.subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X
+R1 A X 1k
+.ends
+"""
+
+
+@needs_ngspice
+@pytest.mark.parametrize("library, works", [(STAND_IN_LIBRARY, True), ("* no cells\n", False)])
+def test_bench_gets_its_kit_driver(monkeypatch, tmp_path, library, works):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "driven.sp").write_text(DRIVER_DECK)
+    (tmp_path / "library.spice").write_text(library)
+    monkeypatch.setattr(block_runs, "BENCHES", benches)
+    monkeypatch.setattr(block_runs, "kit_library", lambda: tmp_path / "library.spice")
+    if works:
+        figures = block_runs.run_bench(tmp_path, "driven", ["half"], "", "", echo=None)
+        assert figures["half"] == pytest.approx(1.5)
+    else:
+        with pytest.raises(BlockError, match="clkbuf_4"):
+            block_runs.run_bench(tmp_path, "driven", ["half"], "", "", echo=None)

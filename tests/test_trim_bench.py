@@ -68,3 +68,38 @@ def test_trips_file_lists_every_trip_point(tmp_path):
                             ("b", 0), ("b", 16), ("b", 17), ("b", 31)]
     assert rows[("a", 16)] == pytest.approx(10.0, abs=0.03)
     assert rows[("b", 17)] == pytest.approx(-4.0 + trim.LSB_V * 1e3, abs=0.03)
+
+
+KIT_LIBRARY = """* stand-in kit library
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+.ends
+.subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+"""
+
+
+def deck_inputs(tmp_path, monkeypatch, library_text):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt spirec_cmp inp inn clk c0 c1 c2 c3 c4 outp outn vdd vss\n.ends\n")
+    library = tmp_path / "library.spice"
+    library.write_text(library_text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(trim_bench, "kit_library", lambda: library)
+
+
+def test_deck_carries_the_clock_driver_once(tmp_path, monkeypatch):
+    deck_inputs(tmp_path, monkeypatch, KIT_LIBRARY)
+    text = trim_bench.write_deck(tmp_path).read_text().lower()
+    assert text.count(".subckt sky130_fd_sc_hd__clkbuf_4 ") == 1
+    assert ".subckt sky130_fd_sc_hd__buf_2 " not in text
+    assert text.count("sky130_fd_sc_hd__clkbuf_4\n") == 2
+
+
+def test_deck_without_the_clock_driver_fails(tmp_path, monkeypatch):
+    deck_inputs(tmp_path, monkeypatch, "* no cells\n")
+    with pytest.raises(trim.TrimError):
+        trim_bench.write_deck(tmp_path)
