@@ -82,7 +82,7 @@ Esw sw_ref 0 r4_flag 0 {vrail}
 .control
 * code found at typical, and the nominal LSB that the search rounds with
 let code_typ = 16
-let lsb = 2.849e-3
+let lsb = 2.857e-3
 
 * one decision trial: two decisions, q read after the second
 let trial_stop = 1.0e-6

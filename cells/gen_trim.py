@@ -7,7 +7,7 @@ UNIT_W = 1.0
 UNIT_L = 1.0
 SWITCH_W = 0.42
 SWITCH_L = 0.15
-FIXED_SIDE = 9.45
+FIXED_SIDE = 9.1
 BITS = 5
 UNITS = 2**BITS - 1
 MID = 2 ** (BITS - 1)
@@ -61,7 +61,7 @@ def main():
         "* fixed node load",
         "* sets the LSB, and being MIM it makes the step track the capacitor corner",
         "* two square pieces a node, so that the layout can place them ABBA about the array;",
-        f"* {FIXED_SIDE} um sides put the extracted LSB at 2.85 mV at tt",
+        f"* {FIXED_SIDE} um sides put the extracted LSB at 2.86 mV at tt",
         f"XCfa1 fa vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_SIDE} l={FIXED_SIDE}",
         f"XCfa2 fa vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_SIDE} l={FIXED_SIDE}",
         f"XCfb1 fb vss sky130_fd_pr__cap_mim_m3_1 w={FIXED_SIDE} l={FIXED_SIDE}",

@@ -15,7 +15,7 @@ MID_CODE = 1 << (CODE_BITS - 1)
 MAX_CODE = (1 << CODE_BITS) - 1
 
 # Nominal LSB at the trim common mode, extracted comparator, typical corner (cmp_lsb bench)
-LSB_V = 2.849e-3
+LSB_V = 2.857e-3
 
 # Trim common mode of the pads: the specification's 1.6 V on a rail of 1.7 V or more, so that
 # the offset rows hold at the specification's common mode, or 0.1 V under a lower rail. The pads

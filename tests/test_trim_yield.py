@@ -1,3 +1,4 @@
+import functools
 import random
 
 import pytest
@@ -87,8 +88,10 @@ def test_garbled_reach_fails():
 
 # bank mismatch
 
-def test_ideal_bank_repeats_the_earlier_model_exactly():
-    # figures of the model before the bank carried mismatch, same inputs and seed
+def test_ideal_bank_repeats_the_earlier_model_exactly(monkeypatch):
+    # figures of the model before the bank carried mismatch, same inputs and seed; the search
+    # then rounded with a half LSB of 2.849 mV
+    monkeypatch.setattr(trim, "search", functools.partial(trim.search, lsb=2.849e-3))
     earlier = {"yield_pct": 99.33333333333333, "yield_comparator_pct": 99.66666666666667,
                "mean_reads": 44.443333333333335, "mean_cycles": 49.443333333333335,
                "trim_time_us": 24.721666666666668, "trim_time_max_us": 78.5,
@@ -152,10 +155,12 @@ def test_reach_still_holds_the_correction():
 
 
 def test_mismatch_spreads_the_residual():
-    ideal = trim_yield.simulate(LSB, 10e-3, 0.0, samples=2000, unit_sigma=0)
-    wide = trim_yield.simulate(LSB, 10e-3, 0.0, samples=2000, unit_sigma=0.05)
-    assert ideal["residual_max_mv"] <= 1e3 * LSB / 2 + 1e-9
-    assert wide["residual_max_mv"] > 1e3 * LSB / 2 + 0.2
+    # a bank whose LSB is the search's own, so an ideal one rounds within half of it
+    lsb = trim.LSB_V
+    ideal = trim_yield.simulate(lsb, 10e-3, 0.0, samples=2000, unit_sigma=0)
+    wide = trim_yield.simulate(lsb, 10e-3, 0.0, samples=2000, unit_sigma=0.05)
+    assert ideal["residual_max_mv"] <= 1e3 * lsb / 2 + 1e-9
+    assert wide["residual_max_mv"] > 1e3 * lsb / 2 + 0.2
     assert wide["yield_pct"] < ideal["yield_pct"]
     assert wide["unit_sigma_pct"] == 5.0
 
