@@ -767,3 +767,33 @@ the ports and budgets that the plan gives it, and `alive` enters the logic as th
      - Stops are set 50 ns late and checked with 100 ns of slack.
      - ``make brownout``
      - done
+
+Comparator cases after the second stage
+---------------------------------------
+
+Two cases were found on the drawn comparator once its benches were clocked through the
+macro's clkbuf_4. Neither fix changes the plan's blocks, ports or budgets: the equaliser is a
+device inside the comparator, and the fixed load keeps the LSB inside its 2.75 to 2.9 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - N1
+     - high
+     - A step 10 or 125 ns into the precharge: the first decision after +-800 mV went wrong.
+     - A clocked PMOS equalises ``sa`` and ``sb`` through the precharge.
+     - row decisions, three clock phases
+     - done
+   * - N2
+     - medium
+     - With the macro's clock driver the trim reach read 39.0 mV.
+     - Fixed load of 9.1 um squares (LSB 2.86 mV).
+     - row trim_reach
+     - done

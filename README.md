@@ -54,7 +54,7 @@ process corner and run once.
 | offset after trim, worse comparator, worst of 40 mismatch samples | at most 3 mV | 1.61 mV | not set | not set | test path, extracted core |
 | trim reach from mid-code, least direction and sample | at least 40 mV | 41.0 mV | not set | not set | test path, extracted core |
 | untrimmed offset, comparator A, sigma of 40 samples | reported | 7.50 mV | not set | not set | test path, extracted core |
-| wrong decisions in the step sequence | 0 | 0 | 0 | 0 | extracted core |
+| wrong decisions in the step sequence (every ordered pair of +-800 and +-1 mV, steps 9 ns before and 10 and 125 ns after the falling clock edge) | 0 | 0 | 0 | 0 | extracted core |
 | input cycles from an empty 10 nF store to `active` | at most 3 | 0.24 | 0.28 | 0.20 | schematic and extracted core, with the clock monitor |
 | idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.5 uW | not set | not set | schematic and extracted core, with the clock monitor (its bench: 0.207 uA, 0.37 uW) |
 | model PCE less transistors' PCE at phase 0, magnitude | at most 3 pp | 0.088 pp | 0.132 pp | 0.133 pp | model against schematic and extracted core, with the clock monitor |
@@ -106,18 +106,18 @@ for VCE) that the gate-level bench must hold.
 
 Make targets outside CI, each run once. Unless a row says otherwise they ran on the schematic
 comparator before it was drawn, and the first-cut start-up detector for the brown-out. The rows
-on the extracted comparator ran before its latch supply became low-Vt and its fixed load 9.45 um
-squares, with the start-up detector of that time, and have not been rerun since, except the
-`make trim-corners` rows, which ran on the present comparator, and the `make clock-stop` and
-`make brownout` rows, which ran on the present design with the clock monitor and the logic at
-gate level.
+on the extracted comparator ran before its latch supply became low-Vt, with the start-up
+detector of that time, and have not been rerun since, except these: the `make r4` and
+`make trim-corners` rows ran on the present comparator, with its precharge equaliser and 9.1 um
+fixed load, and the `make clock-stop` and `make brownout` rows ran on the design before those
+two changes, with the clock monitor and the logic at gate level.
 
 | target | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `make r4` | latch dips on +1, +1, +0.2 mV decisions from a set latch (extracted comparator) | 0 | 0 | 0 |
-| `make trim-corners` | offset after trim, worst of 10 samples (limit 3 mV), present extracted comparator, pads at 1.4 V common mode at ss_cold and 1.6 V at ff_hot (commit e7f115b) | | 1.32 mV | 1.33 mV |
-| `make trim-corners` | trim reach, least of 10 samples (limit 40 mV, held at tt), same run | | **34.6 mV** | **34.9 mV** |
-| `make trim-corners` | untrimmed offset of comparator A, sigma of 10 samples, same run | | 7.67 mV | 7.28 mV |
+| `make r4` | latch dips on +1, +1, +0.2 mV decisions from a set latch (extracted comparator), and the gate's rise | 0, 6 nV | 0, 4 nV | 0, 10 nV |
+| `make trim-corners` | offset after trim, worst of 10 samples (limit 3 mV), present extracted comparator, pads at 1.4 V common mode at ss_cold and 1.6 V at ff_hot | | 1.23 mV | 1.20 mV |
+| `make trim-corners` | trim reach, least of 10 samples (limit 40 mV, held at tt), same run | | **35.7 mV** | **35.4 mV** |
+| `make trim-corners` | untrimmed offset of comparator A, sigma of 10 samples, same run | | 7.22 mV | 7.54 mV |
 | `make trim-macro` | code found through the macro's pins, nominal, A and B | 16 and 16 (extracted) | | 16 and 16 |
 | `make trim-macro` | trim reach through the macro's pins, nominal | 40.5 mV (extracted) | | 40.8 mV |
 | `make test-exit` | peak switch current at test-mode exit, 5 exit points (under 20 mA); ss_cold and ff_hot on the extracted comparator | 14.4 mA | 8.84 mA | 19.93 mA |
@@ -129,7 +129,11 @@ gate level.
 | `make brownout-ungated` | the brown-out with the load not gated (listed miss; first-cut detector, logic on transistors, not rerun) | | no (fails) | |
 
 Block benches, outside CI. Each figure comes from `signoff sim benches/blocks.toml BENCH
---corner C`. The comparator rows are on its extracted netlist. The PMOS switch, latch and driver rows
+--corner C`. The comparator rows are on its extracted netlist as it is now, with the precharge
+equaliser and the 9.1 um fixed load. `cmp_lsb`, `trim` and `decide` clock the comparator through
+a kit clkbuf_4 and the 15 fF wire, as the macro does, and `cmp_delay`, `cmp_noise` and the
+`adiode_*` benches through 1 kOhm. At ff_hot every decision of `cmp_delay` is still made at
+0.52 V, but there the losing output reaches the rail behind the latch and q dips. The PMOS switch, latch and driver rows
 were run on the first cut, and those cells have not changed since. The NMOS row was run after
 the NVC clamp went to six copies (`switch_ron` at tt, ss_cold and ff_hot, schematic). `make blocks` runs every
 block bench at tt. The clock monitor's rows come from `make clkmon` (schematic), which runs its
@@ -140,15 +144,15 @@ and false-trip rows are also sign-off rows of our own in `signoff/spirec.toml`.
 |---|---|---|---|---|---|
 | PMOS switch on-resistance | switch_ron | 3.37 ohm | 4.94 ohm | 3.11 ohm | 3 to 5 ohm at tt, at most 6 at ss_cold |
 | NMOS switch on-resistance | switch_ron | 0.88 ohm | 1.00 ohm | 1.01 ohm | at most 1.5 ohm at ss_cold |
-| comparator LSB at 1.6 V common mode, extracted | cmp_lsb | 2.849 mV | 2.878 mV | 2.413 mV | 2.75 to 2.9 mV at tt |
-| comparator reach from code 16, extracted | cmp_lsb | 42.6 mV | 43.0 mV | **36.1 mV** | at least 41 mV at tt |
-| decision delay at 1 mV / 800 mV, extracted | cmp_delay | 1.91 / 1.20 ns | 2.99 / 1.77 ns | 1.71 / 1.08 ns | at most 10 / 3 ns at ss_cold |
-| comparator energy, idle / balanced decision, extracted | cmp_delay | **2.10 / 3.81 pJ** | 1.53 / 2.83 pJ | **2.12 / 3.77 pJ** | at most 2.0 / 3.5 pJ at 1.8 V |
-| comparator lowest working rail, extracted | cmp_delay --at vrail | 0.74 V | 0.91 V | 0.55 V | V_off less 0.05 V |
-| comparator input-referred noise, an estimate (.noise of the frozen preamp plus the latch's kT/C), extracted | cmp_noise | 0.589 mV | 0.464 mV | **0.755 mV** | at most 0.7 mV rms |
+| comparator LSB at 1.6 V common mode, extracted, clock through a clkbuf_4 | cmp_lsb | 2.857 mV | 2.933 mV | 2.410 mV | 2.75 to 2.9 mV at tt |
+| comparator reach from code 16, extracted, same clock | cmp_lsb | 42.6 mV | 43.7 mV | **36.0 mV** | at least 41 mV at tt |
+| decision delay at 1 mV / 800 mV, extracted | cmp_delay | 1.84 / 1.15 ns | 2.91 / 1.73 ns | 1.65 / 1.05 ns | at most 10 / 3 ns at ss_cold |
+| comparator energy, idle / balanced decision, extracted | cmp_delay | **2.03 / 3.61 pJ** | 1.49 / 2.70 pJ | **2.06 / 3.61 pJ** | at most 2.0 / 3.5 pJ at 1.8 V |
+| comparator lowest working rail, extracted: every decision of the bench made, and the latch clean behind it (`adiode_loser`) | cmp_delay --at vrail | 0.72 V | 0.90 V | 0.53 V | V_off less 0.05 V |
+| comparator input-referred noise, an estimate (.noise of the frozen preamp plus the latch's kT/C), extracted | cmp_noise | 0.583 mV | 0.462 mV | **0.743 mV** | at most 0.7 mV rms |
 | switch turn-off after the decision | adiode_turnoff | 0.78 ns | 1.39 ns | 0.80 ns | at most 30 ns at ss_cold |
 | latch dips on +1, +1, +0.2 mV decisions | adiode_r4 | 0 | 0 | 0 | none |
-| latch behind the extracted comparator at its lowest working rail: q dips and rises, loser peak over half the rail | adiode_loser --at vrail | 0 and 0, 1.12 (0.74 V) | 0 and 0, 0.90 (0.91 V) | 0 and 0, 1.37 (0.55 V) | none |
+| latch behind the extracted comparator at its lowest working rail: q dips and rises, loser peak over half the rail | adiode_loser --at vrail | 0 and 0, 1.13 (0.72 V) | 0 and 0, 0.93 (0.90 V) | 0 and 0, 1.39 (0.53 V) | none |
 | latch against a stand-in loser of up to 0.75 (ss_cold) or 0.8 (ff_hot) of the rail, q dips and rises | adiode_loser_pulse | | 0 and 0 | 0 and 0 | none |
 | test mux on-resistance, worst over the input range | tmux | 274 ohm | 1393 ohm | 247 ohm | at most 2 kOhm |
 | test mux off leakage, inputs at 0 V and the rail | tmux | 0.37 nA | 0.002 nA | 91.4 nA | at most 100 nA at ff_hot |
@@ -165,17 +169,19 @@ and false-trip rows are also sign-off rows of our own in `signoff/spirec.toml`.
 The crossings of the specification's ranges were run again with `make crossings` (every block
 bench at each extra corner of `benches/blocks.toml`, one run at a time) on the present design:
 the extracted comparator with its low-Vt latch supply and 9.45 um fixed load, and the present
-start-up detector, from a clean clone of commit 8142ae3. The noise estimate (`cmp_noise`) was
-not part of that run. Misses are in bold and stand on the pending list.
+start-up detector, from a clean clone of commit 8142ae3. The comparator's `cmp_lsb` and
+`cmp_delay` rows were run again, one bench at a time, on the present comparator with its precharge
+equaliser and 9.1 um fixed load. The noise estimate (`cmp_noise`) was not part of either run.
+Misses are in bold and stand on the pending list.
 
 | block figure | budget | ss, 85 C, 1.5 V rail | ff, -20 C | ff, 85 C, 1.7 V peak, 1.5 V rail | ss, -20 C, res and cap low | ff, 85 C, res and cap high |
 |---|---|---|---|---|---|---|
 | PMOS switch on-resistance | at most 6 ohm | 4.75 ohm | 3.00 ohm | 3.84 ohm | 4.94 ohm | 3.11 ohm |
 | NMOS switch on-resistance (five copies; six since, see below) | at most 1.5 ohm | **1.61 ohm** | 0.64 ohm | 1.40 ohm | 1.21 ohm | 1.22 ohm |
-| comparator LSB, extracted | | 3.09 mV | 2.31 mV | 2.18 mV | 1.92 mV | 3.63 mV |
-| trim reach from code 16, extracted | at least 40 mV (the row holds at tt) | 46.1 mV | **34.7 mV** | **32.6 mV** | **28.7 mV** | 54.0 mV |
-| decision delay, 1 mV / 800 mV, extracted | at most 10 / 3 ns | 2.98 / 1.94 ns | 1.37 / 0.86 ns | 1.88 / 1.29 ns | 2.65 / 1.56 ns | 2.04 / 1.29 ns |
-| comparator energy, idle / balanced, extracted | at most 2.0 / 3.5 pJ | 1.58 / 2.91 pJ | 1.90 / 3.41 pJ | 1.42 / 2.54 pJ | 1.25 / 2.27 pJ | **2.56 / 4.63 pJ** |
+| comparator LSB, extracted (present comparator, clkbuf_4 clock) | | 3.13 mV | 2.26 mV | 2.16 mV | 1.93 mV | 3.66 mV |
+| trim reach from code 16, extracted (same run) | at least 40 mV (the row holds at tt) | 46.6 mV | **33.7 mV** | **32.2 mV** | **28.9 mV** | 54.5 mV |
+| decision delay, 1 mV / 800 mV, extracted (present comparator) | at most 10 / 3 ns | 2.89 / 1.89 ns | 1.32 / 0.83 ns | 1.82 / 1.25 ns | 2.60 / 1.53 ns | 1.97 / 1.25 ns |
+| comparator energy, idle / balanced, extracted (same run) | at most 2.0 / 3.5 pJ | 1.53 / 2.78 pJ | 1.84 / 3.24 pJ | 1.38 / 2.44 pJ | 1.23 / 2.18 pJ | **2.45 / 4.39 pJ** |
 | wrong decisions in cmp_delay's sequence, extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | switch turn-off | at most 30 ns | 1.32 ns | 0.62 ns | 0.99 ns | 1.39 ns | 0.80 ns |
 | latch dips on the R4 sequence | none | 0 | 0 | 0 | 0 | 0 |
@@ -197,7 +203,7 @@ do not depend on the clamp.
 
 The trim reach follows the kit's cap corner, because the 1 x 1 um trim units lose more of their
 capacitance to the MIM perimeter term than the fixed load does (see the design notes); at the
-low cap corner it falls to 28.7 to 34.7 mV. The specification's reach row is held at tt.
+low cap corner it falls to 28.9 to 33.7 mV. The specification's reach row is held at tt.
 
 ## Comparator core layout
 
@@ -206,7 +212,8 @@ low cap corner it falls to 28.7 to 34.7 mV. The specification's reach row is hel
 The input pair and the clocked feet are placed common-centroid (ABBA), the latch pairs are
 mirrored about the axis, and the 62 trim units sit in an 8 x 8 array with a ring of dummies,
 each bottom-plate switch beside its unit, between the fixed MIM loads of the two preamp nodes
-(two 9.45 um squares a node).
+(two 9.1 um squares a node). The precharge equaliser between the input pair's sources sits on
+the axis of the PMOS row, so each source takes one end of it.
 Paired tracks run over the same span with grounded shields between them. The picture is drawn
 by `make layout-png` from the same script.
 

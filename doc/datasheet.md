@@ -98,7 +98,7 @@ commit 11268e1.
 | offset after trim | 40 mismatch samples at tt, worse comparator | 0.09 mV | | 1.61 mV | at most 3 mV | test path with extracted core, `trim` |
 | trim reach from mid-code | 40 samples at tt, least direction | 41.0 mV | | 41.7 mV | at least 40 mV | test path with extracted core, `trim` |
 | untrimmed offset, sigma | 40 samples at tt, comparator A | | 7.50 mV | | reported | test path with extracted core, `trim` |
-| wrong decisions, +-800 mV and +-1 mV steps | 1.6 V common mode, code found at tt | 0 | 0 | 0 | 0 | extracted core, `decide` |
+| wrong decisions, +-800 mV and +-1 mV steps | 1.6 V common mode, code found at tt, every ordered pair of levels, steps 9 ns before and 10 and 125 ns after the falling clock edge | 0 | 0 | 0 | 0 | extracted core, `decide` |
 | comparator decision delay, 1 mV / 800 mV | 1.6 V common mode | 1.70 / 1.08 ns | 1.90 / 1.20 ns | 2.94 / 1.77 ns | at most 10 / 3 ns (budget) | extracted core, `cmp_delay` in the `model` bench |
 | comparator input-referred noise (estimate) | .noise of the frozen preamp plus latch kT/C | 0.464 mV | 0.589 mV | **0.755 mV** | at most 0.7 mV (budget) | extracted core, `cmp_noise` in the `model` bench |
 | comparator energy, idle / balanced decision | 1.8 V (1.5 V at ss_cold) | 1.53 / 2.83 pJ | **2.10 / 3.81 pJ** | **2.12 / 3.81 pJ** | at most 2.0 / 3.5 pJ (budget) | extracted core, `cmp_delay` block bench (README) |

@@ -212,8 +212,8 @@ tracks, and `tp` and `tn` are joined in place. The trip at code 16 is now -0.84 
 extracted core with the old 13 x 14 um fixed load gave 3.05 mV. We tried fixed loads of two
 9.75 um squares a node and then two 9.65 um squares, which gave 2.88 mV at tt on the extracted
 core. The low-Vt latch supply (below) then cut the LSB to 2.76 mV, and the trim bench's reach at
-tt to 39.7 to 40.0 mV on 8 samples. The squares are now 9.45 um, which gives 2.849 mV at tt, and
-the trim search's half LSB follows it (`LSB_V`, 2.849 mV).
+tt to 39.7 to 40.0 mV on 8 samples. The squares then went to 9.45 um, which gave 2.849 mV at
+tt, and the trim search's half LSB followed it (`LSB_V`).
 
 **Reach at ff_hot (cmp_lsb, extracted).** With the 9.65 um squares the reach was 43.2 mV at tt
 and 46.5 mV at ss_cold but 36.6 mV at ff_hot. On that core (`cmp_lsb` at split corners of a
@@ -231,7 +231,8 @@ is 15 steps, so 41 mV at every corner with a tt LSB of at most 2.9 mV allows a f
 unit arrays also raised the comparator's lowest working rail at ss_cold from 0.91 to 0.92 V
 (no decision at 0.91 V), which left the start-up detector's V_off 6 mV short, and its 800 mV
 decision at ss_cold took 3.02 ns against 3 ns on the standard-Vt supply. We kept the squares.
-The reach is now 42.6 mV at tt, 43.0 mV at ss_cold and 36.1 mV at ff_hot. The architecture
+With the present 9.1 um squares and the clkbuf_4 clock the reach is 42.6 mV at tt, 43.7 mV at
+ss_cold and 36.0 mV at ff_hot. The architecture
 states the 41 mV at tt, where it is met. The case stays on the pending list.
 
 **A large step during the precharge skewed the next decision (decide, extracted).** With the
@@ -244,13 +245,27 @@ phase that hides this. Fix: a low-Vt PMOS (0.42/0.35) between `sa` and `sb`, gat
 ties them together through the precharge, and both now start each evaluation at the same
 level. It also makes the preamp nodes charge `sb`, so at a 0.91 V rail at ss_cold `fa` reached
 only 0.66 V in the precharge and the latch outputs were not reset (no 800 mV decision in
-`cmp_delay`). The precharge PMOS is now 2 um wide instead of 1 um, and ss_cold decides down to
-0.90 V. The idle energy rose by about 1% because `sa` now charges with `sb`.
+`cmp_delay`). The precharge PMOS is now 2 um wide instead of 1 um. Every decision of
+`cmp_delay --at vrail=V` now completes down to 0.90 V at ss_cold, 0.72 V at tt and 0.52 V at
+ff_hot (0.89, 0.71 and 0.51 V fail), and at 0.67 V at ss_hot and 0.77 V at ff_cold, where no lower
+rail was run.
 
-**Comparator energy (cmp_delay, extracted).** The energy is 2.10 pJ idle and 3.81 pJ for a
-balanced decision at tt and 2.12 and 3.77 pJ at ff_hot, against 2.0 and 3.5 pJ, because the node
+**Trim reach under the macro's clock (trim, tt).** The comparator benches clocked the
+comparator through 1 kOhm from an ideal pulse, so its edges were tens of ns slow, while the
+macro drives it from a clkbuf_4. With the buffer and the 15 fF wire the step per code reads
+about 2% lower, and together with the equaliser the trim bench's reach at tt fell to 39.0 to
+39.4 mV on its 40 samples (40.3 mV from code 16 in `cmp_lsb`). The upward reach is 15 steps,
+and the steps shrink toward code 31, so it had almost no margin. Fix: the fixed load is now two
+9.1 um squares a node. In `cmp_lsb` at tt 9.15, 9.1, 9.05 and 8.95 um gave LSBs of 2.835,
+2.857, 2.882 and 2.930 mV and reaches of 42.3, 42.6, 43.0 and 43.7 mV. We took 9.1 um, because
+the model's trim yield falls under 99% at an LSB of 2.88 mV (98.9% against 99.0% at 2.86 mV).
+The trim bench now gives 41.3 to 41.8 mV on the 40 samples, and the search's half LSB follows
+the new LSB (`LSB_V`, 2.857 mV).
+
+**Comparator energy (cmp_delay, extracted).** The energy is 2.03 pJ idle and 3.61 pJ for a
+balanced decision at tt and 2.06 and 3.61 pJ at ff_hot, against 2.0 and 3.5 pJ, because the node
 capacitance follows the finer LSB. The low-Vt latch supply added about 0.2 pJ at ff_hot. The
-idle power row stays at 11.0 uW against 20 uW (CI run of 7d2c966). Open (pending list).
+idle power row stays under 20 uW. Open (pending list).
 
 **Code pins tied through 1 kOhm slowed the efficiency bench (eff, tt, extracted).** While the
 layout was being balanced, the idle bench on one version of the extracted core took 1287
@@ -479,7 +494,7 @@ of the comparator with low-Vt second-stage PMOS decided at 0.92 V in 12.6 ns (ne
 are now low-Vt at the same 4.6/0.5, so they open while the preamp nodes are still apart at a low
 rail. We count a decision when both 1 mV runs of `cmp_delay --at vrail=V` put the right output
 through half the rail within 250 ns, with the loser under 0.9 of the rail. The extracted
-comparator now works down to 0.91 V at ss_cold, 0.74 V at tt, 0.68 V at ss_hot, 0.55 V at ff_hot
+comparator then worked down to 0.91 V at ss_cold, 0.74 V at tt, 0.68 V at ss_hot, 0.55 V at ff_hot
 and 0.78 V at ff_cold (0.95, 0.85, 0.80, 0.70 and 0.95 V before). At ss_cold 0.90 V, `outp` wins
 every input. At these rails the bench's own error count is 2, because the losing output rises
 past half the rail before the latch resolves (1.3 times half the rail at ff_hot, 0.55 V). The
