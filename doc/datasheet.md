@@ -126,7 +126,7 @@ listed as open items in the project. The slack at the slow corner is 87.96 ns (s
 The trim is done once in production with `spirec/trim.py`, comparator by comparator. The tester
 raises `test_en`, selects the comparator with `test_sel`, and holds `pad_p` and `pad_n` at
 1.6 V common mode (0.1 V under the rail when the rail is below 1.7 V) with a differential of
-half an LSB (1.42 mV). It then runs a binary search
+half an LSB (1.43 mV). It then runs a binary search
 over the 5-bit code, MSB first. After each code change the first decision is discarded. At each
 step the tester reads `cmp_out` six times; six equal reads decide the bit, and a split opening
 is read on, one read a clock cycle, until one side leads by 12 reads or holds 65 of 128 (a
@@ -135,21 +135,21 @@ to zero offset. In operation each comparator is programmed with its operating co
 trimmed code plus one, which puts its threshold one LSB (plus or minus half an LSB) on the early
 turn-off side. A part trimmed at code 31 has no operating code above it and is rejected.
 Production trims on a rail of 1.7 V or more, where the pads sit at 1.6 V as in the offset
-figures below; on a lower rail the pads sit 0.1 V under it and the reach falls (34.6 mV least
+figures below; on a lower rail the pads sit 0.1 V under it and the reach falls (35.7 mV least
 of 10 samples at ss_cold, `make trim-corners`).
 
 | trim figure | value | source |
 |---|---|---|
-| LSB at 1.6 V common mode, tt / ss_cold / ff_hot | 2.849 / 2.878 / 2.413 mV | extracted core, `cmp_lsb` |
-| reach from mid-code, tt / ss_cold / ff_hot | 42.6 / 43.0 / 36.1 mV | extracted core, `cmp_lsb` |
-| macros with both comparators within 1.5 mV after trim, tt | 99.12 % (sigma 10 mV) with the bank's unit mismatch as simulated (0.41 % a unit), 99.13 % without it, standard error 0.09 points; 96.82 % with the 2.87 % a unit of the kit's other model set | model, 10 000 macros, `spirec.trim_yield` |
-| reads per comparator trim, mean, tt | 45.6 | model, same run |
-| trim time per comparator at 2 MHz, mean / longest, tt | 25.3 / 78.5 us | model, same run |
+| LSB at 1.6 V common mode, tt / ss_cold / ff_hot | 2.857 / 2.933 / 2.410 mV | extracted core, clock through a clkbuf_4, `cmp_lsb` |
+| reach from mid-code, tt / ss_cold / ff_hot | 42.6 / 43.7 / 36.0 mV | extracted core, same runs |
+| macros with both comparators within 1.5 mV after trim, tt | 99.14 % (sigma 10 mV) with the bank's unit mismatch as simulated (0.41 % a unit), 99.17 % without it, standard error 0.09 points; 96.78 % with the 2.87 % a unit of the kit's other model set | model, 10 000 macros, `spirec.trim_yield` with the LSB, reach and noise estimate above |
+| reads per comparator trim, mean, tt | 45.2 | model, same run |
+| trim time per comparator at 2 MHz, mean / longest, tt | 25.1 / 78.5 us | model, same run |
 | reads of a noiseless part | 30 (35 clock cycles with the discarded first decision after each code change) | `tests/test_trim.py` |
 
 The model draws the untrimmed offset from a normal distribution with the architecture's 10 mV
-budget (the trim bench's 40 transistor samples at tt gave 7.45 mV), steps the trip point by the
-extracted LSB per code, and adds the noise estimate (0.589 mV rms at tt) to every read.
+budget (the trim bench's 40 transistor samples at tt gave 6.62 mV), steps the trip point by the
+extracted LSB per code, and adds the noise estimate (0.583 mV rms at tt) to every read.
 
 ## Curves
 
@@ -181,7 +181,8 @@ place (model, `make model-sweeps`).
 ![trim yield](trim_yield.png)
 
 Offset after trim over 10 000 model macros (20 000 comparators) at tt, for three read rules of
-the search; the built rule is the last (model, `make plot-trim-yield`).
+the search; the built rule is the last (model, with the LSB and noise estimate of the present
+extracted comparator, `make plot-trim-yield`).
 
 ![one input cycle](transient_tt.png)
 
@@ -190,7 +191,7 @@ One input cycle of the efficiency bench at tt, phase 0 (schematic and extracted 
 
 ![comparator core layout](spirec_cmp_layout.png)
 
-The drawn comparator core with its trim bank, 78.8 x 68.3 um (`make layout-png`).
+The drawn comparator core with its trim bank, 77.4 x 68.3 um (`make layout-png`).
 
 ## Known stresses
 

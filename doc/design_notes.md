@@ -247,8 +247,9 @@ level. It also makes the preamp nodes charge `sb`, so at a 0.91 V rail at ss_col
 only 0.66 V in the precharge and the latch outputs were not reset (no 800 mV decision in
 `cmp_delay`). The precharge PMOS is now 2 um wide instead of 1 um. Every decision of
 `cmp_delay --at vrail=V` now completes down to 0.90 V at ss_cold, 0.72 V at tt and 0.52 V at
-ff_hot (0.89, 0.71 and 0.51 V fail), and at 0.67 V at ss_hot and 0.77 V at ff_cold, where no lower
-rail was run.
+ff_hot (0.89, 0.71 and 0.51 V fail), and at 0.67 V at ss_hot and 0.77 V at ff_cold, where no
+lower rail was run. Behind it the SR latch (`adiode_loser`) holds at 0.72 and 0.90 V, and at
+ff_hot down to 0.53 V; at 0.52 V the losing output reaches the rail and q dips.
 
 **Trim reach under the macro's clock (trim, tt).** The comparator benches clocked the
 comparator through 1 kOhm from an ideal pulse, so its edges were tens of ns slow, while the
@@ -343,10 +344,11 @@ read, so a trip point up to 0.6 mV below the centre read as lying above it. That
 0.029 mV in the earlier runs. Fix: one decision at the centre is discarded after the ends of a
 full bracket are read (one cycle a full-bracket trip point). In `trim_history` that cut the
 error of a full-bracket search whose first step lay 0.3 mV above the trip point from 0.33 to
-0.02 mV. The precharge equaliser added later ties `sa` and `sb` together through the
-precharge, which removes the residue at its source. The discarded read stays in the tester. Changing the pads 240 ns after the edge also worked (0.007 mV), but suits only a bench
+0.02 mV. Changing the pads 240 ns after the edge also worked (0.007 mV), but suits only a bench
 that reads q, not a tester that reads `cmp_out` after the falling edge. The near bracket keeps
-no discarded read, since its ends leave 0.07 mV.
+no discarded read, since its ends leave 0.07 mV. The precharge equaliser added later ties `sa`
+and `sb` together through the precharge, which removes the residue at its source, and the
+discarded read stays in the tester.
 
 **The trim bench's neighbour trip points cost a fifth of its time (trim, CI).** The clean-clone
 CI run of commit e77efa0 took 206.5 CPU-minutes against 200, and the trim bench was 77 of them.
