@@ -34,11 +34,12 @@ comparator core, or the extracted core alone.
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` on a clean clone of commit 411c1b9 (empty
-HOME, pinned to six of eight cores, with one long make target on another core), read from its
-run folders and its table. `signoff run signoff/spirec.toml` ended `SIGNOFF PASS` (29 of 29
-items, 4 of 4 planted faults caught), and so did `signoff/spirec_cmp.toml`, with 233 tests
-passed. The limits are the specification's, except the rows marked "own
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit 24f1675 (empty
+HOME, pinned to six of eight cores, with single runs on the other two for part of the time),
+read from its run folders and its table. `signoff run signoff/spirec.toml` ended `SIGNOFF PASS`
+(29 of 29 items, 4 of 4 planted faults caught), and so did `signoff/spirec_cmp.toml`, with 237
+tests passed. The comparator in that run has its precharge equaliser and the 9.1 um fixed load,
+and `trim` and `decide` clock it through a kit clkbuf_4. The limits are the specification's, except the rows marked "own
 row", which are the project's. "Schematic and extracted core" means the whole macro on the
 schematic with the comparators' extracted netlist in place of their schematic. The control logic
 runs at gate level (Icarus inside ngspice, with kit cells on transistors on each side of every
@@ -47,21 +48,21 @@ process corner and run once.
 
 | figure | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| power conversion efficiency, worst of four clock phases | at least 75 % | 97.60 % | 97.51 % | 95.88 % | schematic and extracted core, with the clock monitor |
+| power conversion efficiency, worst of four clock phases | at least 75 % | 97.61 % | 97.52 % | 95.87 % | schematic and extracted core, with the clock monitor |
 | voltage conversion efficiency, worst phase | at least 0.88 | 0.928 | 0.936 | 0.921 | schematic and extracted core, with the clock monitor |
 | reverse charge per input cycle, worst cycle and phase | at most 4 % | 0.48 % | 0.85 % | 0.43 % | schematic and extracted core, with the clock monitor |
 | switch pulses over two input cycles, every phase | exactly 4 | 4 | 4 | 4 | schematic and extracted core, with the clock monitor |
-| offset after trim, worse comparator, worst of 40 mismatch samples | at most 3 mV | 1.61 mV | not set | not set | test path, extracted core |
-| trim reach from mid-code, least direction and sample | at least 40 mV | 41.0 mV | not set | not set | test path, extracted core |
-| untrimmed offset, comparator A, sigma of 40 samples | reported | 7.50 mV | not set | not set | test path, extracted core |
+| offset after trim, worse comparator, worst of 40 mismatch samples | at most 3 mV | 1.55 mV | not set | not set | test path, extracted core |
+| trim reach from mid-code, least direction and sample | at least 40 mV | 41.3 mV | not set | not set | test path, extracted core |
+| untrimmed offset, comparator A, sigma of 40 samples | reported | 6.62 mV | not set | not set | test path, extracted core |
 | wrong decisions in the step sequence (every ordered pair of +-800 and +-1 mV, steps 9 ns before and 10 and 125 ns after the falling clock edge) | 0 | 0 | 0 | 0 | extracted core |
 | input cycles from an empty 10 nF store to `active` | at most 3 | 0.24 | 0.28 | 0.20 | schematic and extracted core, with the clock monitor |
-| idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.5 uW | not set | not set | schematic and extracted core, with the clock monitor (its bench: 0.207 uA, 0.37 uW) |
-| model PCE less transistors' PCE at phase 0, magnitude | at most 3 pp | 0.088 pp | 0.132 pp | 0.133 pp | model against schematic and extracted core, with the clock monitor |
-| model: macros trimmed within 1.5 mV, sigma 10 mV (stretch) | at least 99 % | 99.12 % | not set | not set | model, with the trim bank's unit mismatch as the benches simulate it (pending `trim_yield_mim_matching`) |
-| model: PCE, worst of 20 clock phases (own row) | at least 75 % | 97.68 % | 97.65 % | 96.00 % | model |
+| idle power, input idle, 1.8 V rail, clock running | at most 20 uW | 11.3 uW | not set | not set | schematic and extracted core, with the clock monitor (its bench: 0.207 uA, 0.37 uW) |
+| model PCE less transistors' PCE at phase 0, magnitude | at most 3 pp | 0.081 pp | 0.122 pp | 0.152 pp | model against schematic and extracted core, with the clock monitor |
+| model: macros trimmed within 1.5 mV, sigma 10 mV (stretch) | at least 99 % | 99.13 % | not set | not set | model, with the trim bank's unit mismatch as the benches simulate it (pending `trim_yield_mim_matching`) |
+| model: PCE, worst of 20 clock phases (own row) | at least 75 % | 97.68 % | 97.64 % | 96.00 % | model |
 | model: VCE, worst of 20 clock phases (own row) | at least 0.88 | 0.927 | 0.936 | 0.921 | model |
-| model: reverse charge, worst of 20 clock phases (own row) | at most 4 % | 0.89 % | 1.14 % | 1.03 % | model |
+| model: reverse charge, worst of 20 clock phases (own row) | at most 4 % | 0.64 % | 0.94 % | 0.87 % | model |
 | model: phases with other than 4 pulses (own row) | 0 | 0 | 0 | 0 | model |
 | clock monitor: `active` low after the last edge, stopped high or low, 1.9 V and the corner's lowest rail (own rows clkmon_trip_*) | at most 2 us | 0.931 us | 0.992 us | 0.986 us | schematic |
 | clock monitor: false trips with 250 and 400 ns clock phases, same rails (own rows clkmon_hold_*) | 0 | 0 | 0 | 0 | schematic |
@@ -80,8 +81,8 @@ clock monitor's mirror length) are
 caught. The project's own items that stay open (below the specification's rows: block budgets,
 crossings, make targets) are on `signoff/pending`, which CI prints. `signoff run
 signoff/spirec_cmp.toml` ends `SIGNOFF PASS`: the drawn comparator core has no DRC error (the
-kit's KLayout deck and Magic's full rules), LVS matches (142 devices, 12 ports), its area is
-5388 um2 (78.8 x 68.3 um), and the planted layout fault (a trim unit on the wrong code bit) is
+kit's KLayout deck and Magic's full rules), LVS matches (143 devices, 12 ports), its area is
+5292 um2 (77.4 x 68.3 um), and the planted layout fault (a trim unit on the wrong code bit) is
 caught by LVS. In that configuration the decision bench's test mux and active diode are read as
 schematic fixtures around the drawn comparator. The idle figure includes the microcontroller's
 pin buffers, which the bench supplies from the rail. The datasheet (`doc/datasheet.md`) gives
@@ -334,46 +335,47 @@ The block benches themselves run as before. The switch figures are interpolated 
 conductances, and the open switch's leakage as an exponential in the voltage across it.
 
 The parameters below are those that the `model` bench printed in the clean-clone CI run of
-commit 11268e1 (the comparator extracted, the rest schematic, the NVC clamp with six copies).
+commit 24f1675 (the comparator extracted, with its equaliser and 9.1 um fixed load, the rest
+schematic).
 
 | parameter | block bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | R_p at the corner's rail | switch_ron | 3.37 ohm | 4.94 ohm | 3.11 ohm |
 | R_n at the corner's rail | switch_ron | 0.88 ohm | 1.00 ohm | 1.01 ohm |
 | open switch leakage, terminal at 0 V | switch_ron | 0.107 uA | 0.03 nA | 28.3 uA |
-| trip point at the operating code 17, 1.6 V common mode | cmp_lsb | 1.930 mV | 2.150 mV | 1.732 mV |
-| LSB, (trip at 17 less trip at 15) / 2 | cmp_lsb | 2.849 mV | 2.889 mV | 2.421 mV |
-| decision delay at 1 / 800 mV | cmp_delay | 1.90 / 1.20 ns | 2.94 / 1.77 ns | 1.70 / 1.08 ns |
+| trip point at the operating code 17, 1.6 V common mode, clock through a clkbuf_4 | cmp_lsb | 2.699 mV | 2.618 mV | 2.604 mV |
+| LSB, (trip at 17 less trip at 15) / 2, same clock | cmp_lsb | 2.856 mV | 2.930 mV | 2.432 mV |
+| decision delay at 1 / 800 mV | cmp_delay | 1.83 / 1.15 ns | 2.86 / 1.73 ns | 1.64 / 1.05 ns |
 | latch and driver, closing / opening | adiode_turnoff | 0.90 / 0.78 ns | 1.60 / 1.38 ns | 0.92 / 0.80 ns |
-| rail current of both comparators, clocks and latches | cmp_delay, switch_ron | 5.06 uA | 4.38 uA | 6.51 uA |
-| input-referred noise (estimate from .noise) | cmp_noise | 0.589 mV | 0.464 mV | 0.755 mV |
+| rail current of both comparators, clocks and latches | cmp_delay, switch_ron | 4.97 uA | 4.33 uA | 6.44 uA |
+| input-referred noise (estimate from .noise) | cmp_noise | 0.583 mV | 0.462 mV | 0.743 mV |
 
 The `model` bench also runs its own `eff` at phase 0 on transistors, because benches share no
 results, and the trim yield of `spirec/trim_yield.py` over 10 000 macro samples with the LSB
 above, the noise estimate and an untrimmed-offset sigma of 10 mV (the architecture's budget;
-the trim bench's 40 samples gave 7.45 mV). The reach is not limited in these samples. The
+the trim bench's 40 samples gave 6.62 mV). The reach is not limited in these samples. The
 model's comparators are noiseless in the comparison with the transistors, because ngspice's
 devices are silent in transient; with the noise estimate drawn (seed 1) the model's figures at
 phase 0 moved by under 0.001 pp.
 
 | figure, phase 0, same CI run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PCE, model / transistors | 97.695 / 97.621 % | 97.638 / 97.523 % | 96.018 / 95.899 % |
-| model less transistors (row model_agreement, at most 3 pp) | +0.074 pp | +0.115 pp | +0.119 pp |
-| VCE, model / transistors | 0.92756 / 0.92787 | 0.93591 / 0.93617 | 0.92095 / 0.92115 |
-| reverse charge, model / transistors | 0.437 / 0.483 % | 0.790 / 0.850 % | 0.491 / 0.426 % |
+| PCE, model / transistors | 97.701 / 97.621 % | 97.643 / 97.521 % | 96.021 / 95.870 % |
+| model less transistors (row model_agreement, at most 3 pp) | +0.081 pp | +0.122 pp | +0.152 pp |
+| VCE, model / transistors | 0.92756 / 0.92787 | 0.93591 / 0.93617 | 0.92095 / 0.92114 |
+| reverse charge, model / transistors | 0.437 / 0.483 % | 0.789 / 0.850 % | 0.491 / 0.426 % |
 | switch pulses, model / transistors | 4 / 4 | 4 / 4 | 4 / 4 |
-| trim yield within 1.5 mV, sigma 10 mV (model; stretch row at tt, at least 99 %) | 99.13 % | 99.17 % | 99.06 % |
-| mean reads and time of one comparator's trim at 2 MHz (model) | 45.6, 25.3 us | 42.1, 23.5 us | 53.8, 29.4 us |
+| trim yield within 1.5 mV, sigma 10 mV, with the bank's unit mismatch as simulated (model; stretch row at tt, at least 99 %) | 99.13 % | 98.50 % | 98.98 % |
+| mean reads and time of one comparator's trim at 2 MHz (model) | 45.5, 25.3 us | 41.5, 23.3 us | 53.0, 29.0 us |
 
 "Transistors" is the whole macro with the extracted comparator core and the logic at gate
-level, as in `eff`. The trim yield in that table steps every code by exactly one LSB. The model's
-bank now draws each of the 31 switched units from the kit's MIM matching as the benches simulate
-it (0.47 %um in the combined model set, 0.41 % for a 1 x 1 um unit), and with the same inputs
-`python3 -m spirec.trim_yield` then gives 99.12, 99.11 and 99.07 % at tt, ss_cold and ff_hot.
-The kit's other model set gives the unit 2.87 %, and with that figure the yield at tt is
-96.82 %, under the stretch row, and no trim can reach 99 % (pending `trim_yield_mim_matching`).
-With 10 000 samples the yield's standard error is 0.09 points.
+level, as in `eff`. The model's bank draws each of the 31 switched units from the kit's MIM
+matching as the benches simulate it (0.47 %um in the combined model set, 0.41 % for a 1 x 1 um
+unit). The search rounds with the half LSB of tt (1.43 mV), so at ss_cold, where the LSB is
+2.93 mV, the residual reaches past 1.5 mV more often. The kit's other model set gives the unit
+2.87 %, and with that figure `python3 -m spirec.trim_yield` gives 96.78 % at tt, under the
+stretch row, and no trim can reach 99 % (pending `trim_yield_mim_matching`). With 10 000
+samples the yield's standard error is 0.09 points.
 
 The `model_phases` bench runs the same block benches into the model at 20 clock phases, with
 the noise estimate drawn, and holds the specification's efficiency limits to the worst phase
@@ -491,7 +493,10 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 | the same on commit e77efa0 (model, logic bench, flow and their faults added; trim bench still with the neighbour codes), machine otherwise idle (29.4 minutes) | 206.5 min (12285 s user, 107 s system), over | at most 200 CPU-minutes |
 | the same on commit 11268e1 (the trim bench without the neighbour codes), machine otherwise idle (28.0 minutes) | 196.9 min (11716 s user, 100 s system) | at most 200 CPU-minutes |
 | the same on commit dbad00c (documents and comments only since 11268e1), machine otherwise idle (30.0 minutes) | 204.5 min (12160 s user, 109 s system), over | at most 200 CPU-minutes |
-| the whole `.ci/run` on a clean clone of commit 411c1b9 (clock monitor, cheaper trim bench), empty HOME, pinned to six of eight cores with one long make target on another core, on this stage's machine | 420.4 min (25097 s user, 124 s system; 77 minutes of wall time), over | at most 200 CPU-minutes |
+| the whole `.ci/run` on a clean clone of commit 411c1b9 (clock monitor, cheaper trim bench), empty HOME, pinned to six of eight cores with one long make target on another core, on the previous stage's machine | 420.4 min (25097 s user, 124 s system; 77 minutes of wall time), over | at most 200 CPU-minutes |
+| the whole `.ci/run` on a clean clone of commit 24f1675 (comparator with its precharge equaliser, `trim` and `decide` clocked through a clkbuf_4, `decide` at three clock phases), empty HOME, pinned to six of eight cores with single runs on the other two for part of the time | 276.3 min (16469 s user, 111 s system; 54.6 minutes of wall time), over | at most 200 CPU-minutes |
+| one `trim` sample at tt on the present comparator (40 samples, four at once beside block benches) | 1.24 min (49.4 CPU-minutes in all) | 1.0 |
+| one `decide` run (search, bisection and three phases of the 17-step sequence), extracted core | 0.74 to 0.85 min | |
 | the first 20 us of `eff` at tt, phase 0, with and without the clock monitor, on this stage's machine with three other runs | 147 s and 131 s (without: commit e8de2ee) | |
 | one `trim` sample at tt on this stage's machine, before and after the cut (five samples each, two runs at once) | 2.75 and 1.66 min (Newton iterations 0.69 of before) | 1.0 |
 | one `clkmon` run, ss_cold, on an idle core | 0.24 min (14.6 s) | |
@@ -508,7 +513,9 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 | the logic fault (`make ctrl` and the logic bench on a patched copy) | 0.24 min | 2 |
 
 The total does not hold reliably: two runs of the same checks took 196.9 and 204.5
-CPU-minutes (pending `ci_cpu_budget`). Runs of the same work vary by 5 to 8 CPU-minutes, and every run takes more CPU time when runs share the machine: inside the CI run a
+CPU-minutes, and the clean-clone run of 24f1675 took 276.3 (pending `ci_cpu_budget`). In that
+run the run folders of `eff` spanned 168 minutes of wall time for 12 runs, `trim` 51 for 40
+samples, `model` 34 and `startup` 19, with six runs at once on six cores. Runs of the same work vary by 5 to 8 CPU-minutes, and every run takes more CPU time when runs share the machine: inside the CI run a
 plain `eff` took 6.6 to 14.9 minutes of wall time with eight runs at once, against 4.4 CPU-minutes
 on an idle core. The trim sample (1.57 minutes on average in that run, 63 in all) is over its share of 1.0. The efficiency bench keeps
 `trtol=1`, because with the default the comparators decide wrongly near the current's zero

@@ -82,40 +82,39 @@ simulation (see the design review).
 ## Results
 
 Typical is tt; min and max are taken over tt, ss_cold and ff_hot (and over the four clock
-phases where the bench has them). The efficiency, trim, start-up, idle, model and logic rows
-come from the sign-off run of `.ci/run` on a clean clone of commit 411c1b9, with the clock
-monitor in the macro; unless a row names another run, the others come from the same run of
-commit 11268e1.
+phases where the bench has them). Unless a row names a block bench or a make target, the rows
+come from the sign-off run of `.ci/run` on a clean clone of commit 24f1675, with the clock
+monitor in the macro and the comparator with its precharge equaliser.
 
 | parameter | condition | min | typ | max | limit | view, run |
 |---|---|---|---|---|---|---|
-| power conversion efficiency | 20 kHz, 1.6 kOhm, 1 uF from 1.58 V, four clock phases | 95.88 % | 97.60 % | 97.61 % | at least 75 % | schematic and extracted core, `eff` |
+| power conversion efficiency | 20 kHz, 1.6 kOhm, 1 uF from 1.58 V, four clock phases | 95.87 % | 97.61 % | 97.62 % | at least 75 % | schematic and extracted core, `eff` |
 | voltage conversion efficiency (mean rail over peak) | same | 0.921 | 0.928 | 0.937 | at least 0.88 | schematic and extracted core, `eff` |
 | reverse charge per input cycle | same | 0.02 % | 0.48 % (worst phase) | 0.85 % | at most 4 % | schematic and extracted core, `eff` |
 | switch pulses over two input cycles | same | 4 | 4 | 4 | exactly 4 | schematic and extracted core, `eff` |
 | cycles from an empty 10 nF store to `active` | unloaded, clock running | 0.20 | 0.24 | 0.28 | at most 3 | schematic and extracted core, `startup` |
-| idle power | input idle, 1.8 V rail, clock running | | 11.5 uW (0.37 uW of it the clock monitor, by its bench) | | at most 20 uW at tt | schematic and extracted core, `idle` |
-| offset after trim | 40 mismatch samples at tt, worse comparator | 0.09 mV | | 1.61 mV | at most 3 mV | test path with extracted core, `trim` |
-| trim reach from mid-code | 40 samples at tt, least direction | 41.0 mV | | 41.7 mV | at least 40 mV | test path with extracted core, `trim` |
-| untrimmed offset, sigma | 40 samples at tt, comparator A | | 7.50 mV | | reported | test path with extracted core, `trim` |
+| idle power | input idle, 1.8 V rail, clock running | | 11.3 uW (0.37 uW of it the clock monitor, by its bench) | | at most 20 uW at tt | schematic and extracted core, `idle` |
+| offset after trim | 40 mismatch samples at tt, worse comparator | 0.31 mV | | 1.55 mV | at most 3 mV | test path with extracted core, `trim` |
+| trim reach from mid-code | 40 samples at tt, least direction | 41.3 mV | | 41.8 mV | at least 40 mV | test path with extracted core, `trim` |
+| untrimmed offset, sigma | 40 samples at tt, comparator A | | 6.62 mV | | reported | test path with extracted core, `trim` |
 | wrong decisions, +-800 mV and +-1 mV steps | 1.6 V common mode, code found at tt, every ordered pair of levels, steps 9 ns before and 10 and 125 ns after the falling clock edge | 0 | 0 | 0 | 0 | extracted core, `decide` |
-| comparator decision delay, 1 mV / 800 mV | 1.6 V common mode | 1.70 / 1.08 ns | 1.90 / 1.20 ns | 2.94 / 1.77 ns | at most 10 / 3 ns (budget) | extracted core, `cmp_delay` in the `model` bench |
-| comparator input-referred noise (estimate) | .noise of the frozen preamp plus latch kT/C | 0.464 mV | 0.589 mV | **0.755 mV** | at most 0.7 mV (budget) | extracted core, `cmp_noise` in the `model` bench |
-| comparator energy, idle / balanced decision | 1.8 V (1.5 V at ss_cold) | 1.53 / 2.83 pJ | **2.10 / 3.81 pJ** | **2.12 / 3.81 pJ** | at most 2.0 / 3.5 pJ (budget) | extracted core, `cmp_delay` block bench (README) |
+| comparator decision delay, 1 mV / 800 mV | 1.6 V common mode | 1.64 / 1.05 ns | 1.83 / 1.15 ns | 2.86 / 1.73 ns | at most 10 / 3 ns (budget) | extracted core, `cmp_delay` in the `model` bench |
+| comparator input-referred noise (estimate) | .noise of the frozen preamp plus latch kT/C | 0.462 mV | 0.583 mV | **0.743 mV** | at most 0.7 mV (budget) | extracted core, `cmp_noise` in the `model` bench |
+| comparator energy, idle / balanced decision | 1.8 V (1.5 V at ss_cold) | 1.49 / 2.70 pJ | **2.03 / 3.61 pJ** | **2.06 / 3.61 pJ** | at most 2.0 / 3.5 pJ (budget) | extracted core, `cmp_delay` block bench (README) |
 | PMOS switch on-resistance | 1 mA | 3.11 ohm | 3.37 ohm | 4.94 ohm | 3 to 6 ohm (budget) | schematic, `switch_ron` in the `model` bench |
 | NMOS clamp on-resistance | 1 mA | 0.88 ohm | 0.88 ohm | 1.01 ohm | at most 1.5 ohm (budget) | schematic, `switch_ron` in the `model` bench |
 | start-up detector V_on / V_off | 0.2 V/ms ramp | 0.871 / 0.743 V | 1.000 / 0.889 V | 1.069 / 0.964 V | | schematic, `por` block bench (README) |
 | clock monitor: `active` low after the last clock edge | clock stopped high or low, 1.9 V rail and the corner's lowest rail (0.743 to 0.964 V) | 0.71 us | 0.93 us | 0.99 us | at most 2 us (own row) | schematic, `make clkmon` |
 | clock monitor: false trips | running clock of 250 and 400 ns phases, same rails | 0 | 0 | 0 | none (own row) | schematic, `make clkmon` |
 | clock monitor current | 1.8 V, 2 MHz clock | 0.196 uA | 0.207 uA | 0.246 uA | | schematic, `make clkmon` |
-| model PCE less transistors' PCE | phase 0 | 0.088 pp | 0.088 pp | 0.133 pp | at most 3 pp | model against schematic and extracted core, `model` |
+| model PCE less transistors' PCE | phase 0 | 0.081 pp | 0.081 pp | 0.152 pp | at most 3 pp | model against schematic and extracted core, `model` |
 | model PCE, worst of 20 clock phases | as `eff` | 96.00 % | 97.68 % | 97.68 % | at least 75 % (own row) | model, `model_phases` |
-| model reverse charge, worst of 20 clock phases | as `eff` | 0.89 % | 0.89 % | 1.14 % | at most 4 % (own row) | model, `model_phases` |
-| macros trimmed within 1.5 mV | tt, sigma 10 mV, 10 000 macros, the bank's unit mismatch as simulated | | 99.12 % | | at least 99 % (stretch) | model, `model` |
+| model reverse charge, worst of 20 clock phases | as `eff` | 0.64 % | 0.64 % | 0.94 % | at most 4 % (own row) | model, `model_phases` |
+| macros trimmed within 1.5 mV | tt, sigma 10 mV, 10 000 macros, the bank's unit mismatch as simulated | | 99.13 % | | at least 99 % (stretch) | model, `model` |
 | control logic failures against its model, unknown outputs after reset | RTL and gate netlist | | 0, 0 | | 0 | logic, Icarus, `logic` |
 | control logic worst setup / hold slack | ss 1.28 V and ff 1.95 V Liberty, -40 C, 5% derate | 0.200 ns (hold, ff) | | 98.71 ns (setup, ff) | at least 0 | logic, OpenROAD flow, `flow` |
 | control logic route violations | after detailed route | | 0 | | 0 | logic, OpenROAD flow, `flow` |
-| comparator core area | drawn with its trim bank | | 5388 um2 (78.8 x 68.3 um) | | | extracted core, `spirec_cmp` configuration |
+| comparator core area | drawn with its trim bank | | 5292 um2 (77.4 x 68.3 um) | | | extracted core, `spirec_cmp` configuration |
 
 Figures in bold miss an architecture budget; they are not rows of the specification and are
 listed as open items in the project. The slack at the slow corner is 87.96 ns (setup) and

@@ -281,9 +281,10 @@ nanosecond, which `.noise` cannot follow. So we freeze it at its mean level over
 window, which opens when the clock crosses half the rail and closes when the winning output
 reaches a tenth of it. The frozen input-referred spectrum is weighted by the sinc² of the window
 T = A·C/gm, where A is the gain measured in two transients at ±2 mV. The latch's kT/C across its
-output pair is added through A. At tt this gives 0.589 mV rms (preamp 0.390, latch 0.442,
-A = 1.10, T = 1.12 ns, 17.4 fF) on the extracted comparator. Closing the window at a twentieth
-or a fifth of the rail gives 0.625 or 0.559 mV. The other choices (frozen level, latch frequency,
+output pair is added through A. At tt this gave 0.589 mV rms (preamp 0.390, latch 0.442,
+A = 1.10, T = 1.12 ns, 17.4 fF) on the extracted comparator before the equaliser, and gives
+0.583 mV (preamp 0.394, latch 0.430, A = 1.13, T = 1.10 ns, 17.4 fF) now. Closing the window at
+a twentieth or a fifth of the rail gave 0.625 or 0.559 mV. The other choices (frozen level, latch frequency,
 noise below 1 kHz, step and tolerance) move it by under 3%. It stays an estimate.
 
 **ngspice 45 runs no .noise with KLU (cmp_noise).** KLU is its default solver, and the analysis
@@ -302,9 +303,9 @@ on a stand-in comparator with known answers.
 resistor that ngspice leaves without noise. The comparator holds no poly resistor, and a test
 keeps it that way.
 
-**The noise estimate is over budget at ff_hot (cmp_noise).** It reads 0.755 mV against 0.7 mV
-(0.464 mV at ss_cold), because the preamp gain into the latch falls to 0.91 and the latch's
-kT/C gives 0.589 mV of the total. Not fixed: a larger latch capacitance or more preamp gain
+**The noise estimate is over budget at ff_hot (cmp_noise).** It reads 0.743 mV against 0.7 mV
+(0.462 mV at ss_cold), because the preamp gain into the latch falls to 0.94 and the latch's
+kT/C gives 0.571 mV of the total. Not fixed: a larger latch capacitance or more preamp gain
 changes the drawn comparator's LSB, energy and lowest rail, which are at their limits too.
 
 **Trim yield of 94.9% with votes in the last two steps (trim yield model, tt).** The first
@@ -326,7 +327,9 @@ comparator's lowest working rails the losing output rises past half the rail bef
 resolves. We put the active diode, with its driver on, behind the extracted comparator, set and
 cleared the latch with 800 mV decisions and followed each with decisions of 1, 1 and 0.2 mV.
 The loser reached 0.90, 1.12 and 1.37 times half the rail at ss_cold (0.91 V), tt (0.74 V) and
-ff_hot (0.55 V). q never dipped or rose, and the gate moved by under 1 nV. With stand-in
+ff_hot (0.55 V). q never dipped or rose, and the gate moved by under 1 nV. On the present
+comparator, with its equaliser, the loser reaches 0.93, 1.13 and 1.39 times half the rail at
+0.90, 0.72 and 0.53 V, again with no dip or rise of q. With stand-in
 outputs whose loser peaks at up to 0.75 of the rail at ss_cold and 0.8 at ff_hot, q did not
 move either. Both outputs rise together, so the valid gates' inverters (0.35 of the rail) block
 the write before the loser reaches the 0.75 gates. `cmp_delay` still counts 2 errors at ff_hot
