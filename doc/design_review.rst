@@ -43,8 +43,8 @@ specification and the locked limits.
        code plus one step toward early turn-off (the operating code).
      - rows reverse_charge and function in ``eff``; the model's sweep of the operating
        threshold over +-6 mV at 20 clock phases a corner (``make model-sweeps``): at the worst
-       phase 1.09, 1.23 and 1.19% reverse charge at the nominal threshold (tt, ss_cold,
-       ff_hot), 3.85 to 4.11% at 6 mV late, 4 switch pulses throughout; ``make
+       phase 0.88, 1.11 and 1.05% reverse charge at the nominal threshold (tt, ss_cold,
+       ff_hot), 3.42 to 3.93% at 6 mV late, 4 switch pulses throughout; ``make
        eff-worst-phase`` on transistors at the codes 16 and 18: at most 1.14% (code 16,
        ss_cold), 4 pulses in every run
      - partly done: the reverse-charge distribution over the yield samples is not built (Q3)

@@ -386,9 +386,9 @@ ss_cold), under the 0.88 limit.
 
 | model, worst of 20 phases, noise estimate drawn, same CI run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PCE (at least 75 %) | 97.68 % | 97.65 % | 96.00 % |
-| VCE (at least 0.88) | 0.9273 | 0.9359 | 0.9206 |
-| reverse charge (at most 4 %) | 0.89 % | 1.14 % | 1.03 % |
+| PCE (at least 75 %) | 97.68 % | 97.64 % | 96.00 % |
+| VCE (at least 0.88) | 0.9273 | 0.9359 | 0.9205 |
+| reverse charge (at most 4 %) | 0.64 % | 0.94 % | 0.87 % |
 | phases with other than 4 switch pulses | 0 | 0 | 0 |
 
 ### Sweeps
@@ -398,7 +398,8 @@ ss_cold), under the 0.88 limit.
 Every point is the worst of the 20 clock phases, without noise, in the efficiency bench's
 condition: three input cycles from a store pre-charged to 1.58 V, the last two measured. The
 load sweep scales the load resistor from 1.6 kOhm (1 mA at 1.6 V) to 16 kOhm. The sweeps ran
-before the NVC clamp went to six copies (R_n 1.05 ohm at tt then, 0.88 now).
+on the present design, with the comparator's parameters from its equaliser and 9.1 um fixed load
+(commit 24f1675).
 
 ![PCE and VCE against input peak](doc/model_peak.png)
 ![PCE and VCE against frequency](doc/model_frequency.png)
@@ -408,19 +409,19 @@ before the NVC clamp went to six copies (R_n 1.05 ohm at tt then, 0.88 now).
 
 | model, worst of 20 phases | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst clock phase for reverse charge, operating code | 0.30 (1.09 %) | 0.15 (1.23 %) | 0.40 (1.19 %) |
-| PCE over peaks of 1.7 to 1.9 V | 97.50 to 97.72 % | 97.39 to 97.59 % | 95.82 to 95.91 % |
-| PCE over loads of 0.1 to 1 mA | 97.60 to 97.97 % | 97.59 to 97.91 % | 94.91 to 95.91 % |
-| PCE at 5 / 20 / 50 / 100 kHz | 97.94 / 97.60 / 96.75 / 92.37 % | 97.70 / 97.59 / 96.84 / 90.87 % | 95.37 / 95.91 / 95.39 / 92.12 % |
-| reverse charge at 5 / 20 / 50 / 100 kHz | 0.00 / 1.09 / 8.4 / 42.5 % | 0.00 / 1.23 / 12.4 / 54.1 % | 0.36 / 1.19 / 7.6 / 27.0 % |
-| reverse charge with the threshold 6 mV late / 6 mV early | 3.85 / 0.03 % | 4.11 / 0.02 % | 3.98 / 0.28 % |
+| worst clock phase for reverse charge, operating code | 0.20 (0.88 %) | 0.10 (1.11 %) | 0.30 (1.05 %) |
+| PCE over peaks of 1.7 to 1.9 V | 97.59 to 97.78 % | 97.47 to 97.64 % | 95.90 to 96.04 % |
+| PCE over loads of 0.1 to 1 mA | 97.68 to 98.04 % | 97.64 to 97.95 % | 94.96 to 96.00 % |
+| PCE at 5 / 20 / 50 / 100 kHz | 98.00 / 97.68 / 96.90 / 92.54 % | 97.76 / 97.64 / 97.01 / 91.03 % | 95.43 / 96.00 / 95.56 / 92.79 % |
+| reverse charge at 5 / 20 / 50 / 100 kHz | 0.05 / 0.88 / 7.8 / 42.8 % | 0.00 / 1.11 / 11.4 / 54.2 % | 0.41 / 1.05 / 7.1 / 24.8 % |
+| reverse charge with the threshold 6 mV late / 6 mV early | 3.50 / 0.01 % | 3.93 / 0.01 % | 3.42 / 0.27 % |
 
 The clock period is a fixed 500 ns, so the reverse charge grows with the square of the input
 frequency. Above about 30 kHz it exceeds the 4% that the specification sets at 20 kHz. At
 ff_hot the open switch's leakage (28 uA across 1.8 V) costs about 1.6 points of PCE, and more at
 light load and low frequency. The operating threshold lies one LSB plus or minus half an LSB
 above the trip point at the trimmed code, which is -0.5 to +2.5 mV about the model's nominal
-point (the sweep's 0), where the worst phase gives at most 1.8% reverse charge.
+point (the sweep's 0), where the worst phase gives at most 1.5% reverse charge.
 
 ### Transistors at the model's worst phase and at the operating code plus and minus one
 

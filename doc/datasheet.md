@@ -157,8 +157,7 @@ The figures below are drawn by make targets from the runs they name.
 ![efficiency against input peak](model_peak.png)
 
 PCE and VCE against the input peak, 1.7 to 1.9 V, at tt, ss_cold and ff_hot, each point the
-worst of 20 clock phases (model, `make model-sweeps`, run before the NVC clamp went from five
-to six copies).
+worst of 20 clock phases (model, `make model-sweeps` on commit 24f1675).
 
 ![efficiency against frequency](model_frequency.png)
 
