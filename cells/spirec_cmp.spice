@@ -2,9 +2,9 @@
 .subckt spirec_cmp inp inn clk c0 c1 c2 c3 c4 outp outn vdd vss
 
 * preamp precharge
-* Short, to keep the clock load down. 2 um wide, because the preamp nodes must also charge
-* the input pair's sources through the equaliser, and at 1 um they reached only 0.66 V in
-* 250 ns on a 0.91 V rail at ss_cold, too low to reset the latch outputs.
+* Short to keep the clock load down, and 2 um wide because the preamp nodes also charge the
+* input pair's sources through the equaliser. At 1 um they left the latch outputs unreset on
+* a 0.91 V rail at ss_cold.
 XMPpa fa clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPpb fb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
