@@ -771,9 +771,7 @@ the ports and budgets that the plan gives it, and `alive` enters the logic as th
 Comparator cases after the second stage
 ---------------------------------------
 
-Two cases were found on the drawn comparator once its benches were clocked through the
-macro's clkbuf_4. Neither fix changes the plan's blocks, ports or budgets: the equaliser is a
-device inside the comparator, and the fixed load keeps the LSB inside its 2.75 to 2.9 mV.
+Neither fix changes the plan's blocks, ports or budgets.
 
 .. list-table::
    :header-rows: 1
