@@ -15,37 +15,19 @@ Ec4 c4 0 b4 0 {vrail}
 
 * differential input about 1.6 V: trip point (altered) plus the step sequence from 2 us, which
 * holds every ordered pair of the four levels (+-800 and +-1 mV) once, then the R4 steps from
-* 19 us (+1, +1 and +0.2 mV after the sequence's last +800 mV has set the latch). The three
-* copies step 9 ns before a falling clock edge, 10 ns after it and 125 ns after it, and the
-* control section picks one copy a run.
+* 19 us (+1, +1 and +0.2 mV after the sequence's last +800 mV has set the latch). With
+* seq_delay = 0 each step comes 9 ns before a falling clock edge; the control section also
+* runs it 19 and 134 ns later, 10 and 125 ns after the edge.
+.param seq_delay=0
 Vcm cm 0 1.6
 Vtrip dt 0 dc 0
-Vseq_before seq_before 0 pwl(
+Vseq dn dt pwl(
 + 0 0 2u 0 2.001u 0.8 3.000u 0.8 3.001u 0.8 4.000u 0.8 4.001u -0.8 5.000u -0.8 5.001u 0.8
 + 6.000u 0.8 6.001u 0.001 7.000u 0.001 7.001u 0.8 8.000u 0.8 8.001u -0.001 9.000u -0.001
 + 9.001u -0.8 10.000u -0.8 10.001u -0.8 11.000u -0.8 11.001u 0.001 12.000u 0.001
 + 12.001u -0.8 13.000u -0.8 13.001u -0.001 14.000u -0.001 14.001u 0.001 15.000u 0.001
 + 15.001u 0.001 16.000u 0.001 16.001u -0.001 17.000u -0.001 17.001u -0.001 18.000u -0.001
-+ 18.001u 0.8 19.000u 0.8 19.001u 0.001 21.000u 0.001 21.001u 0.0002 22.000u 0.0002)
-Vseq_early seq_early 0 pwl(
-+ 0 0 2u 0 2.001u 0.8 3.000u 0.8 3.001u 0.8 4.000u 0.8 4.001u -0.8 5.000u -0.8 5.001u 0.8
-+ 6.000u 0.8 6.001u 0.001 7.000u 0.001 7.001u 0.8 8.000u 0.8 8.001u -0.001 9.000u -0.001
-+ 9.001u -0.8 10.000u -0.8 10.001u -0.8 11.000u -0.8 11.001u 0.001 12.000u 0.001
-+ 12.001u -0.8 13.000u -0.8 13.001u -0.001 14.000u -0.001 14.001u 0.001 15.000u 0.001
-+ 15.001u 0.001 16.000u 0.001 16.001u -0.001 17.000u -0.001 17.001u -0.001 18.000u -0.001
-+ 18.001u 0.8 19.000u 0.8 19.001u 0.001 21.000u 0.001 21.001u 0.0002 22.000u 0.0002) td=19n
-Vseq_late seq_late 0 pwl(
-+ 0 0 2u 0 2.001u 0.8 3.000u 0.8 3.001u 0.8 4.000u 0.8 4.001u -0.8 5.000u -0.8 5.001u 0.8
-+ 6.000u 0.8 6.001u 0.001 7.000u 0.001 7.001u 0.8 8.000u 0.8 8.001u -0.001 9.000u -0.001
-+ 9.001u -0.8 10.000u -0.8 10.001u -0.8 11.000u -0.8 11.001u 0.001 12.000u 0.001
-+ 12.001u -0.8 13.000u -0.8 13.001u -0.001 14.000u -0.001 14.001u 0.001 15.000u 0.001
-+ 15.001u 0.001 16.000u 0.001 16.001u -0.001 17.000u -0.001 17.001u -0.001 18.000u -0.001
-+ 18.001u 0.8 19.000u 0.8 19.001u 0.001 21.000u 0.001 21.001u 0.0002 22.000u 0.0002) td=134n
-Vpick_before pick_before 0 dc 1
-Vpick_early pick_early 0 dc 0
-Vpick_late pick_late 0 dc 0
-Bseq dn dt v = v(seq_before) * v(pick_before) + v(seq_early) * v(pick_early)
-+ + v(seq_late) * v(pick_late)
++ 18.001u 0.8 19.000u 0.8 19.001u 0.001 21.000u 0.001 21.001u 0.0002 22.000u 0.0002) td={seq_delay}
 Einp inp_src cm dn 0 0.5
 Einn inn_src cm dn 0 -0.5
 Rinp inp_src inx 100
@@ -179,18 +161,28 @@ let trip = (lower + upper) / 2
 * step sequence at each of the three phases: two decisions in each 1 us step, q read 190 ns
 * after each rising edge. Counts made in a run's plot are carried out of it as strings,
 * because that plot is destroyed before the next run.
-alter vtrip dc = $&trip
 let errors_before_fall = 0
 let errors_early_precharge = 0
 let errors_late_precharge = 0
 let phase = 0
 while phase lt 3
-  let pick0 = phase eq 0
-  let pick1 = phase eq 1
-  let pick2 = phase eq 2
-  alter vpick_before dc = $&pick0
-  alter vpick_early dc = $&pick1
-  alter vpick_late dc = $&pick2
+  * a new delay needs the deck read again, which drops every alter, so they follow it
+  if phase eq 0
+    alterparam seq_delay=0
+  end
+  if phase eq 1
+    alterparam seq_delay=19n
+  end
+  if phase eq 2
+    alterparam seq_delay=134n
+  end
+  reset
+  alter vtrip dc = $&trip
+  alter vb0 dc = $&level0
+  alter vb1 dc = $&level1
+  alter vb2 dc = $&level2
+  alter vb3 dc = $&level3
+  alter vb4 dc = $&level4
   let seq_stop = 19e-6
   if phase eq 0
     if r4_run gt 0.5

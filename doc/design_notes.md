@@ -240,7 +240,8 @@ sequence's steps 10 or 125 ns after the falling clock edge, the first decision o
 +800 mV, and of -1 mV after -800 mV, went the wrong way at every corner. While the clock is low
 the feet are off, and `sa` and `sb` charge through the input pair to the highest level their
 gates reach, so a gate that falls during the precharge leaves its source high. At tt `sa - sb`
-was 322 mV before the next edge. The bench had stepped 9 ns before the falling edge, the one
+was 322 mV before the next edge (a scratch copy of the `decide` deck on the extracted
+comparator, +800 mV then +1 mV stepped 125 ns into the precharge; 0.00004 mV with the fix). The bench had stepped 9 ns before the falling edge, the one
 phase that hides this. Fix: a low-Vt PMOS (0.42/0.35) between `sa` and `sb`, gated by `clk`,
 ties them together through the precharge, and both now start each evaluation at the same
 level. It also makes the preamp nodes charge `sb`, so at a 0.91 V rail at ss_cold `fa` reached
