@@ -496,6 +496,7 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 | the same on commit dbad00c (documents and comments only since 11268e1), machine otherwise idle (30.0 minutes) | 204.5 min (12160 s user, 109 s system), over | at most 200 CPU-minutes |
 | the whole `.ci/run` on a clean clone of commit 411c1b9 (clock monitor, cheaper trim bench), empty HOME, pinned to six of eight cores with one long make target on another core, on the previous stage's machine | 420.4 min (25097 s user, 124 s system; 77 minutes of wall time), over | at most 200 CPU-minutes |
 | the whole `.ci/run` on a clean clone of commit 24f1675 (comparator with its precharge equaliser, `trim` and `decide` clocked through a clkbuf_4, `decide` at three clock phases), empty HOME, pinned to six of eight cores with single runs on the other two for part of the time | 276.3 min (16469 s user, 111 s system; 54.6 minutes of wall time), over | at most 200 CPU-minutes |
+| the same on commit bb9cb92 (the decision bench's sequence typed once), machine otherwise idle; every figure equal to the run of 24f1675 | 213.9 min (12728 s user, 105 s system; 42.5 minutes of wall time), over | at most 200 CPU-minutes |
 | one `trim` sample at tt on the present comparator (40 samples, four at once beside block benches) | 1.24 min (49.4 CPU-minutes in all) | 1.0 |
 | one `decide` run (search, bisection and three phases of the 17-step sequence), extracted core | 0.74 to 0.85 min | |
 | the first 20 us of `eff` at tt, phase 0, with and without the clock monitor, on this stage's machine with three other runs | 147 s and 131 s (without: commit e8de2ee) | |
@@ -514,7 +515,9 @@ Each ngspice run uses one thread. The figures are user CPU time from `time`.
 | the logic fault (`make ctrl` and the logic bench on a patched copy) | 0.24 min | 2 |
 
 The total does not hold reliably: two runs of the same checks took 196.9 and 204.5
-CPU-minutes, and the clean-clone run of 24f1675 took 276.3 (pending `ci_cpu_budget`). In that
+CPU-minutes, and the clean-clone runs of 24f1675 and bb9cb92 took 276.3 (two cores beside it
+busy part of the time) and 213.9 (machine otherwise idle), so the budget is not shown (pending
+`ci_cpu_budget`). In that
 run the run folders of `eff` spanned 168 minutes of wall time for 12 runs, `trim` 51 for 40
 samples, `model` 34 and `startup` 19, with six runs at once on six cores. Runs of the same work vary by 5 to 8 CPU-minutes, and every run takes more CPU time when runs share the machine: inside the CI run a
 plain `eff` took 6.6 to 14.9 minutes of wall time with eight runs at once, against 4.4 CPU-minutes
